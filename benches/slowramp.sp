@@ -1,0 +1,25 @@
+* slowramp: 1 ms supply ramp from 0 V, clock held, chopper static
+.include ../design/bgr_top.spice
+
+vsupply VDD 0 pwl(0 0 1m {vdd})
+
+* CLK held low, so the generator does nothing but follow its inputs
+rclock 0 CLK 1k
+rreset 0 RST_N 1k
+rchop 0 CHOP_EN 1k
+rphase 0 PHASE 1k
+
+* centre code 16
+rtrim4 VDD TRIM4 1k
+rtrim3 0 TRIM3 1k
+rtrim2 0 TRIM2 1k
+rtrim1 0 TRIM1 1k
+rtrim0 0 TRIM0 1k
+
+xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top
+cload VREF 0 2p
+
+.tran 1u 1.2m 0 2u uic
+.meas tran vref_v avg v(vref) from=1.15m to=1.2m
+.meas tran r1_mv avg par('(v(xtop.eb)-v(xtop.xcore.e2))*1000') from=1.15m to=1.2m
+.end

@@ -1,0 +1,39 @@
+* startup: 10 us supply ramp from 0 V with the clock running
+.include ../design/bgr_top.spice
+
+* RST_N rises at the latest time that the datasheet allows, 50 us after VDD settles, because a
+* late release keeps the chopper static and the output off by the raw offset times the gain.
+.param ramp=10u release=60u
+
+vsupply VDD 0 pwl(0 0 {ramp} {vdd})
+
+* Digital inputs follow the supply they come from, through 1 kOhm with 2 ns edges.
+vclock_unit clock_unit 0 pulse(0 1 0 2n 2n 248n 500n)
+bclock clock_drive 0 v=v(VDD)*v(clock_unit)
+rclock clock_drive CLK 1k
+vreset_unit reset_unit 0 pwl(0 0 {release} 0 {release+2n} 1)
+breset reset_drive 0 v=v(VDD)*v(reset_unit)
+rreset reset_drive RST_N 1k
+rchop VDD CHOP_EN 1k
+rphase 0 PHASE 1k
+
+* centre code 16
+rtrim4 VDD TRIM4 1k
+rtrim3 0 TRIM3 1k
+rtrim2 0 TRIM2 1k
+rtrim1 0 TRIM1 1k
+rtrim0 0 TRIM0 1k
+
+xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top
+cload VREF 0 2p
+
+.control
+save v(vref) v(xtop.eb) v(xtop.xcore.e2)
+tran 20n 250u 0 100n uic
+set wr_singlescale
+set wr_vecnames
+let r1 = v(xtop.eb) - v(xtop.xcore.e2)
+linearize v(vref) r1
+wrdata startup_wave.txt v(vref) r1
+.endc
+.end

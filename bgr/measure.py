@@ -1,0 +1,152 @@
+"""Figures from ngspice results: period averages, settling, offset, tempco and PSRR."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy
+
+CHOP_PERIOD = 2e-6
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+
+class MeasurementError(Exception):
+    """A result that is missing, garbled or outside what the figure can be taken from."""
+
+
+def read_printed(path, names):
+    """The last value printed as 'name = number' in an ngspice log, for each name asked."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasurementError(f"{path} prints no value for {', '.join(missing)}")
+    values = {name: found[name.lower()] for name in names}
+    if not all(map(math.isfinite, values.values())):
+        raise MeasurementError(f"{path} prints a value that is not finite: {values}")
+    return values
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, the scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    header = [name.lower() for name in lines[0]]
+    try:
+        data = numpy.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: a row is not numeric ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: rows do not match the header {header}")
+    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: the scale is not increasing, or a value is not finite")
+    table = {"time": data[:, 0]}
+    for name in names:
+        if name.lower() not in header[1:]:
+            raise MeasurementError(f"{path} has no column {name}")
+        table[name] = data[:, header.index(name.lower())]
+    return table
+
+
+def window_mean(time, value, start, end):
+    """Time average over [start, end], on a scale that need not be uniform."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {end:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    values = numpy.interp(points, time, value)
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2 / (end - start))
+
+
+def period_means(time, value, count, period=CHOP_PERIOD, end=None):
+    """Means over the last `count` whole periods before `end`, oldest first."""
+    end = time[-1] if end is None else end
+    return numpy.array([window_mean(time, value, end - (count - index) * period, end - (count - index - 1) * period)
+                        for index in range(count)])
+
+
+def peak_to_peak(time, value, start, end):
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {end:g} s lies outside the run")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 10:
+        raise MeasurementError("too few points in the window for a peak-to-peak figure")
+    return float(value[inside].max() - value[inside].min())
+
+
+def settle_time(time, value, final, tolerance, start=0.0, period=CHOP_PERIOD):
+    """The time after `start` from which every sliding period mean stays within tolerance (a fraction) of final.
+
+    Each mean is taken over the period that ends at the time it is assigned to, so a step is seen one period late
+    at worst, as an instrument that averages over a chop period would see it.
+    """
+    if time[-1] < start + 2 * period or time[0] > start:
+        raise MeasurementError("the run does not cover two periods after the start")
+    grid = numpy.arange(start + period, time[-1], period / 200)
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum((value[1:] + value[:-1]) * numpy.diff(time) / 2)))
+    area = numpy.interp(grid, time, cumulative) - numpy.interp(grid - period, time, cumulative)
+    means = area / period
+    outside = numpy.abs(means - final) > tolerance * abs(final)
+    if not outside.any():
+        return float(start)
+    last = numpy.flatnonzero(outside)[-1]
+    if last == len(grid) - 1:
+        return math.inf
+    return float(grid[last + 1] - start)
+
+
+def residual_offset(static_difference, chopped_tap, static_tap, gain):
+    """Input-referred residual offset of the chopped loop, in volts, as a magnitude.
+
+    static_difference is the mean over the two static phases of V(EB) - V(EA); the second term is what chopping
+    adds, seen as the shift of the chopped tap voltage from the static mean, referred back through the gain from
+    EB - EA to the tap.
+    """
+    if not gain > 1:
+        raise MeasurementError(f"the gain from the core to the tap is {gain:g}, not a working core")
+    return abs(static_difference + (chopped_tap - static_tap) / gain)
+
+
+def core_current_ratio(r1_voltage, kelvin):
+    """Core current against its design value: the drop on R1 against VT ln 8, which it equals when the loop holds."""
+    return r1_voltage / (BOLTZMANN_OVER_Q * kelvin * math.log(8))
+
+
+def operating(reference, r1_voltage, kelvin, low=1.164, high=1.236, spread=0.3):
+    """Whether the reference started: its output in range and the core current within 30% of design."""
+    return low <= reference <= high and abs(core_current_ratio(r1_voltage, kelvin) - 1) <= spread
+
+
+def box_ppm(temperatures, volts):
+    """Box-method tempco: the spread of the curve over its temperature span and its mean, in ppm/C."""
+    temperatures, volts = numpy.asarray(temperatures, float), numpy.asarray(volts, float)
+    if len(volts) < 2 or len(temperatures) != len(volts):
+        raise MeasurementError("a tempco needs a curve of two points or more")
+    span = temperatures.max() - temperatures.min()
+    return float((volts.max() - volts.min()) / volts.mean() / span * 1e6)
+
+
+def worst_error_pct(volts, nominal=1.2):
+    volts = numpy.asarray(volts, float)
+    if volts.size == 0:
+        raise MeasurementError("no values to take an error from")
+    return float(numpy.abs(volts - nominal).max() / nominal * 100)
+
+
+def rejection_db(gains):
+    """Supply rejection from the small-signal gains VDD to VREF of the static phases, averaged as chopping would."""
+    gain = abs(numpy.mean(numpy.asarray(gains, complex)))
+    if gain == 0:
+        raise MeasurementError("a zero supply gain: the output is not connected")
+    return float(-20 * math.log10(gain))

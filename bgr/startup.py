@@ -1,0 +1,44 @@
+"""Post-processing of the startup bench: prints settle_us."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from bgr import measure
+
+TOLERANCE = 1e-3
+FINAL_AGREEMENT = 2e-4
+PERIODS = 5
+
+
+def figures(wave, kelvin):
+    time, reference = wave["time"], wave["v(vref)"]
+    means = measure.period_means(time, reference, PERIODS)
+    final = means[-1]
+    drop = measure.period_means(time, wave["r1"], 1)[0]
+    run_length = time[-1] * 1e6
+    if not measure.operating(final, drop, kelvin):
+        return {"settle_us": run_length, "final_v": final}
+    if means.max() - means.min() > FINAL_AGREEMENT * abs(final):
+        return {"settle_us": run_length, "final_v": final}
+    settled = measure.settle_time(time, reference, final, TOLERANCE)
+    return {"settle_us": min(settled * 1e6, run_length), "final_v": final}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        wave = measure.read_table(folder / "startup_wave.txt", ["v(vref)", "r1"])
+        found = figures(wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    except measure.MeasurementError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy
+
+from bgr import measure
+
+
+class PeriodMeans(unittest.TestCase):
+    def test_sine_averages_to_its_offset(self):
+        time = numpy.linspace(0, 20e-6, 4001)
+        value = 1.2 + 0.01 * numpy.sin(2 * math.pi * time / 2e-6)
+        means = measure.period_means(time, value, 5)
+        self.assertTrue(numpy.allclose(means, 1.2, atol=1e-9))
+
+    def test_uneven_steps_and_a_square_wave(self):
+        edges = numpy.arange(1, 8) * 1e-6
+        time = numpy.unique(numpy.concatenate((numpy.linspace(0, 8e-6, 37), edges - 1e-13, edges + 1e-13)))
+        value = numpy.where(numpy.floor(time / 1e-6) % 2 == 0, 1.0, 0.0)
+        # high from 0.5 to 1 us and from 2 to 2.5 us
+        self.assertAlmostEqual(measure.window_mean(time, value, 0.5e-6, 2.5e-6), 0.5, places=6)
+        self.assertAlmostEqual(measure.window_mean(time, value, 0.5e-6, 1.5e-6), 0.5, places=6)
+        self.assertAlmostEqual(measure.window_mean(time, value, 0.25e-6, 1.0e-6), 1.0, places=6)
+
+    def test_oldest_first(self):
+        time = numpy.linspace(0, 10e-6, 1001)
+        means = measure.period_means(time, time, 3)
+        self.assertTrue(numpy.allclose(means, [5e-6, 7e-6, 9e-6]))
+
+    def test_window_outside_the_run_fails(self):
+        time = numpy.linspace(0, 3e-6, 100)
+        with self.assertRaises(measure.MeasurementError):
+            measure.period_means(time, time, 2)
+
+
+class PeakToPeak(unittest.TestCase):
+    def test_triangle(self):
+        time = numpy.linspace(0, 4e-6, 4001)
+        phase = (time % 2e-6) / 2e-6
+        value = 1.2 + 0.5e-3 * (2 * numpy.abs(2 * phase - 1) - 1)
+        self.assertAlmostEqual(measure.peak_to_peak(time, value, 1e-6, 4e-6), 1e-3, delta=1e-6)
+
+
+class SettleTime(unittest.TestCase):
+    def expected(self, tau, period, tolerance):
+        return tau * math.log(tau / period * (math.exp(period / tau) - 1) / tolerance)
+
+    def test_rising_exponential(self):
+        tau, period = 20e-6, 2e-6
+        time = numpy.linspace(0, 400e-6, 40001)
+        value = 1.2 * (1 - numpy.exp(-time / tau))
+        found = measure.settle_time(time, value, 1.2, 1e-3)
+        self.assertAlmostEqual(found, self.expected(tau, period, 1e-3), delta=0.5e-6)
+
+    def test_overshoot_counts_like_undershoot(self):
+        tau = 10e-6
+        time = numpy.linspace(0, 300e-6, 30001)
+        rising = measure.settle_time(time, 1.2 * (1 - numpy.exp(-time / tau)), 1.2, 1e-3)
+        falling = measure.settle_time(time, 1.2 * (1 + numpy.exp(-time / tau)), 1.2, 1e-3)
+        self.assertAlmostEqual(rising, falling, delta=0.1e-6)
+        self.assertAlmostEqual(rising, self.expected(tau, 2e-6, 1e-3), delta=0.5e-6)
+
+    def test_never_settles(self):
+        time = numpy.linspace(0, 100e-6, 10001)
+        self.assertEqual(measure.settle_time(time, 1.2 + 0.01 * time / 100e-6, 1.2, 1e-3), math.inf)
+
+    def test_counts_from_the_start(self):
+        time = numpy.linspace(0, 300e-6, 30001)
+        value = numpy.where(time < 50e-6, 0.0, 1.2)
+        self.assertAlmostEqual(measure.settle_time(time, value, 1.2, 1e-3), 52e-6, delta=0.05e-6)
+        self.assertAlmostEqual(measure.settle_time(time, value, 1.2, 1e-3, start=10e-6), 42e-6, delta=0.05e-6)
+
+
+class ResidualOffset(unittest.TestCase):
+    def test_unchopped_offset_in_both_static_phases(self):
+        # 300 uV in both phases moves chopped and static taps alike, and must still be counted
+        self.assertAlmostEqual(measure.residual_offset(300e-6, 1.203, 1.203, 10), 300e-6, places=12)
+
+    def test_injected_charge_seen_only_while_chopping(self):
+        # 8 nA into EB through 26 kOhm: 208 uV at the input, 2.08 mV at the tap for a gain of 10
+        self.assertAlmostEqual(measure.residual_offset(0.0, 1.20208, 1.2, 10), 208e-6, places=9)
+
+    def test_sign_is_a_magnitude(self):
+        self.assertAlmostEqual(measure.residual_offset(-400e-6, 1.2, 1.2, 10), 400e-6, places=12)
+        self.assertAlmostEqual(measure.residual_offset(100e-6, 1.197, 1.2, 10), 200e-6, places=9)
+
+    def test_dead_core_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.residual_offset(0.0, 0.0, 0.0, 0.0)
+
+
+class Operating(unittest.TestCase):
+    def test_design_current(self):
+        kelvin = 300.15
+        self.assertAlmostEqual(measure.core_current_ratio(0.0537732, kelvin), 1.0, places=3)
+        self.assertTrue(measure.operating(1.2, 0.0537732, kelvin))
+
+    def test_dead_or_runaway(self):
+        self.assertFalse(measure.operating(1.2, 0.0, 300.15))
+        self.assertFalse(measure.operating(1.2, 0.08, 300.15))
+        self.assertFalse(measure.operating(0.6, 0.0537, 300.15))
+
+
+class Curves(unittest.TestCase):
+    def test_box(self):
+        temperatures = numpy.linspace(-40, 125, 34)
+        volts = 1.2 + 1e-3 * (temperatures - 42.5) / 82.5
+        self.assertAlmostEqual(measure.box_ppm(temperatures, volts), 2e-3 / 1.2 / 165 * 1e6, places=6)
+
+    def test_worst_error_either_order(self):
+        self.assertAlmostEqual(measure.worst_error_pct([1.188, 1.2102]), 1.0, places=6)
+        self.assertAlmostEqual(measure.worst_error_pct([1.2102, 1.188]), 1.0, places=6)
+        self.assertAlmostEqual(measure.worst_error_pct([1.1988, 1.212]), 1.0, places=6)
+
+    def test_rejection_either_order(self):
+        self.assertAlmostEqual(measure.rejection_db([0.01, 0.01]), 40.0, places=9)
+        self.assertAlmostEqual(measure.rejection_db([0.001, 0.003]), -20 * math.log10(0.002), places=9)
+        self.assertAlmostEqual(measure.rejection_db([0.003, 0.001]), -20 * math.log10(0.002), places=9)
+
+    def test_zero_gain_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.rejection_db([0, 0])
+
+
+class Reading(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def test_printed_values(self):
+        log = self.folder / "run.log"
+        log.write_text("Note: start\nvtap_phase0 = 1.2e+00\nvtap_phase0 = 1.25e+00\ndiff = -3e-4\n")
+        self.assertEqual(measure.read_printed(log, ["vtap_phase0", "diff"]), {"vtap_phase0": 1.25, "diff": -3e-4})
+
+    def test_missing_file_or_name_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_printed(self.folder / "none.log", ["a"])
+        log = self.folder / "run.log"
+        log.write_text("a = 1\n")
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_printed(log, ["a", "b"])
+
+    def test_garbled_value_fails(self):
+        log = self.folder / "run.log"
+        log.write_text("a = nan\n")
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_printed(log, ["a"])
+
+    def test_table(self):
+        table = self.folder / "wave.txt"
+        table.write_text("time v(vref) v(vtap)\n0 1.0 2.0\n1e-6 1.1 2.1\n2e-6 1.2 2.2\n")
+        read = measure.read_table(table, ["v(vtap)"])
+        self.assertTrue(numpy.allclose(read["v(vtap)"], [2.0, 2.1, 2.2]))
+
+    def test_garbled_table_fails(self):
+        table = self.folder / "wave.txt"
+        table.write_text("time v(vref)\n0 1.0\n1e-6 x\n2e-6 1.2\n")
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(table, ["v(vref)"])
+        table.write_text("time v(vref)\n0 1.0\n1e-6 1.1\n2e-6 1.2\n")
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(table, ["v(vtap)"])
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(self.folder / "none.txt", ["v(vref)"])
+
+
+if __name__ == "__main__":
+    unittest.main()
