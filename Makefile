@@ -1,13 +1,14 @@
-# Gate netlists for the analog benches
+# Build, tests and sign-off of the bandgap reference
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 YOSYS ?= yosys
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all
+.PHONY: all test unit signoff chop clean
 
 all: build/chopgen.spice
 
@@ -18,3 +19,20 @@ build/chopgen.json: rtl/chopgen.sv scripts/chopgen.tcl
 
 build/chopgen.spice: build/chopgen.json bgr/gate_netlist.py
 	$(PYTHON) bgr/gate_netlist.py --top chopgen -o $@ $<
+
+# the whole circuit chopping at typical: Vref, ripple, residual offset and supply current
+chop: all
+	signoff sim signoff/bandgap.toml chop --corner tt --samples 0
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all unit signoff
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf build

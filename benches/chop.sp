@@ -37,7 +37,7 @@ cload VREF 0 2p
 .ic v(xtop.gate)={gate_start}
 
 .control
-save v(vref) v(xtop.vtap) v(xtop.ea) v(xtop.eb) v(xtop.xcore.e2) v(xtop.xcore.e3) v(xtop.gate) i(vdd)
+save v(vref) v(xtop.vtap) v(xtop.ea) v(xtop.eb) v(xtop.xcore.e2) v(xtop.xcore.e3) v(xtop.gate) v(xtop.pi1) i(vdd)
 
 * static phase 1, then phase 2, reset held low
 op
@@ -71,7 +71,7 @@ tran 20n 100u 80u 100n
 * the last ten chop periods, on an even 20 ns grid
 set wr_singlescale
 set wr_vecnames
-linearize v(vref) v(xtop.vtap) v(xtop.ea) v(xtop.eb) i(vdd)
-wrdata chop_wave.txt v(vref) v(xtop.vtap) v(xtop.ea) v(xtop.eb) i(vdd)
+linearize v(vref) v(xtop.vtap) v(xtop.ea) v(xtop.eb) v(xtop.pi1) i(vdd)
+wrdata chop_wave.txt v(vref) v(xtop.vtap) v(xtop.ea) v(xtop.eb) v(xtop.pi1) i(vdd)
 .endc
 .end

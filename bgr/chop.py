@@ -13,10 +13,11 @@ SETTLED_VOLTS = 20e-6
 PERIODS = 5
 
 
-def figures(printed, wave, kelvin):
+def figures(printed, wave, kelvin, supply):
     """The bench's figures from its printed static points and its recorded chopped waveform."""
     static = {name: (printed[f"{name}_phase0"] + printed[f"{name}_phase1"]) / 2 for name in STATIC}
     time = wave["time"]
+    measure.check_chopping(time, wave["v(xtop.pi1)"], supply)
     tap_means = measure.period_means(time, wave["v(xtop.vtap)"], PERIODS)
     spread = tap_means.max() - tap_means.min()
     if spread > SETTLED_VOLTS:
@@ -36,7 +37,7 @@ def figures(printed, wave, kelvin):
         "ripple_mvpp": measure.peak_to_peak(time, wave["v(vref)"], *window) * 1e3,
         "offset_uv": offset * 1e6,
         "idd_ua": -numpy.mean(measure.period_means(time, wave["i(vdd)"], PERIODS)) * 1e6,
-        "gain": gain,
+        "tap_gain": gain,
     }
 
 
@@ -45,8 +46,8 @@ def main():
     names = [f"{name}_phase{phase}" for phase in (0, 1) for name in STATIC]
     try:
         printed = measure.read_printed(folder / "run.log", names)
-        wave = measure.read_table(folder / "chop_wave.txt", ["v(vref)", "v(xtop.vtap)", "i(vdd)"])
-        found = figures(printed, wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        wave = measure.read_table(folder / "chop_wave.txt", ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.pi1)"])
+        found = figures(printed, wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
     except measure.MeasurementError as error:
         print(f"chop: {error}", file=sys.stderr)
         return 1

@@ -59,6 +59,28 @@ def read_table(path, names):
     return table
 
 
+def read_raw(path):
+    """{variable: value} of a one-point ASCII rawfile, as ngspice writes a noise summary."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    head, separator, values = text.partition("\nValues:\n")
+    variables = re.search(r"(?ms)^Variables:\n(.*)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    if not separator or not variables or not points or points[1] != "1":
+        raise MeasurementError(f"{path} is not a one-point ASCII rawfile")
+    names = [line.split()[1] for line in variables[1].splitlines() if line.strip()]
+    words = values.split()
+    if not words or words[0] != "0" or len(words) != len(names) + 1:
+        raise MeasurementError(f"{path} holds {len(words) - 1} values for {len(names)} variables")
+    try:
+        numbers = [float(word) for word in words[1:]]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return dict(zip(names, numbers))
+
+
 def window_mean(time, value, start, end):
     """Time average over [start, end], on a scale that need not be uniform."""
     if not time[0] <= start < end <= time[-1]:
@@ -74,6 +96,30 @@ def period_means(time, value, count, period=CHOP_PERIOD, end=None):
     end = time[-1] if end is None else end
     return numpy.array([window_mean(time, value, end - (count - index) * period, end - (count - index - 1) * period)
                         for index in range(count)])
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value crosses threshold upwards, interpolated between samples."""
+    below = value < threshold
+    index = numpy.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def check_chopping(time, phase, supply, period=CHOP_PERIOD, tolerance=0.01):
+    """Fail unless the phase signal rose once every chop period over the record.
+
+    ngspice can step over a flip-flop's internal transition and drop a count of the divider, so every
+    transient that relies on chopping checks its phase before its figures are taken.
+    """
+    edges = rising_edges(time, phase, supply / 2)
+    expected = int((time[-1] - time[0]) / period)
+    spacing = numpy.diff(edges)
+    if len(edges) < max(expected, 2) or numpy.any(numpy.abs(spacing - period) > tolerance * period):
+        found = ", ".join(f"{value * 1e6:.3f}" for value in spacing[:8])
+        raise MeasurementError(f"the input phase did not rise every {period * 1e6:g} us: {len(edges)} edges in "
+                               f"{(time[-1] - time[0]) * 1e6:.1f} us, spaced {found or 'never'} us")
+    return float(numpy.mean(spacing))
 
 
 def peak_to_peak(time, value, start, end):

@@ -13,8 +13,10 @@ FINAL_AGREEMENT = 2e-4
 PERIODS = 5
 
 
-def figures(wave, kelvin):
+def figures(wave, kelvin, supply):
     time, reference = wave["time"], wave["v(vref)"]
+    tail = time >= time[-1] - 10 * measure.CHOP_PERIOD
+    measure.check_chopping(time[tail], wave["v(xtop.pi1)"][tail], supply)
     means = measure.period_means(time, reference, PERIODS)
     final = means[-1]
     drop = measure.period_means(time, wave["r1"], 1)[0]
@@ -30,8 +32,8 @@ def figures(wave, kelvin):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        wave = measure.read_table(folder / "startup_wave.txt", ["v(vref)", "r1"])
-        found = figures(wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        wave = measure.read_table(folder / "startup_wave.txt", ["v(vref)", "r1", "v(xtop.pi1)"])
+        found = figures(wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
     except measure.MeasurementError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

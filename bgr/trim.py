@@ -10,9 +10,9 @@ import numpy
 from bgr import measure, ngspice
 
 NOMINAL = 1.200
-# The typical curve peaks above the middle of its box, so we trim it that far above 1.200 V to centre the box
-# on 1.200 V. Taken from the typical trim run (schematic, tt).
-TARGET_OFFSET = 0.0
+# The typical curve peaks near 35 C, 3.1 mV above the middle of its box, so we trim that far above 1.200 V to
+# centre the box on 1.200 V. Taken from the trim bench at tt on the schematic (centre_offset_mv).
+TARGET_OFFSET = 3.1e-3
 TARGET = NOMINAL + TARGET_OFFSET
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
@@ -37,11 +37,13 @@ def tap_node(code):
 
 def tap_deck():
     lines = ngspice.inputs(code=CENTRE)
-    lines += [f".param supply={TRIM_SUPPLY} phase_select=0", ".control", f"option temp={TRIM_TEMPERATURE:g}"]
+    # Both phases in one sweep of PHASE, so the second point starts from the first one's solution: a fresh
+    # operating point can throw res_xhigh_po's body out of range.
+    lines += [f".param supply={TRIM_SUPPLY} phase_select=0", ".control", f"option temp={TRIM_TEMPERATURE:g}",
+              f"dc vphase 0 {TRIM_SUPPLY} {TRIM_SUPPLY}"]
     for phase in (0, 1):
-        lines += [f"alter vphase dc={phase * TRIM_SUPPLY}", "op"]
-        lines += [f"let tap{code}_phase{phase} = v({tap_node(code)})" for code in range(CODES)]
-        lines += [f"let r1_phase{phase} = v(xtop.eb) - v(xtop.xcore.e2)"]
+        lines += [f"let tap{code}_phase{phase} = v({tap_node(code)})[{phase}]" for code in range(CODES)]
+        lines += [f"let r1_phase{phase} = v(xtop.eb)[{phase}] - v(xtop.xcore.e2)[{phase}]"]
         lines += [f"print {' '.join(f'tap{code}_phase{phase}' for code in range(CODES))} r1_phase{phase}"]
     return lines + [".endc"]
 

@@ -20,17 +20,26 @@ module chopgen (
   output logic BYPASS_N
 );
 
-  // Output phases 3.4 ns (fast_hot) to 4.7 ns (tt) behind the input phases
-  localparam int LagCells = 12;
+  // Output phases 3.8 ns (fast_hot) to 9.7 ns (slow_cold) behind the input phases.
+  // Delays use clkdlybuf4s50_1 because the ss model of the 0.42/0.5 um pfet in
+  // dlygate4sd3_1 leaks about 0.65 uA a cell at 125 C.
+  localparam int LagCells = 15;
 
+  logic       clock;
   logic [1:0] divider;
   logic [5:0] wraps;
   logic       bypass_done;
   logic       phase_select;
   logic [LagCells:0] lag;
 
+  // Clock buffer
+  // The flops take CLK through a buffer, so they see a sharp edge rather than
+  // the pin's 2 ns ramp. Without it ngspice at a 1 ns step let the divider skip
+  // counts at fast_hot.
+  (* keep *) sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(CLK), .X(clock));
+
   // Divider
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge clock or negedge RST_N) begin
     if (!RST_N) divider <= '0;
     else        divider <= divider + 2'd1;
   end
@@ -38,7 +47,7 @@ module chopgen (
   // Bypass release
   // The divider wraps at edge 128 after reset, a phase edge, so we count 32 wraps
   // and release on the next edge, which falls in the middle of phase 1.
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge clock or negedge RST_N) begin
     if (!RST_N) begin
       wraps       <= '0;
       bypass_done <= 1'b0;
@@ -65,7 +74,7 @@ module chopgen (
   // Output phase lag
   assign lag[0] = phase_select;
   for (genvar i = 0; i < LagCells; i++) begin : lag_chain
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(lag[i]), .X(lag[i + 1]));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(lag[i]), .X(lag[i + 1]));
   end
 
   // Output phases
@@ -88,8 +97,8 @@ module chopgen_phases (
   output logic phase2_n
 );
 
-  // Dead time 2.3 ns (fast_hot) to 3.4 ns (slow_cold)
-  localparam int DeadCells = 6;
+  // Dead time 2.3 ns (fast_hot) to 4.9 ns (slow_cold)
+  localparam int DeadCells = 7;
 
   logic select_n;
   logic first;
@@ -117,8 +126,8 @@ module chopgen_phases (
   assign first_feedback[0]  = phase1;
   assign second_feedback[0] = phase2;
   for (genvar i = 0; i < DeadCells; i++) begin : dead_time
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 first_cell (.A(first_feedback[i]), .X(first_feedback[i + 1]));
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 second_cell (.A(second_feedback[i]), .X(second_feedback[i + 1]));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 first_cell (.A(first_feedback[i]), .X(first_feedback[i + 1]));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 second_cell (.A(second_feedback[i]), .X(second_feedback[i + 1]));
   end
 
 endmodule

@@ -4,7 +4,7 @@ import unittest
 
 import numpy
 
-from bgr import chop, measure, psrr, startup, stability, trim
+from bgr import chop, measure, noise, psrr, startup, stability, trim
 
 KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
@@ -15,7 +15,8 @@ def chop_wave(tap, reference, ripple=0.0, current=35e-6, drift=0.0):
     phase = (time % 2e-6) / 2e-6
     triangle = ripple * (2 * numpy.abs(2 * phase - 1) - 1) / 2
     return {"time": time, "v(xtop.vtap)": tap + 10 * triangle + drift * (time - 80e-6) / 20e-6,
-            "v(vref)": reference + triangle, "i(vdd)": numpy.full_like(time, -current)}
+            "v(vref)": reference + triangle, "i(vdd)": numpy.full_like(time, -current),
+            "v(xtop.pi1)": numpy.where(phase < 0.5, 1.8, 0.0)}
 
 
 def static(tap, difference, gain=10.0):
@@ -29,7 +30,7 @@ def static(tap, difference, gain=10.0):
 
 class Chop(unittest.TestCase):
     def test_known_figures(self):
-        found = chop.figures(static(1.2, 300e-6), chop_wave(1.2021, 1.2021, ripple=0.4e-3, current=35e-6), KELVIN)
+        found = chop.figures(static(1.2, 300e-6), chop_wave(1.2021, 1.2021, ripple=0.4e-3, current=35e-6), KELVIN, 1.8)
         self.assertAlmostEqual(found["vref_v"], 1.2021, places=6)
         self.assertAlmostEqual(found["dc_gap_mv"], 2.1, places=3)
         self.assertAlmostEqual(found["ripple_mvpp"], 0.4, delta=0.01)
@@ -38,19 +39,19 @@ class Chop(unittest.TestCase):
         self.assertAlmostEqual(found["idd_ua"], 35, places=6)
 
     def test_offset_signs_add(self):
-        found = chop.figures(static(1.2, 300e-6), chop_wave(1.197, 1.197), KELVIN)
+        found = chop.figures(static(1.2, 300e-6), chop_wave(1.197, 1.197), KELVIN, 1.8)
         self.assertAlmostEqual(found["offset_uv"], 0, delta=0.5)
-        found = chop.figures(static(1.2, -300e-6), chop_wave(1.197, 1.197), KELVIN)
+        found = chop.figures(static(1.2, -300e-6), chop_wave(1.197, 1.197), KELVIN, 1.8)
         self.assertAlmostEqual(found["offset_uv"], 600, delta=0.5)
 
     def test_unsettled_run_fails(self):
         with self.assertRaises(measure.MeasurementError):
-            chop.figures(static(1.2, 0), chop_wave(1.2, 1.2, drift=200e-6), KELVIN)
+            chop.figures(static(1.2, 0), chop_wave(1.2, 1.2, drift=200e-6), KELVIN, 1.8)
 
     def test_dead_reference_fails_every_figure(self):
         printed = static(0.0, 0.0)
         printed |= {"r1_phase0": 0.0, "r1_phase1": 0.0}
-        found = chop.figures(printed, chop_wave(0.0, 0.0, current=1e-6), KELVIN)
+        found = chop.figures(printed, chop_wave(0.0, 0.0, current=1e-6), KELVIN, 1.8)
         self.assertGreater(found["offset_uv"], 200)
         self.assertGreater(found["ripple_mvpp"], 1)
         self.assertGreater(found["dc_gap_mv"], 1.2)
@@ -60,20 +61,21 @@ class Startup(unittest.TestCase):
     def wave(self, final=1.2, tau=20e-6, delay=60e-6, drop=DROP):
         time = numpy.linspace(0, 250e-6, 25001)
         reference = numpy.where(time < delay, 0.0, final * (1 - numpy.exp(-(time - delay) / tau)))
-        return {"time": time, "v(vref)": reference, "r1": numpy.full_like(time, drop)}
+        return {"time": time, "v(vref)": reference, "r1": numpy.full_like(time, drop),
+                "v(xtop.pi1)": numpy.where((time % 2e-6) < 1e-6, 1.8, 0.0)}
 
     def test_known_settling(self):
         tau, period = 10e-6, 2e-6
         expected = 60e-6 + tau * math.log(tau / period * (math.exp(period / tau) - 1) / 1e-3)
-        found = startup.figures(self.wave(tau=tau), KELVIN)
+        found = startup.figures(self.wave(tau=tau), KELVIN, 1.8)
         self.assertAlmostEqual(found["settle_us"], expected * 1e6, delta=0.5)
 
     def test_slow_tail_is_the_run_length(self):
-        found = startup.figures(self.wave(tau=60e-6), KELVIN)
+        found = startup.figures(self.wave(tau=60e-6), KELVIN, 1.8)
         self.assertEqual(found["settle_us"], 250)
 
     def test_dead_core_is_the_run_length(self):
-        found = startup.figures(self.wave(final=1.2, drop=0.0), KELVIN)
+        found = startup.figures(self.wave(final=1.2, drop=0.0), KELVIN, 1.8)
         self.assertEqual(found["settle_us"], 250)
 
 
@@ -135,6 +137,28 @@ class Stability(unittest.TestCase):
         self.assertIn("vprobe GATE GATE_AMP", probed)
         with self.assertRaises(measure.MeasurementError):
             stability.probed_top(text.replace("xamp", "xother"))
+
+
+class Noise(unittest.TestCase):
+    def integrated(self, pair=(3e-6, 4e-6)):
+        found = {"v(onoise_total)": 13e-6, "v(onoise_total.m.xtop.xcore.xq1_0.qpnp.1overf)": 11e-6}
+        for index, value in enumerate(pair):
+            found[f"v(onoise_total.m.xtop.xamp.xpair_p{index}.msky130_fd_pr__pfet_01v8_lvt.1overf)"] = value
+            found[f"v(onoise_total.m.xtop.xamp.xpair_p{index}.msky130_fd_pr__pfet_01v8_lvt.id)"] = value
+        return found
+
+    def test_pair_flicker_taken_out_in_quadrature(self):
+        found = noise.figures({"vref_phase0": 1.2, "r1_phase0": DROP}, self.integrated(), KELVIN)
+        self.assertAlmostEqual(found["pair_flicker_uvrms"], 5.0, places=9)
+        self.assertAlmostEqual(found["uvrms"], 12.0, places=9)
+
+    def test_missing_pair_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            noise.figures({"vref_phase0": 1.2, "r1_phase0": DROP}, self.integrated(pair=()), KELVIN)
+
+    def test_dead_reference_fails(self):
+        found = noise.figures({"vref_phase0": 0.0, "r1_phase0": 0.0}, self.integrated(), KELVIN)
+        self.assertGreater(found["uvrms"], 20)
 
 
 class Trim(unittest.TestCase):

@@ -43,6 +43,31 @@ class PeakToPeak(unittest.TestCase):
         self.assertAlmostEqual(measure.peak_to_peak(time, value, 1e-6, 4e-6), 1e-3, delta=1e-6)
 
 
+class Chopping(unittest.TestCase):
+    def phase(self, period=2e-6, drop=None):
+        time = numpy.linspace(80e-6, 100e-6, 20001)
+        value = numpy.where((time % period) < period / 2, 1.8, 0.0)
+        if drop is not None:
+            value[(time > drop) & (time < drop + period)] = 0.0
+        return time, value
+
+    def test_500_khz(self):
+        self.assertAlmostEqual(measure.check_chopping(*self.phase(), 1.8), 2e-6, delta=1e-9)
+
+    def test_slow_or_missed_counts_fail(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.check_chopping(*self.phase(period=3e-6), 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            measure.check_chopping(*self.phase(drop=89.5e-6), 1.8)
+        time, value = self.phase()
+        with self.assertRaises(measure.MeasurementError):
+            measure.check_chopping(time, numpy.zeros_like(value), 1.8)
+
+    def test_edges_interpolated(self):
+        time = numpy.array([0.0, 1.0, 2.0, 3.0])
+        self.assertTrue(numpy.allclose(measure.rising_edges(time, numpy.array([0.0, 1.0, 0.0, 1.0]), 0.25), [0.25, 2.25]))
+
+
 class SettleTime(unittest.TestCase):
     def expected(self, tau, period, tolerance):
         return tau * math.log(tau / period * (math.exp(period / tau) - 1) / tolerance)
@@ -152,6 +177,17 @@ class Reading(unittest.TestCase):
         table.write_text("time v(vref) v(vtap)\n0 1.0 2.0\n1e-6 1.1 2.1\n2e-6 1.2 2.2\n")
         read = measure.read_table(table, ["v(vtap)"])
         self.assertTrue(numpy.allclose(read["v(vtap)"], [2.0, 2.1, 2.2]))
+
+    def test_raw(self):
+        raw = self.folder / "noise.raw"
+        raw.write_text("Title: t\nPlotname: Integrated Noise\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+                       "\t0\tv(onoise_total)\tvoltage\n\t1\tv(inoise_total)\tvoltage\nValues:\n 0\t8.5e-05\n\t3.7e-02\n")
+        self.assertEqual(measure.read_raw(raw), {"v(onoise_total)": 8.5e-05, "v(inoise_total)": 3.7e-02})
+        raw.write_text(raw.read_text().replace("\t3.7e-02\n", ""))
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_raw(raw)
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_raw(self.folder / "none.raw")
 
     def test_garbled_table_fails(self):
         table = self.folder / "wave.txt"

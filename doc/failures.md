@@ -1,0 +1,62 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+## Core and mirror
+
+- **Q2 was one unit in a tuning run.** The kit's pnp subcircuit takes `mult` only in its mismatch terms, so
+  `mult=16` gave one unit and the 1:8 ratio came out inverted. Every unit is now its own instance.
+- **A regular pfet mirror left no room for the amplifier.** pfet_01v8 at L = 8 um needs a VSG of 1.26 V at
+  slow_cold, which puts GATE at 0.36 V. The mirror uses pfet_01v8_lvt (VSG 0.8 V there).
+- **No model for the start-up pull-up.** pfet_01v8 has no bin above L = 20 um, and ngspice stopped with
+  "could not find a valid modelname" for L = 40 um. It is now two L = 20 um devices in series.
+- **The centre code sat 2.5% high, and the flat curve at code 22.** The first values of R2 and Rs came from
+  a tuning run with an ideal amplifier and a trim string without temperature coefficient. Retuned on the
+  whole circuit: Rs from 180 to 120 units (the flat code's voltage fell from 1.217 V to about 1.202 V) and
+  R2 from 38 to 36 units.
+- **Loop unity-gain frequency 29 kHz at tt and 20 kHz at slow_cold.** C_GATE of 90 pF was sized for a
+  pair transconductance that the amplifier does not reach. C_GATE is now 45 pF (54 kHz at tt).
+
+## Amplifier
+
+- **PMOS cascode in triode.** The first cascode-gate diode (lvt 0.42/8) was far too dense. A wider diode
+  fixed it.
+- **Output-side cascode in triode at fast_hot.** A strong-inversion bias diode's overdrive about doubles
+  from slow_cold to fast_hot, while only 0.45 V is left under GATE there. The diode was retuned and the
+  cascodes widened to 32/4.
+- **Pair in triode at fast_hot, 56 dB of gain.** The NMOS cascode diode put the folding nodes at 0.51 V
+  while the lvt common source sits near 0.6 V at ff and 125 C. A 0.6/8 diode puts them at 0.18 to 0.33 V.
+- **Gain only 76 to 78 dB.** lvt devices have little output resistance at low VDS. The pair went to L = 2 um,
+  the NMOS cascodes to 8/8 and the PMOS cascodes and loads to regular-threshold devices.
+- **Folding and mirror poles at 4.3 and 2.5 MHz.** The cascode branches ran at 0.4 uA while the pair's drain
+  junction loads the folding node. The sinks were raised to 6/8 of I_u and the loads narrowed.
+- **The pair runs at an inversion coefficient near 0.45, not 0.1.** With this lvt model's slope factor of
+  1.47, IC 0.1 at 1 uA needs W/L near 450 a side, and that drain capacitance pulls the folding pole under
+  5 MHz. The pair runs 1.5 uA a side at W/L 160 (gm 32 uS).
+- **A latched state with GATE low.** With GATE near 0.2 V the core current runs away while the amplifier's
+  PMOS side saturates, so the amplifier pulls GATE further down. ngspice's operating point lands there at
+  tt, 1.62 V and -40 C. The start-up's pull-down was weakened to about 15 uA so that it cannot drive GATE
+  into that region; removing the state itself is the next entry.
+
+## Trim and filter
+
+- **Leakage through R2.** With the switch tree's n-well on VDD the diffusions added 1.6 nA to R2's current
+  at fast_hot, 0.28 mV at VTAP. The tree's well is tied to OTOP, which keeps the leakage in the string.
+- **Slow start-up at slow_cold.** Regular pfet switches (threshold near 1 V at ss and -40 C) nearly turned
+  off while VTAP was below 1 V during start-up. The tree and the bypass use pfet_01v8_lvt.
+- **False operating point of the filter.** With the bypass well on VTAP, Newton settled at ff and -40 C
+  with VREF near -520 kV: res_xhigh_po's body has negative resistance above about 220 V a unit. The bypass
+  well is back on VDD.
+- **res_xhigh_po overflows in the first Newton steps.** From an all-zero guess the body's expression
+  prints `Error: ... out of range for ^`, which voids a run, although ngspice recovers. Every bench sets
+  nodesets of 1.2 V on the filter's nodes, and the trim bench's temperature sweeps skip the direct Newton
+  step (`option noopiter`), because ngspice solves every temperature point from the junctions' initial
+  guess.
+
+## Benches
+
+- **The loop settled in the wrong state in a scratch bench.** A nodeset on GATE alone let the slow_cold
+  operating point converge with the pair cut off. The chop bench starts its transient from the mean of the
+  two static points, with GATE set by `.ic`.
+- **A node's current was not found.** A voltage source inside a subcircuit is `v.xtop.vprobe` to ngspice,
+  so `i(xtop.vprobe)` failed in the stability bench.
