@@ -18,7 +18,8 @@ TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
 CODES = 32
-TEMPERATURE_STEP = 15
+# The box is taken at 1.8 V on a 15 C grid; the supply corners, which only add their offset, on a 33 C grid.
+TEMPERATURE_STEPS = {1.62: 33, 1.8: 15, 1.98: 33}
 CENTRE = 16
 
 
@@ -60,7 +61,7 @@ def sweep_deck(code):
             lines += [f"alter vdd dc={supply}", f"alter vphase dc={phase * supply}"]
             for bit in range(5):
                 lines.append(f"alter vtrim{bit} dc={supply * ((code >> bit) & 1)}")
-            lines += [f"dc temp -40 125 {TEMPERATURE_STEP:g}", "let r1 = v(xtop.eb) - v(xtop.xcore.e2)", f"wrdata {name}.txt v(vref) r1"]
+            lines += [f"dc temp -40 125 {TEMPERATURE_STEPS[supply]:g}", "let r1 = v(xtop.eb) - v(xtop.xcore.e2)", f"wrdata {name}.txt v(vref) r1"]
     return lines + [".endc"]
 
 

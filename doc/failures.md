@@ -33,10 +33,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The pair runs at an inversion coefficient near 0.45, not 0.1.** With this lvt model's slope factor of
   1.47, IC 0.1 at 1 uA needs W/L near 450 a side, and that drain capacitance pulls the folding pole under
   5 MHz. The pair runs 1.5 uA a side at W/L 160 (gm 32 uS).
-- **A latched state with GATE low.** With GATE near 0.2 V the core current runs away while the amplifier's
-  PMOS side saturates, so the amplifier pulls GATE further down. ngspice's operating point lands there at
-  tt, 1.62 V and -40 C. The start-up's pull-down was weakened to about 15 uA so that it cannot drive GATE
-  into that region; removing the state itself is the next entry.
+- **A latched state with GATE low.** With GATE near 0.2 V the core current runs away (40 to 400 uA) while
+  the amplifier's tail and PMOS side run out of headroom and its IBIAS sinks keep growing, so it pulls GATE
+  further down. ngspice's operating point landed there at tt, 1.62 V and -40 C, and a trim sweep read
+  1.56 V. The start-up's pull-down was weakened to about 15 uA so that it stops near the working point, and
+  an over-current guard in the start-up (I_u / 64 against a copy of the weak pull-up, tripping at about
+  10 uA at slow_cold) pulls GATE up. The trim sweep at tt is smooth since.
 
 ## Trim and filter
 
@@ -53,6 +55,18 @@ Each entry is a failure met while building the first cut, with its cause and the
   step (`option noopiter`), because ngspice solves every temperature point from the junctions' initial
   guess.
 
+## Phase generator
+
+- **Icarus refused an instance named `cell`,** a reserved word of Verilog-2001 configurations, which Yosys
+  accepted. Renamed to `delay`.
+- **Dead time too short.** Four dlygate4sd3_1 a feedback path gave 1.7 ns at fast_hot. The chains were
+  lengthened to seven clkdlybuf4s50_1 (2.3 ns at fast_hot).
+- **Leaky delay cell.** In the ss model the hvt pfet of dlygate4sd3_1 leaks 18 nA a device at -40 C and
+  0.66 uA at 125 C, and the generator drew 24 uA at ss and 125 C. clkdlybuf4s50_1 brought it to 1.3 uA.
+- **Skipped counts.** The divider's flip-flops skipped counts in ngspice at fast_hot even with a tight time
+  step, until a clkbuf_2 gave them a sharp clock edge. This is taken as a simulator effect (the Liberty
+  hold time at slow clock edges is about zero), and the buffer as cheap insurance.
+
 ## Benches
 
 - **The loop settled in the wrong state in a scratch bench.** A nodeset on GATE alone let the slow_cold
@@ -60,3 +74,13 @@ Each entry is a failure met while building the first cut, with its cause and the
   two static points, with GATE set by `.ic`.
 - **A node's current was not found.** A voltage source inside a subcircuit is `v.xtop.vprobe` to ngspice,
   so `i(xtop.vprobe)` failed in the stability bench.
+- **The chop bench's divider missed clock edges.** At ngspice's default truncation tolerance and a 100 ns
+  maximum step, PI1 rose once in 20 us instead of ten times, so the early chop figures (a ripple of 7 uV,
+  for example) were taken from a chopper that hardly chopped. A tolerance of `trtol=4` gives a 2.000 us
+  period, but 20 us of the whole circuit then take about 4 minutes, so a chop run takes about 20 minutes
+  and a startup run about 50. The chop and startup posts now check that PI1 rose every 2 us over their
+  record and fail the run otherwise. The benches keep the fast settings until the generator and the
+  benches are reworked for a shorter run, and their rows stand on the pending list.
+- **res_xhigh_po overflowed in mismatch samples despite the nodesets.** A 1e14 ohm shunt on every node
+  (`rshunt`, in the configuration's spice options) keeps the matrix regular; it moved VTAP by 1 uV in a
+  sample at tt, where 1e13 ohm moved it by 14 uV and 1e10 ohm gave a false point.
