@@ -23,7 +23,8 @@ schematic shows today, from the runs named in the README's results table.
      - Output chopper between the folding nodes and the NMOS cascode sources, and a load chopper on the
        output phases at the PMOS cascode sources. Only the cascodes stay outside the choppers.
      - chop ``offset_uv`` over 20 samples
-     - Built. The 20-sample figure is in the README.
+     - Built. The chop runs fail their chop-period check (the divider drops counts at the bench's time
+       step), so no offset over samples is measured yet.
    * - 2
      - Settling was budgeted at nominal R and C. At slow_cold the filter's time constant is 20.5 us, and
        0.1% alone takes 142 us of the 200 us.
@@ -31,7 +32,8 @@ schematic shows today, from the runs named in the README's results table.
      - The generator bypasses the filter while RST_N is low and for 128 clocks after, and opens the bypass
        in the middle of a half-period. Loop unity-gain frequency 40 to 80 kHz. The start-up pulls GATE low.
      - startup ``settle_us`` at the three corners; stability prints the unity-gain frequency
-     - Built.
+     - Built. Unity-gain frequency 54 kHz at tt and 73 kHz at fast_hot; the startup runs fail their
+       chop-period check like the chop runs.
    * - 3
      - The kit's pnp model has NF(T) and IKF(T) terms that the zero-TC argument left out; the small
        W0p68L0p68 unit alone gives about 50 ppm/C.
@@ -52,7 +54,7 @@ schematic shows today, from the runs named in the README's results table.
      - Risk to vref_trimmed and chopped_matches_dc
      - A 17.7 kOhm res_high_po (four R_U units, no DC current) between EA and its chopper switches.
      - chop ``offset_uv`` and ``dc_gap_mv``
-     - Built. Runs at other temperatures and supplies are not made yet.
+     - Built. No valid chopped run yet; runs at other temperatures and supplies are not made.
    * - 6
      - A reference that never started is flat, settled and supply-independent, so settle and psrr_dc pass
        on a dead circuit.
@@ -76,7 +78,7 @@ schematic shows today, from the runs named in the README's results table.
      - The transient starts with GATE at the mean of the two static points, and the bench fails when the
        last five chop averages of VTAP differ by more than 20 uV.
      - chop over 20 samples
-     - Built.
+     - Built. A post check that PI1 rose every 2 us was added after the divider was found to drop counts.
    * - 9
      - CI time counted one run per bench; the chop bench runs 23 times.
      - Cost, time-outs

@@ -7,7 +7,8 @@ of the band and one trim holds over temperature. A 5-bit tap on the output resis
 removes the chopper ripple before the 2 pF load. There is no output buffer.
 
 This is a first cut: every block is transistors and simulated together with the phase generator's standard
-cells, and every figure below comes from the schematic. Nothing is drawn yet.
+cells, and every figure below comes from the schematic. Nothing is drawn yet, and the model, the logic's own
+benches and its OpenROAD flow are not built (signoff/pending lists them).
 
 ## Block diagram
 
@@ -57,7 +58,29 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, in runs of commit 40e06a9: the trim figures from `signoff run`
+(whole, not finished in this session), the others from `signoff sim signoff/bandgap.toml BENCH --corner C`.
+No chopped figure is valid yet, because the chop and startup transients drop counts of the divider at the
+benches' time step (doc/failures.md); their runs now fail a chop-period check instead of printing figures.
+Every unmet row stands in signoff/pending.
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| tempco_box | at most 50 ppm/C | 29.9 ppm/C, code 18 | tt |
+| vref_trimmed | at most 1.0% | 0.48% at tt; no valid figure at fast_hot, where ops land on false points of the filter | all three |
+| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | not measured: samples 2 and 5 landed on false operating points, samples 1 and 3 stopped on ngspice errors in their operating points | tt |
+| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.19% at the centre code, no spread yet | tt |
+| offset_residual (offset_uv, 20 samples) | at most 200 uV | not measured (chop-period check fails) | tt |
+| ripple, ripple_mismatch | at most 1 mVpp | not measured (chop-period check fails) | all, tt samples |
+| supply_current | at most 60 uA | not measured (chop-period check fails) | tt |
+| vref_chopped | 1.164 to 1.236 V | not measured (chop-period check fails); static Vref at the centre code is 1.1977 V | all three |
+| chopped_matches_dc | at most 1.2 mV | not measured (chop-period check fails) | tt |
+| psrr_dc | at least 45 dB | 46.8 dB (52.7 dB at tt) | slow_cold |
+| settle | at most 200 us | not measured (chop-period check fails) | all three |
+| startup_slow_ramp | 1.164 to 1.236 V | 1.1977 V at tt, 1.1931 V at slow_cold, -1601 V at fast_hot (false state of the filter resistor) | all three |
+| loop_phase_margin | at least 45 deg | 87.8 deg at 54.2 kHz (tt), 88.0 deg at 38.4 kHz (slow_cold); 87.0 deg at 72.6 kHz at fast_hot, printed as 0 because the operating point puts VREF on a false point | all three |
+| noise_0p1_10hz (stretch) | at most 20 uVrms | 85.9 uVrms, of which the pair's flicker is 9.6 uVrms (an estimate from .noise in static phase 1) | tt |
+| model_agreement, logic and flow rows | | not built | |
 
 ## Commands
 
@@ -78,7 +101,7 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
-| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.62, 1.8 and 1.98 V | box_ppm, err_pct, untrimmed_pct, code |
+| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V | box_ppm, err_pct, untrimmed_pct, code |
 | chop | deck and post | static operating points in both phases, then 100 us of chopping from their mean, figures from the last chop periods | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua |
 | startup | deck and post | 10 us ramp from 0 V, clock running, RST_N released 50 us after the ramp | settle_us |
 | slowramp | deck | 1 ms ramp, clock held, chopper static | vref_v |
@@ -92,4 +115,22 @@ phases. The residual offset `offset_uv` is the magnitude of the static-phase mea
 shift of the chopped tap voltage from its static mean, referred back through the gain from EB - EA to the
 tap, so that an offset which sits in both static phases and one that only chopping adds both count.
 
-BENCH_TIMES
+## Run times
+
+The chop bench's transient takes about 3.5 s of one core for each 2 us chop period at the settings that it
+uses now, and about 25 s at the tighter truncation tolerance (`trtol=4`) that the divider needs to count
+correctly in ngspice (doc/failures.md).
+
+| Bench | One run at tt, alone on a core |
+|---|---|
+| chop (100 us) | 3 min |
+| startup (250 us) | 6.5 min |
+| trim (72 operating points, before the supply corners went to a 33 C grid) | 6.8 min |
+| stability | 16 s |
+| psrr | 10 s |
+| slowramp | 19 s |
+| noise | 20 s |
+
+A whole `signoff run` runs trim and chop 23 times each and startup three times. The first whole run shared
+the 8 cores with other simulations, where a trim run took 8 to 20 minutes, and it had not finished when this
+cut was committed, so the CI time on 8 cores is not measured yet.
