@@ -41,19 +41,16 @@ def figures(printed, wave, kelvin, supply):
     }
 
 
-def main():
+def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
     names = [f"{name}_phase{phase}" for phase in (0, 1) for name in STATIC]
-    try:
-        printed = measure.read_printed(folder / "run.log", names)
-        wave = measure.read_table(folder / "chop_wave.txt", ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.pi1)"])
-        found = figures(printed, wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
-    except measure.MeasurementError as error:
-        print(f"chop: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    printed = measure.read_printed(folder / "run.log", names)
+    wave = measure.read_table(folder / "chop_wave.txt", ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.pi1)"])
+    return figures(printed, wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    return measure.report("chop", measured)
 
 
 if __name__ == "__main__":

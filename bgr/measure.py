@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy
@@ -13,6 +14,18 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 
 class MeasurementError(Exception):
     """A result that is missing, garbled or outside what the figure can be taken from."""
+
+
+def report(bench, measured):
+    """Print a bench's figures as 'name = value', or its error on stderr with exit code 1."""
+    try:
+        found = measured()
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.9g}")
+    return 0
 
 
 def read_printed(path, names):

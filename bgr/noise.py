@@ -29,18 +29,15 @@ def figures(printed, integrated, kelvin):
             "pair_flicker_uvrms": flicker * 1e6}
 
 
-def main():
+def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        printed = measure.read_printed(folder / "run.log", ["vref_phase0", "r1_phase0"])
-        integrated = measure.read_raw(folder / "noise_integrated.raw")
-        found = figures(printed, integrated, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
-    except measure.MeasurementError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    printed = measure.read_printed(folder / "run.log", ["vref_phase0", "r1_phase0"])
+    integrated = measure.read_raw(folder / "noise_integrated.raw")
+    return figures(printed, integrated, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+
+
+def main():
+    return measure.report("noise", measured)
 
 
 if __name__ == "__main__":

@@ -19,16 +19,13 @@ def figures(printed, kelvin):
     return {"dc_db": measure.rejection_db(gains)}
 
 
-def main():
+def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        found = figures(measure.read_printed(folder / "run.log", NAMES), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
-    except measure.MeasurementError as error:
-        print(f"psrr: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return figures(measure.read_printed(folder / "run.log", NAMES), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+
+
+def main():
+    return measure.report("psrr", measured)
 
 
 if __name__ == "__main__":

@@ -29,17 +29,14 @@ def figures(wave, kelvin, supply):
     return {"settle_us": min(settled * 1e6, run_length), "final_v": final}
 
 
-def main():
+def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        wave = measure.read_table(folder / "startup_wave.txt", ["v(vref)", "r1", "v(xtop.pi1)"])
-        found = figures(wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
-    except measure.MeasurementError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    wave = measure.read_table(folder / "startup_wave.txt", ["v(vref)", "r1", "v(xtop.pi1)"])
+    return figures(wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    return measure.report("startup", measured)
 
 
 if __name__ == "__main__":

@@ -99,23 +99,20 @@ def figures(taps, r1_voltage, code, swept):
     }
 
 
+def measured():
+    _, _, folder = ngspice.environment()
+    log = ngspice.run("taps", tap_deck())
+    names = [f"tap{code}_phase{phase}" for phase in (0, 1) for code in range(CODES)] + ["r1_phase0", "r1_phase1"]
+    printed = measure.read_printed(log, names)
+    taps = numpy.array([(printed[f"tap{code}_phase0"] + printed[f"tap{code}_phase1"]) / 2 for code in range(CODES)])
+    r1_voltage = (printed["r1_phase0"] + printed["r1_phase1"]) / 2
+    code = choose(taps)
+    ngspice.run("sweep", sweep_deck(code))
+    return figures(taps, r1_voltage, code, curves(folder))
+
+
 def main():
-    try:
-        _, _, folder = ngspice.environment()
-        log = ngspice.run("taps", tap_deck())
-        names = [f"tap{code}_phase{phase}" for phase in (0, 1) for code in range(CODES)] + ["r1_phase0", "r1_phase1"]
-        printed = measure.read_printed(log, names)
-        taps = numpy.array([(printed[f"tap{code}_phase0"] + printed[f"tap{code}_phase1"]) / 2 for code in range(CODES)])
-        r1_voltage = (printed["r1_phase0"] + printed["r1_phase1"]) / 2
-        code = choose(taps)
-        ngspice.run("sweep", sweep_deck(code))
-        found = figures(taps, r1_voltage, code, curves(folder))
-    except measure.MeasurementError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return measure.report("trim", measured)
 
 
 if __name__ == "__main__":
