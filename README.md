@@ -67,7 +67,7 @@ Every unmet row stands in signoff/pending.
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | tempco_box | at most 50 ppm/C | 29.9 ppm/C, code 18 | tt |
-| vref_trimmed | at most 1.0% | 0.48% at tt; no valid figure at fast_hot, where ops land on false points of the filter | all three |
+| vref_trimmed | at most 1.0% | 0.48% at tt; no valid figure at slow_cold, where an operating point of the sweep did not converge, or at fast_hot, where operating points land on false points of the filter | all three |
 | vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | not measured: samples 2 and 5 landed on false operating points, samples 1 and 3 stopped on ngspice errors in their operating points | tt |
 | untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.19% at the centre code, no spread yet | tt |
 | offset_residual (offset_uv, 20 samples) | at most 200 uV | not measured (chop-period check fails) | tt |
