@@ -84,3 +84,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **res_xhigh_po overflowed in mismatch samples despite the nodesets.** A 1e14 ohm shunt on every node
   (`rshunt`, in the configuration's spice options) keeps the matrix regular; it moved VTAP by 1 uV in a
   sample at tt, where 1e13 ohm moved it by 14 uV and 1e10 ohm gave a false point.
+- **The trim bench's operating points are not robust yet.** ngspice solves each point of a temperature
+  sweep from scratch, and with mismatch or at the corners it lands on false points: taps near -450 V in
+  two tt samples, VREF at 5.1 V and a state at twice the core current at fast_hot, and no convergence at
+  one slow_cold temperature. The bench prints failing values or fails there. Open: the filter's
+  realisation or a continuation from a known-good point.
