@@ -20,7 +20,6 @@ cload VREF 0 2p
 
 * res_xhigh_po's body overflows in the first Newton steps from zero, so the filter starts at 1.2 V
 .nodeset v(vref)=1.2 v(xtop.vtap)=1.2
-+ v(xtop.xfilter.mid1)=1.2 v(xtop.xfilter.mid2)=1.2 v(xtop.xfilter.mid3)=1.2 v(xtop.xfilter.mid4)=1.2 v(xtop.xfilter.mid5)=1.2 v(xtop.xfilter.mid6)=1.2 v(xtop.xfilter.mid7)=1.2
 
 .control
 op

@@ -32,7 +32,7 @@ def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0"):
     lines.append("xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top")
     lines.append("cload VREF 0 2p")
     # res_xhigh_po's body overflows in the first Newton steps from zero
-    lines.append(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2 " + " ".join(f"v(xtop.xfilter.mid{unit})=1.2" for unit in range(1, 8)))
+    lines.append(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2")
     return lines
 
 
