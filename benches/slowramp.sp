@@ -1,9 +1,10 @@
-* slowramp: 1 ms supply ramp from 0 V, clock held, chopper static
+* slowramp: 1 ms supply ramp from 0 V, clock held and RST_N low
 .include ../design/bgr_top.spice
 
+* The generator stays in reset with CHOP_EN low, so the chopper is static in phase 1 and the
+* filter bypassed: the figure is phase 1's Vref, not a chopped average.
 vsupply VDD 0 pwl(0 0 1m {vdd})
 
-* CLK held low, so the generator does nothing but follow its inputs
 rclock 0 CLK 1k
 rreset 0 RST_N 1k
 rchop 0 CHOP_EN 1k
@@ -20,6 +21,6 @@ xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top
 cload VREF 0 2p
 
 .tran 1u 1.2m 0 2u uic
-.meas tran vref_v avg v(vref) from=1.15m to=1.2m
-.meas tran r1_mv avg par('(v(xtop.eb)-v(xtop.xcore.e2))*1000') from=1.15m to=1.2m
+.meas tran vref_final avg v(vref) from=1.15m to=1.2m
+.meas tran r1_final avg par('v(xtop.eb)-v(xtop.xcore.e2)') from=1.15m to=1.2m
 .end

@@ -29,13 +29,13 @@ def report(bench, measured):
 
 
 def read_printed(path, names):
-    """The last value printed as 'name = number' in an ngspice log, for each name asked."""
+    """The last value printed as 'name = number' in an ngspice log, or as a .meas result with its window."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s+from=\s*{NUMBER}\s+to=\s*{NUMBER})?\s*$", line)
         if match:
             found[match[1].lower()] = float(match[2])
     missing = [name for name in names if name.lower() not in found]

@@ -1,10 +1,14 @@
 import cmath
 import math
+import os
+import tempfile
 import unittest
+from pathlib import Path
+from unittest import mock
 
 import numpy
 
-from bgr import chop, measure, noise, psrr, startup, stability
+from bgr import chop, measure, noise, psrr, slowramp, startup, stability
 
 KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
@@ -94,6 +98,25 @@ class Psrr(unittest.TestCase):
     def test_dead_reference_reads_zero(self):
         self.assertEqual(psrr.figures(self.printed([1e-9, 1e-9], drop=0.0), KELVIN)["dc_db"], 0.0)
 
+
+class Slowramp(unittest.TestCase):
+    def test_working_core_passes_its_value(self):
+        found = slowramp.figures({"vref_final": 1.1931, "r1_final": DROP}, KELVIN)
+        self.assertEqual(found["vref_v"], 1.1931)
+        self.assertAlmostEqual(found["r1_ratio"], 1.0, places=9)
+
+    def test_wrong_core_current_fails(self):
+        for ratio in (0.5, 2.0):
+            found = slowramp.figures({"vref_final": 1.1931, "r1_final": ratio * DROP}, KELVIN)
+            self.assertEqual(found["vref_v"], 0.0)
+            self.assertAlmostEqual(found["r1_ratio"], ratio, places=9)
+
+
+    def test_missing_result_fails(self):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_TEMP": "27"}):
+            Path(folder, "run.log").write_text("vref_final = 1.1931\n")
+            with self.assertRaises(measure.MeasurementError):
+                slowramp.measured()
 
 class Stability(unittest.TestCase):
     def runs(self, frequencies, amplifier, source, load):

@@ -158,6 +158,14 @@ class Reading(unittest.TestCase):
         log.write_text("Note: start\nvtap_phase0 = 1.2e+00\nvtap_phase0 = 1.25e+00\ndiff = -3e-4\n")
         self.assertEqual(measure.read_printed(log, ["vtap_phase0", "diff"]), {"vtap_phase0": 1.25, "diff": -3e-4})
 
+    def test_measure_results(self):
+        log = self.folder / "run.log"
+        log.write_text("vref_final          =  1.190823e+00 from=  1.150000e-03 to=  1.200000e-03\n"
+                       "r1_final = -7.2e-02 from= 1e-3 to= 1.2e-3 extra\n")
+        self.assertEqual(measure.read_printed(log, ["vref_final"]), {"vref_final": 1.190823})
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_printed(log, ["r1_final"])
+
     def test_missing_file_or_name_fails(self):
         with self.assertRaises(measure.MeasurementError):
             measure.read_printed(self.folder / "none.log", ["a"])
