@@ -111,12 +111,55 @@ def period_means(time, value, count, period=CHOP_PERIOD, end=None):
                         for index in range(count)])
 
 
-def rising_edges(time, value, threshold):
-    """Times at which value crosses threshold upwards, interpolated between samples."""
-    below = value < threshold
-    index = numpy.flatnonzero(below[:-1] & ~below[1:])
+def edges(time, value, threshold, rising=True):
+    """Times at which value crosses threshold upwards (or downwards), interpolated between samples."""
+    above = value >= threshold
+    index = numpy.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
     fraction = (threshold - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def paired_delays(reference, other, reach):
+    """For each time in reference, the one time of other within reach of it, less the reference time."""
+    other = numpy.asarray(other, float)
+    delays = []
+    for moment in reference:
+        near = other[numpy.abs(other - moment) <= reach]
+        if len(near) != 1:
+            raise MeasurementError(f"{len(near)} matching edges within {reach * 1e9:g} ns of the edge at {moment * 1e6:.4f} us")
+        delays.append(near[0] - moment)
+    if not delays:
+        raise MeasurementError("no edges to pair")
+    return numpy.array(delays)
+
+
+def phase_timing(time, phases, supply, reach=50e-9):
+    """Non-overlap, output lag and complement skew of the chopper phases, in seconds, over the record.
+
+    phases maps pi1, pi1b, pi2, pi2b, po1, po1b, po2, po2b to their waveforms. The dead time is the smallest
+    delay from one phase's fall to the other's rise, at half the supply, over both pairs and both directions;
+    a negative value is an overlap. The lag is an output phase's edge less the input phase's, for either edge
+    of either phase, and the skew is the largest mismatch between a phase and its complement.
+    """
+    threshold = supply / 2
+    rise = {name: edges(time, wave, threshold, True) for name, wave in phases.items()}
+    fall = {name: edges(time, wave, threshold, False) for name, wave in phases.items()}
+
+    # An edge within reach of either end of the record may have lost its partner.
+    def pairs(reference, other):
+        inside = reference[(reference >= time[0] + reach) & (reference <= time[-1] - reach)]
+        return paired_delays(inside, other, reach)
+
+    dead = []
+    for first, second in (("pi1", "pi2"), ("po1", "po2")):
+        dead.append(pairs(fall[first], rise[second]))
+        dead.append(pairs(fall[second], rise[first]))
+    lag = [pairs(crossing[f"pi{phase}"], crossing[f"po{phase}"]) for phase in (1, 2) for crossing in (rise, fall)]
+    skew = [pairs(rise[name], fall[f"{name}b"]) for name in ("pi1", "pi2", "po1", "po2")]
+    skew += [pairs(fall[name], rise[f"{name}b"]) for name in ("pi1", "pi2", "po1", "po2")]
+    lag = numpy.concatenate(lag)
+    return {"dead_time": float(numpy.concatenate(dead).min()), "lag_max": float(lag.max()), "lag_min": float(lag.min()),
+            "skew": float(numpy.abs(numpy.concatenate(skew)).max())}
 
 
 def check_chopping(time, phase, supply, period=CHOP_PERIOD, tolerance=0.01):
@@ -125,12 +168,12 @@ def check_chopping(time, phase, supply, period=CHOP_PERIOD, tolerance=0.01):
     ngspice can step over a flip-flop's internal transition and drop a count of the divider, so every
     transient that relies on chopping checks its phase before its figures are taken.
     """
-    edges = rising_edges(time, phase, supply / 2)
+    rises = edges(time, phase, supply / 2)
     expected = int((time[-1] - time[0]) / period)
-    spacing = numpy.diff(edges)
-    if len(edges) < max(expected, 2) or numpy.any(numpy.abs(spacing - period) > tolerance * period):
+    spacing = numpy.diff(rises)
+    if len(rises) < max(expected, 2) or numpy.any(numpy.abs(spacing - period) > tolerance * period):
         found = ", ".join(f"{value * 1e6:.3f}" for value in spacing[:8])
-        raise MeasurementError(f"the input phase did not rise every {period * 1e6:g} us: {len(edges)} edges in "
+        raise MeasurementError(f"the input phase did not rise every {period * 1e6:g} us: {len(rises)} edges in "
                                f"{(time[-1] - time[0]) * 1e6:.1f} us, spaced {found or 'never'} us")
     return float(numpy.mean(spacing))
 

@@ -14,13 +14,42 @@ KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
 
 
-def chop_wave(tap, reference, ripple=0.0, current=35e-6, drift=0.0):
-    time = numpy.linspace(80e-6, 100e-6, 2001)
+def square(time, intervals, supply=1.8, ramp=0.4e-9):
+    """A logic signal, high over each (start, end) interval, crossing half the supply at both ends."""
+    points, levels = [time[0]], [0.0]
+    for start, end in intervals:
+        points += [start - ramp / 2, start + ramp / 2, end - ramp / 2, end + ramp / 2]
+        levels += [0.0, supply, supply, 0.0]
+    points.append(time[-1])
+    levels.append(0.0)
+    return numpy.interp(time, points, levels)
+
+
+def phases(time, dead=(3e-9, 3e-9), lag=(8e-9, 8e-9), skew=50e-12):
+    """Chopper phases over the record: boundaries every 1 us, phase 1 from an even boundary.
+
+    dead is the non-overlap after phase 1 and after phase 2, lag the output's delay on rising and falling edges.
+    """
+    boundaries = numpy.arange(60e-6, 80e-6, 1e-6)
+    first = [(start + dead[1], end) for start, end in zip(boundaries[0::2], boundaries[1::2])]
+    second = [(start + dead[0], end) for start, end in zip(boundaries[1::2], boundaries[2::2])]
+    found = {}
+    for name, intervals in (("1", first), ("2", second)):
+        found[f"pi{name}"] = square(time, intervals)
+        found[f"pi{name}b"] = 1.8 - square(time, [(start + skew, end + skew) for start, end in intervals])
+        delayed = [(start + lag[0], end + lag[1]) for start, end in intervals]
+        found[f"po{name}"] = square(time, delayed)
+        found[f"po{name}b"] = 1.8 - square(time, delayed)
+    return {f"v(xtop.{name})": wave for name, wave in found.items()}
+
+
+def chop_wave(tap, reference, ripple=0.0, current=35e-6, drift=0.0, release=64.5e-6, **timing):
+    time = numpy.arange(61.5e-6, 76e-6, 0.1e-9)
     phase = (time % 2e-6) / 2e-6
     triangle = ripple * (2 * numpy.abs(2 * phase - 1) - 1) / 2
-    return {"time": time, "v(xtop.vtap)": tap + 10 * triangle + drift * (time - 80e-6) / 20e-6,
+    return {"time": time, "v(xtop.vtap)": tap + 10 * triangle + drift * (time - time[0]) / 10e-6,
             "v(vref)": reference + triangle, "i(vdd)": numpy.full_like(time, -current),
-            "v(xtop.pi1)": numpy.where(phase < 0.5, 1.8, 0.0)}
+            "v(xtop.bypass_n)": square(time, [(release, 1)]), **phases(time, **timing)}
 
 
 def static(tap, difference, gain=10.0):
@@ -28,7 +57,8 @@ def static(tap, difference, gain=10.0):
     for phase, sign in ((0, 1), (1, -1)):
         printed |= {f"vtap_phase{phase}": tap + sign * 0.02, f"vref_phase{phase}": tap + sign * 0.02,
                     f"difference_phase{phase}": difference + sign * 2e-3, f"r1_phase{phase}": DROP,
-                    f"output_phase{phase}": gain * DROP}
+                    f"balanced_drop_phase{phase}": 1.7e4, f"direct_tap_phase{phase}": 8e4 + sign * 1e3,
+                    f"balanced_tap_phase{phase}": 8e4 + sign * 1e3 + gain * 1.7e4}
     return printed
 
 
@@ -41,12 +71,59 @@ class Chop(unittest.TestCase):
         # 300 uV static plus 2.1 mV / 10 while chopping
         self.assertAlmostEqual(found["offset_uv"], 510, delta=0.5)
         self.assertAlmostEqual(found["idd_ua"], 35, places=6)
+        self.assertAlmostEqual(found["tap_gain"], 10.0, places=9)
+        self.assertAlmostEqual(found["dead_time_ns"], 3.0, delta=0.01)
+        self.assertAlmostEqual(found["lag_ns"], 8.0, delta=0.01)
+        self.assertAlmostEqual(found["lag_min_ns"], 8.0, delta=0.01)
+        self.assertAlmostEqual(found["skew_ps"], 50, delta=1)
+        self.assertAlmostEqual(found["bypass_us"], 64.5, delta=1e-3)
+
+    def test_offset_uses_the_small_signal_gain(self):
+        found = chop.figures(static(1.2, 0.0, gain=10.3), chop_wave(1.2103, 1.2103), KELVIN, 1.8)
+        self.assertAlmostEqual(found["tap_gain"], 10.3, places=9)
+        self.assertAlmostEqual(found["offset_uv"], 1000, delta=0.5)
 
     def test_offset_signs_add(self):
         found = chop.figures(static(1.2, 300e-6), chop_wave(1.197, 1.197), KELVIN, 1.8)
         self.assertAlmostEqual(found["offset_uv"], 0, delta=0.5)
         found = chop.figures(static(1.2, -300e-6), chop_wave(1.197, 1.197), KELVIN, 1.8)
         self.assertAlmostEqual(found["offset_uv"], 600, delta=0.5)
+
+    def test_worst_timing_in_either_order(self):
+        # the output pair's non-overlap is the input's plus the rising lag less the falling one
+        for dead, lag in (((2e-9, 5e-9), (9e-9, 6e-9)), ((5e-9, 2e-9), (6e-9, 9e-9))):
+            found = chop.figures(static(1.2, 0.0), chop_wave(1.2, 1.2, dead=dead, lag=lag, skew=-80e-12), KELVIN, 1.8)
+            expected = min(dead + tuple(value + lag[0] - lag[1] for value in dead))
+            self.assertAlmostEqual(found["dead_time_ns"], expected * 1e9, delta=0.01)
+            self.assertAlmostEqual(found["lag_ns"], 9.0, delta=0.01)
+            self.assertAlmostEqual(found["lag_min_ns"], 6.0, delta=0.01)
+            self.assertAlmostEqual(found["skew_ps"], 80, delta=1)
+
+    def test_overlap_and_early_output_read_negative(self):
+        found = chop.figures(static(1.2, 0.0), chop_wave(1.2, 1.2, dead=(-1e-9, 3e-9), lag=(-2e-9, -2e-9)), KELVIN, 1.8)
+        self.assertAlmostEqual(found["dead_time_ns"], -1.0, delta=0.01)
+        self.assertAlmostEqual(found["lag_ns"], -2.0, delta=0.01)
+
+    def test_missing_edges_fail(self):
+        wave = chop_wave(1.2, 1.2)
+        wave["v(xtop.po2)"] = numpy.zeros_like(wave["time"])
+        with self.assertRaises(measure.MeasurementError):
+            chop.figures(static(1.2, 0.0), wave, KELVIN, 1.8)
+        wave = chop_wave(1.2, 1.2)
+        wave["v(xtop.pi1)"] = numpy.where(wave["time"] < 70e-6, wave["v(xtop.pi1)"], 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            chop.figures(static(1.2, 0.0), wave, KELVIN, 1.8)
+
+    def test_bypass_must_open_before_the_window(self):
+        for release in (1.0, 70e-6):
+            with self.assertRaises(measure.MeasurementError):
+                chop.figures(static(1.2, 0.0), chop_wave(1.2, 1.2, release=release), KELVIN, 1.8)
+
+    def test_zero_drop_fails(self):
+        printed = static(1.2, 0.0)
+        printed["balanced_drop_phase1"] = 0.0
+        with self.assertRaises(measure.MeasurementError):
+            chop.figures(printed, chop_wave(1.2, 1.2), KELVIN, 1.8)
 
     def test_unsettled_run_fails(self):
         with self.assertRaises(measure.MeasurementError):

@@ -65,7 +65,7 @@ class Chopping(unittest.TestCase):
 
     def test_edges_interpolated(self):
         time = numpy.array([0.0, 1.0, 2.0, 3.0])
-        self.assertTrue(numpy.allclose(measure.rising_edges(time, numpy.array([0.0, 1.0, 0.0, 1.0]), 0.25), [0.25, 2.25]))
+        self.assertTrue(numpy.allclose(measure.edges(time, numpy.array([0.0, 1.0, 0.0, 1.0]), 0.25), [0.25, 2.25]))
 
 
 class SettleTime(unittest.TestCase):
