@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DELETE_ON_ERROR:
 .PHONY: all test unit signoff chop clean
 
-all: build/chopgen.spice
+all: build/chopgen.spice build/clock.inc
 
 # abc hangs where TMPDIR is long
 build/chopgen.json: rtl/chopgen.sv scripts/chopgen.tcl
@@ -19,6 +19,11 @@ build/chopgen.json: rtl/chopgen.sv scripts/chopgen.tcl
 
 build/chopgen.spice: build/chopgen.json bgr/gate_netlist.py
 	$(PYTHON) bgr/gate_netlist.py --top chopgen -o $@ $<
+
+# CLK for the clocked benches, as long as the longest of them
+build/clock.inc: bgr/clock.py
+	mkdir -p build
+	$(PYTHON) -m bgr.clock --stop-us 250 -o $@
 
 # the whole circuit chopping at typical: Vref, ripple, residual offset and supply current
 chop: all

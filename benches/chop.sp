@@ -12,7 +12,8 @@
 vdd VDD 0 {vdd}
 
 * digital inputs through 1 kOhm, 2 ns edges
-vclock clock_drive 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+.include ../build/clock.inc
+bclock clock_drive 0 v=v(VDD)*v(clock_unit)
 rclock clock_drive CLK 1k
 vreset reset_drive 0 pwl(0 0 {release} 0 {release+2n} {vdd})
 rreset reset_drive RST_N 1k

@@ -5,10 +5,13 @@
 * late release keeps the chopper static and the output off by the raw offset times the gain.
 .param ramp=10u release=60u
 
+* Microvolt settling: reltol 1e-3 would allow 1.2 mV at 1.2 V.
+.option reltol=1e-4
+
 vsupply VDD 0 pwl(0 0 {ramp} {vdd})
 
 * Digital inputs follow the supply they come from, through 1 kOhm with 2 ns edges.
-vclock_unit clock_unit 0 pulse(0 1 0 2n 2n 248n 500n)
+.include ../build/clock.inc
 bclock clock_drive 0 v=v(VDD)*v(clock_unit)
 rclock clock_drive CLK 1k
 vreset_unit reset_unit 0 pwl(0 0 {release} 0 {release+2n} 1)
@@ -29,11 +32,11 @@ cload VREF 0 2p
 
 .control
 save v(vref) v(xtop.eb) v(xtop.xcore.e2) v(xtop.pi1)
-tran 20n 250u 0 100n uic
+* 200 us is the limit, and the last 10 us give the final value
+tran 20n 210u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 let r1 = v(xtop.eb) - v(xtop.xcore.e2)
-linearize v(vref) r1 v(xtop.pi1)
 wrdata startup_wave.txt v(vref) r1 v(xtop.pi1)
 .endc
 .end

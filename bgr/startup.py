@@ -15,8 +15,12 @@ PERIODS = 5
 
 def figures(wave, kelvin, supply):
     time, reference = wave["time"], wave["v(vref)"]
-    tail = time >= time[-1] - 10 * measure.CHOP_PERIOD
-    measure.check_chopping(time[tail], wave["v(xtop.pi1)"][tail], supply)
+    # The chopper is static until RST_N rises, so the count is checked from the first phase edge on.
+    first = measure.edges(time, wave["v(xtop.pi1)"], supply / 2)
+    if len(first) == 0:
+        raise measure.MeasurementError("the input phase never rose: the generator did not start")
+    chopping = time >= first[0] - measure.CHOP_PERIOD / 4
+    measure.check_chopping(time[chopping], wave["v(xtop.pi1)"][chopping], supply)
     means = measure.period_means(time, reference, PERIODS)
     final = means[-1]
     drop = measure.period_means(time, wave["r1"], 1)[0]

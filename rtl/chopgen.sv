@@ -1,9 +1,9 @@
-// Chopper phase generator for the bandgap's input, output and load choppers.
-// CLK is divided by four into the chopper phase, or PHASE selects a static phase
-// while CHOP_EN is low, and two cross-coupled NOR pairs of kit cells turn it into
-// non-overlapping input and output phases, the output pair behind a delay chain.
-// A wrap counter on the divider holds BYPASS_N low for 128 CLK periods after
-// reset and releases it on an edge in the middle of a phase.
+// This generator makes the phases of the bandgap's input, output and load choppers from CLK.
+// A two-flop Johnson counter divides CLK by four into the chopper phase, which PHASE replaces while
+// CHOP_EN is low. Each input phase and its complement come through equal inverters from a NOR and a
+// NAND of the phase and a copy four delay cells later, so the delay is the dead time, and the output
+// phases are the input phases inverted once more. A ripple counter on the divider holds BYPASS_N low
+// up to the 128th rising CLK edge after reset, which falls in the middle of phase 1.
 module chopgen (
   input  logic CLK,
   input  logic RST_N,
@@ -20,114 +20,91 @@ module chopgen (
   output logic BYPASS_N
 );
 
-  // Output phases 3.8 ns (fast_hot) to 9.7 ns (slow_cold) behind the input phases.
-  // Delays use clkdlybuf4s50_1 because the ss model of the 0.42/0.5 um pfet in
-  // dlygate4sd3_1 leaks about 0.65 uA a cell at 125 C.
-  localparam int LagCells = 15;
+  // Dead time 1.1 ns at fast_hot, 1.4 ns at tt and 2.3 ns at slow_cold
+  localparam int DelayCells = 4;
 
-  logic       clock;
   logic [1:0] divider;
-  logic [5:0] wraps;
-  logic       bypass_done;
-  logic       phase_select;
-  logic [LagCells:0] lag;
-
-  // Clock buffer
-  // The flops take CLK through a buffer, so they see a sharp edge rather than
-  // the pin's 2 ns ramp. Without it ngspice at a 1 ns step let the divider skip
-  // counts at fast_hot.
-  (* keep *) sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(CLK), .X(clock));
+  logic [4:0] count;
+  logic [5:0] count_clock;
+  logic       select;
+  logic       select_n;
+  logic       first_select;
+  logic       second_select_n;
+  logic [DelayCells:0] late_chain;
+  logic       late;
+  logic       first_late_n;
+  logic       second_late_n;
+  logic       second_late;
+  logic       first;
+  logic       first_n;
+  logic       second;
+  logic       second_n;
 
   // Divider
-  always_ff @(posedge clock or negedge RST_N) begin
+  // All four states of the Johnson counter are in its cycle, and divider[0] changes on
+  // CLK edges 1, 3, 5 ... after reset.
+  always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) divider <= '0;
-    else        divider <= divider + 2'd1;
+    else        divider <= {divider[0], ~divider[1]};
   end
 
   // Bypass release
-  // The divider wraps at edge 128 after reset, a phase edge, so we count 32 wraps
-  // and release on the next edge, which falls in the middle of phase 1.
-  always_ff @(posedge clock or negedge RST_N) begin
-    if (!RST_N) begin
-      wraps       <= '0;
-      bypass_done <= 1'b0;
-    end else begin
-      if (divider == 2'b11 && !wraps[5]) wraps <= wraps + 6'd1;
-      if (divider == 2'b00 && wraps[5])  bypass_done <= 1'b1;
+  // divider[1] falls on edges 4, 8, 12 ..., so the last counter stage falls on edge 128, between
+  // the phase edges 127 and 129, and sets the bypass flop for good.
+  assign count_clock[0] = ~divider[1];
+  for (genvar i = 0; i < 5; i++) begin : counter
+    always_ff @(posedge count_clock[i] or negedge RST_N) begin
+      if (!RST_N) count[i] <= 1'b0;
+      else        count[i] <= ~count[i];
     end
+    assign count_clock[i + 1] = ~count[i];
   end
 
-  assign BYPASS_N = bypass_done;
+  always_ff @(posedge count_clock[5] or negedge RST_N) begin
+    if (!RST_N) BYPASS_N <= 1'b0;
+    else        BYPASS_N <= 1'b1;
+  end
 
   // Phase select
-  assign phase_select = CHOP_EN ? divider[1] : PHASE;
-
-  // Input phases
-  chopgen_phases input_phases (
-    .select  (phase_select),
-    .phase1  (PI1),
-    .phase1_n(PI1B),
-    .phase2  (PI2),
-    .phase2_n(PI2B)
-  );
-
-  // Output phase lag
-  assign lag[0] = phase_select;
-  for (genvar i = 0; i < LagCells; i++) begin : lag_chain
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(lag[i]), .X(lag[i + 1]));
-  end
-
-  // Output phases
-  chopgen_phases output_phases (
-    .select  (lag[LagCells]),
-    .phase1  (PO1),
-    .phase1_n(PO1B),
-    .phase2  (PO2),
-    .phase2_n(PO2B)
-  );
-
-endmodule
-
-// Non-overlapping phase pair with complements
-module chopgen_phases (
-  input  logic select,
-  output logic phase1,
-  output logic phase1_n,
-  output logic phase2,
-  output logic phase2_n
-);
-
-  // Dead time 2.3 ns (fast_hot) to 4.9 ns (slow_cold)
-  localparam int DeadCells = 7;
-
-  logic select_n;
-  logic first;
-  logic second;
-  logic [DeadCells:0] first_feedback;
-  logic [DeadCells:0] second_feedback;
-
+  (* keep *) sky130_fd_sc_hd__mux2_1 select_mux (.A0(PHASE), .A1(divider[0]), .S(CHOP_EN), .X(select));
   (* keep *) sky130_fd_sc_hd__inv_1 select_inverter (.A(select), .Y(select_n));
+  (* keep *) sky130_fd_sc_hd__inv_1 first_select_inverter (.A(select_n), .Y(first_select));
+  (* keep *) sky130_fd_sc_hd__inv_1 second_select_inverter (.A(select), .Y(second_select_n));
 
-  // Cross-coupled NOR pair
-  // Each gate listens to the other phase at the switch gates, after the delay
-  // chain, so a phase rises only once the other one has fallen.
-  (* keep *) sky130_fd_sc_hd__nor2_1 first_gate (.A(select), .B(second_feedback[DeadCells]), .Y(first));
-  (* keep *) sky130_fd_sc_hd__nor2_1 second_gate (.A(select_n), .B(first_feedback[DeadCells]), .Y(second));
-
-  // Switch drivers
-  // Phase and complement are driven side by side from the NOR output to keep
-  // their skew to one buffer stage.
-  (* keep *) sky130_fd_sc_hd__buf_1 first_driver (.A(first), .X(phase1));
-  (* keep *) sky130_fd_sc_hd__inv_1 first_driver_n (.A(first), .Y(phase1_n));
-  (* keep *) sky130_fd_sc_hd__buf_1 second_driver (.A(second), .X(phase2));
-  (* keep *) sky130_fd_sc_hd__inv_1 second_driver_n (.A(second), .Y(phase2_n));
-
-  // Dead-time feedback
-  assign first_feedback[0]  = phase1;
-  assign second_feedback[0] = phase2;
-  for (genvar i = 0; i < DeadCells; i++) begin : dead_time
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 first_cell (.A(first_feedback[i]), .X(first_feedback[i + 1]));
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 second_cell (.A(second_feedback[i]), .X(second_feedback[i + 1]));
+  // Dead-time delay
+  // clkdlybuf4s50_1 rather than dlygate4sd3_1, whose 0.42/0.5 um pfet leaks about 0.65 uA
+  // a cell in the ss model at 125 C.
+  assign late_chain[0] = select;
+  for (genvar i = 0; i < DelayCells; i++) begin : dead_time
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(late_chain[i]), .X(late_chain[i + 1]));
   end
+  assign late = late_chain[DelayCells];
+
+  // Skew trim
+  // Each NOR input arrives one inverter after its NAND's input where the phase turns off, and
+  // one slow-rising NOR2 before it where the phase turns on. That makes up the NOR's slow rise
+  // and the drivers' unequal edges, so each input phase and its complement cross VDD/2 within 20 ps.
+  (* keep *) sky130_fd_sc_hd__nor2_1 first_late_inverter (.A(late), .B(late), .Y(first_late_n));
+  (* keep *) sky130_fd_sc_hd__inv_1 second_late_inverter (.A(late), .Y(second_late_n));
+  (* keep *) sky130_fd_sc_hd__nor2_1 second_late_again (.A(second_late_n), .B(second_late_n), .Y(second_late));
+
+  // Non-overlapping phases
+  // A phase turns off with the select and on once the delayed select agrees.
+  (* keep *) sky130_fd_sc_hd__nor2_1 first_gate (.A(first_select), .B(late), .Y(first));
+  (* keep *) sky130_fd_sc_hd__nand2_1 first_n_gate (.A(select_n), .B(first_late_n), .Y(first_n));
+  (* keep *) sky130_fd_sc_hd__nor2_1 second_gate (.A(second_select_n), .B(second_late_n), .Y(second));
+  (* keep *) sky130_fd_sc_hd__nand2_1 second_n_gate (.A(select), .B(second_late), .Y(second_n));
+
+  // Input phase drivers
+  (* keep *) sky130_fd_sc_hd__clkinv_2 input_1 (.A(first_n), .Y(PI1));
+  (* keep *) sky130_fd_sc_hd__clkinv_2 input_1_n (.A(first), .Y(PI1B));
+  (* keep *) sky130_fd_sc_hd__clkinv_2 input_2 (.A(second_n), .Y(PI2));
+  (* keep *) sky130_fd_sc_hd__clkinv_2 input_2_n (.A(second), .Y(PI2B));
+
+  // Output phases, one inverter behind the input phases
+  (* keep *) sky130_fd_sc_hd__clkinv_1 output_1 (.A(PI1B), .Y(PO1));
+  (* keep *) sky130_fd_sc_hd__clkinv_1 output_1_n (.A(PI1), .Y(PO1B));
+  (* keep *) sky130_fd_sc_hd__clkinv_1 output_2 (.A(PI2B), .Y(PO2));
+  (* keep *) sky130_fd_sc_hd__clkinv_1 output_2_n (.A(PI2), .Y(PO2B));
 
 endmodule

@@ -145,6 +145,21 @@ class Startup(unittest.TestCase):
         return {"time": time, "v(vref)": reference, "r1": numpy.full_like(time, drop),
                 "v(xtop.pi1)": numpy.where((time % 2e-6) < 1e-6, 1.8, 0.0)}
 
+    def test_static_until_reset_then_chopping(self):
+        wave = self.wave(tau=10e-6)
+        wave["v(xtop.pi1)"] = numpy.where(wave["time"] < 61e-6, 1.8, wave["v(xtop.pi1)"])
+        self.assertLess(startup.figures(wave, KELVIN, 1.8)["settle_us"], 200)
+
+    def test_dropped_count_or_no_chopping_fails(self):
+        wave = self.wave(tau=10e-6)
+        time = wave["time"]
+        wave["v(xtop.pi1)"] = numpy.where((time > 150e-6) & (time < 152e-6), 1.8, wave["v(xtop.pi1)"])
+        with self.assertRaises(measure.MeasurementError):
+            startup.figures(wave, KELVIN, 1.8)
+        wave["v(xtop.pi1)"] = numpy.full_like(time, 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            startup.figures(wave, KELVIN, 1.8)
+
     def test_known_settling(self):
         tau, period = 10e-6, 2e-6
         expected = 60e-6 + tau * math.log(tau / period * (math.exp(period / tau) - 1) / 1e-3)
