@@ -193,7 +193,8 @@ def settle_time(time, value, final, tolerance, start=0.0, period=CHOP_PERIOD):
     Each mean is taken over the period that ends at the time it is assigned to, so a step is seen one period late
     at worst, as an instrument that averages over a chop period would see it.
     """
-    if time[-1] < start + 2 * period or time[0] > start:
+    # ngspice's first written point can come a step after 0
+    if time[-1] < start + 2 * period or time[0] > start + period / 100:
         raise MeasurementError("the run does not cover two periods after the start")
     grid = numpy.arange(start + period, time[-1], period / 200)
     cumulative = numpy.concatenate(([0.0], numpy.cumsum((value[1:] + value[:-1]) * numpy.diff(time) / 2)))

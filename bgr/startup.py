@@ -15,10 +15,10 @@ PERIODS = 5
 
 def figures(wave, kelvin, supply):
     time, reference = wave["time"], wave["v(vref)"]
-    # The chopper is static until RST_N rises, so the count is checked from the first phase edge on.
-    first = measure.edges(time, wave["v(xtop.pi1)"], supply / 2)
+    # PI1 rises with the supply and holds in reset, so the count is checked from its first fall on.
+    first = measure.edges(time, wave["v(xtop.pi1)"], supply / 2, rising=False)
     if len(first) == 0:
-        raise measure.MeasurementError("the input phase never rose: the generator did not start")
+        raise measure.MeasurementError("the input phase never fell: the generator did not start")
     chopping = time >= first[0] - measure.CHOP_PERIOD / 4
     measure.check_chopping(time[chopping], wave["v(xtop.pi1)"][chopping], supply)
     means = measure.period_means(time, reference, PERIODS)

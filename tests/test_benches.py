@@ -147,7 +147,8 @@ class Startup(unittest.TestCase):
 
     def test_static_until_reset_then_chopping(self):
         wave = self.wave(tau=10e-6)
-        wave["v(xtop.pi1)"] = numpy.where(wave["time"] < 61e-6, 1.8, wave["v(xtop.pi1)"])
+        ramp = numpy.clip(wave["time"] / 10e-6, 0, 1) * 1.8
+        wave["v(xtop.pi1)"] = numpy.where(wave["time"] < 61e-6, ramp, wave["v(xtop.pi1)"])
         self.assertLess(startup.figures(wave, KELVIN, 1.8)["settle_us"], 200)
 
     def test_dropped_count_or_no_chopping_fails(self):

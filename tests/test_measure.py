@@ -91,6 +91,13 @@ class SettleTime(unittest.TestCase):
         time = numpy.linspace(0, 100e-6, 10001)
         self.assertEqual(measure.settle_time(time, 1.2 + 0.01 * time / 100e-6, 1.2, 1e-3), math.inf)
 
+    def test_first_point_a_step_late(self):
+        time = numpy.linspace(0, 300e-6, 30001)
+        value = numpy.where(time < 50e-6, 0.0, 1.2)
+        self.assertAlmostEqual(measure.settle_time(time[1:] - 10e-9 + 5e-12, value[1:], 1.2, 1e-3), 52e-6, delta=0.05e-6)
+        with self.assertRaises(measure.MeasurementError):
+            measure.settle_time(time[time >= 1e-6], value[time >= 1e-6], 1.2, 1e-3)
+
     def test_counts_from_the_start(self):
         time = numpy.linspace(0, 300e-6, 30001)
         value = numpy.where(time < 50e-6, 0.0, 1.2)
