@@ -21,7 +21,7 @@ def environment():
         raise MeasurementError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0"):
+def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0", nodeset=True):
     """Supply and digital inputs for a DC point, each input through 1 kOhm, as the chip drives them."""
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     lines = [f"vdd VDD 0 {{{supply}}}"]
@@ -31,8 +31,10 @@ def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0"):
     lines.append(".param " + " ".join(f"trim{4 - index}={bit}" for index, bit in enumerate(bits)))
     lines.append("xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top")
     lines.append("cload VREF 0 2p")
-    # res_xhigh_po's body overflows in the first Newton steps from zero
-    lines.append(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2")
+    # res_xhigh_po's body overflows in the first Newton steps from zero. A deck that sets its own nodesets
+    # on these nodes leaves this line out, so that no node has two.
+    if nodeset:
+        lines.append(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2")
     return lines
 
 

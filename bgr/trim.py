@@ -3,16 +3,18 @@
 Prints box_ppm, err_pct, untrimmed_pct and code. Every figure is the mean of the two static chopper phases.
 """
 
+import re
 import sys
+from pathlib import Path
 
 import numpy
 
 from bgr import measure, ngspice
 
 NOMINAL = 1.200
-# The typical curve peaks near 35 C, 3.1 mV above the middle of its box, so we trim that far above 1.200 V to
+# The typical curve peaks near 35 C, 2.7 mV above the middle of its box, so we trim that far above 1.200 V to
 # centre the box on 1.200 V. Taken from the trim bench at tt on the schematic (centre_offset_mv).
-TARGET_OFFSET = 3.1e-3
+TARGET_OFFSET = 2.7e-3
 TARGET = NOMINAL + TARGET_OFFSET
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
@@ -21,6 +23,39 @@ CODES = 32
 # The box is taken at 1.8 V on a 15 C grid; the supply corners, which only add their offset, on a 33 C grid.
 TEMPERATURE_STEPS = {1.62: 33, 1.8: 15, 1.98: 33}
 CENTRE = 16
+# At the default reltol a point carried from its neighbour stopped up to 60 uV from the converged Vref;
+# at 1e-5 it stays within 2 uV.
+TOLERANCE = ".option reltol=1e-5"
+# Every node of the top level and VREF. Names with '#' are inside a device and take no nodeset.
+NODE = re.compile(r"v\((xtop\.[^#()\s]+|vref)\)$", re.I)
+KEY_NODES = ("vref", "xtop.vtap", "xtop.gate", "xtop.eb", "xtop.xcore.e2")
+
+
+def temperatures(supply):
+    return numpy.arange(-40.0, 125.0 + 1e-6, TEMPERATURE_STEPS[supply])
+
+
+def label(supply):
+    return f"{supply:g}".replace(".", "p")
+
+
+def point_name(kind, supply, index):
+    return f"{kind}_{label(supply)}_{index}"
+
+
+def point_file(supply, index, phase):
+    """The rawfile that holds one solved point, for the nodesets of the next deck."""
+    return f"point_{label(supply)}_{index}_phase{phase}.raw"
+
+
+def start_file(supply, phase):
+    """The rawfile that holds the 27 C point that a supply's sweeps start from."""
+    return f"start_{label(supply)}_phase{phase}.raw"
+
+
+def middle(supply):
+    """The grid point nearest 27 C, where each supply's sweeps start."""
+    return int(numpy.argmin(numpy.abs(temperatures(supply) - TRIM_TEMPERATURE)))
 
 
 def choose(taps, target=TARGET):
@@ -40,75 +75,188 @@ def tap_deck():
     lines = ngspice.inputs(code=CENTRE)
     # Both phases in one sweep of PHASE, so the second point starts from the first one's solution: a fresh
     # operating point can throw res_xhigh_po's body out of range.
-    lines += [f".param supply={TRIM_SUPPLY} phase_select=0", ".control", f"option temp={TRIM_TEMPERATURE:g}",
-              f"dc vphase 0 {TRIM_SUPPLY} {TRIM_SUPPLY}"]
+    lines += [TOLERANCE, f".param supply={TRIM_SUPPLY} phase_select=0", ".control",
+              f"option temp={TRIM_TEMPERATURE:g}", f"dc vphase 0 {TRIM_SUPPLY} {TRIM_SUPPLY}"]
     for phase in (0, 1):
         lines += [f"let tap{code}_phase{phase} = v({tap_node(code)})[{phase}]" for code in range(CODES)]
         lines += [f"let r1_phase{phase} = v(xtop.eb)[{phase}] - v(xtop.xcore.e2)[{phase}]"]
         lines += [f"print {' '.join(f'tap{code}_phase{phase}' for code in range(CODES))} r1_phase{phase}"]
+    lines += ["set filetype=ascii", "write taps.raw"]
     return lines + [".endc"]
 
 
-def sweep_deck(code):
-    lines = ngspice.inputs(code=code)
-    # ngspice solves each temperature from the junctions' initial guess, and the direct Newton steps fail
-    # there (res_xhigh_po's body overflows), so every point goes straight to gmin stepping.
-    lines += [f".param supply={TRIM_SUPPLY} phase_select=0", ".control", "option noopiter",
-              "set wr_singlescale", "set wr_vecnames", "save v(vref) v(xtop.eb) v(xtop.xcore.e2)"]
-    for supply in SUPPLIES:
-        for phase in (0, 1):
-            name = f"sweep_{supply:g}_{phase}"
-            lines += [f"alter vdd dc={supply}", f"alter vphase dc={phase * supply}"]
-            for bit in range(5):
-                lines.append(f"alter vtrim{bit} dc={supply * ((code >> bit) & 1)}")
-            lines += [f"dc temp -40 125 {TEMPERATURE_STEPS[supply]:g}", "let r1 = v(xtop.eb) - v(xtop.xcore.e2)", f"wrdata {name}.txt v(vref) r1"]
-    return lines + [".endc"]
+def read_solution(path):
+    """{vector: values over the points} from an ASCII rawfile of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path} is missing")
+    head, separator, values = path.read_text(errors="replace").partition("\nValues:\n")
+    variables = re.search(r"(?ms)^Variables:\n(.*)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not separator or not variables or not points or not re.search(r"(?m)^Flags:\s*real\b", head):
+        raise measure.MeasurementError(f"{path} is not an ASCII rawfile of real vectors")
+    rows = [line.split() for line in variables[1].splitlines() if line.strip()]
+    if not rows or any(len(row) < 2 or row[0] != str(index) for index, row in enumerate(rows)):
+        raise measure.MeasurementError(f"{path}: the list of variables is garbled")
+    names, count, words = [row[1] for row in rows], int(points[1]), values.split()
+    if count < 1 or len(words) != count * (len(names) + 1):
+        raise measure.MeasurementError(f"{path} holds {len(words)} numbers for {count} points of {len(names)} vectors")
+    try:
+        table = numpy.array(words, float).reshape(count, len(names) + 1)
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if not numpy.array_equal(table[:, 0], numpy.arange(count)) or not numpy.all(numpy.isfinite(table)):
+        raise measure.MeasurementError(f"{path}: the points are out of order, or a value is not finite")
+    return {name: table[:, column + 1] for column, name in enumerate(names)}
 
 
-def curves(folder):
-    """{supply: (temperatures, mean Vref, mean drop on R1)} from the sweep files."""
+def nodesets(solution, point):
+    """.nodeset lines that put every node of the top level where one point of a solution left it."""
+    found = {}
+    for name, values in solution.items():
+        match = NODE.match(name)
+        if match:
+            found[match[1].lower()] = values[point]
+    missing = [node for node in KEY_NODES if node not in found]
+    if missing:
+        raise measure.MeasurementError(f"the solution has no {', '.join(missing)}")
+    return [f".nodeset v({node})={value:.10g}" for node, value in found.items()]
+
+
+def inputs_at(code, phase, supply):
+    lines = [f"alter vdd dc={supply}", f"alter vphase dc={phase * supply}"]
+    return lines + [f"alter vtrim{bit} dc={supply * ((code >> bit) & 1)}" for bit in range(5)]
+
+
+def measures(supply, index, position=None):
+    """let lines for Vref and the drop on R1 at one grid point, and their names."""
+    at = "" if position is None else f"[{position}]"
+    vref, drop = point_name("vref", supply, index), point_name("r1", supply, index)
+    return [f"let {vref} = v(vref){at}", f"let {drop} = v(xtop.eb){at} - v(xtop.xcore.e2){at}"], [vref, drop]
+
+
+def deck_start(code, phase, supply, start, point):
+    lines = ngspice.inputs(code=code, nodeset=False) + nodesets(start, point)
+    return lines + [TOLERANCE, f".param supply={supply} phase_select={phase}", ".control"]
+
+
+def hot_deck(code, phase, supply, start, point):
+    """The grid points from the middle one up to 125 C, carried up from a 27 C working point.
+
+    ngspice carries each point of a dc temp sweep from the one before, which holds up to 125 C but falls
+    back to gmin stepping at most points below 20 C, so the cold points are left to walk_deck. At 1.8 V
+    the deck also solves the other supplies at 27 C, each halfway from 1.8 V, as their starting points.
+    """
+    lines = deck_start(code, phase, supply, start, point)
+    grid, names = temperatures(supply), []
+    lines.append(f"dc temp {grid[middle(supply)]:g} {grid[-1]:g} {TEMPERATURE_STEPS[supply]:g}")
+    for position, index in enumerate(range(middle(supply), len(grid))):
+        found, printed = measures(supply, index, position)
+        lines += found
+        names += printed
+    lines += [f"print {' '.join(names)}", "set filetype=ascii", f"write {point_file(supply, middle(supply), phase)}"]
+    # From the 1.8 V nodesets a fresh point at 1.62 V fell back to gmin stepping, and one halfway did not
+    if supply == TRIM_SUPPLY:
+        lines.append(f"option temp={TRIM_TEMPERATURE:g}")
+        for other in SUPPLIES:
+            if other != supply:
+                lines += inputs_at(code, phase, round((supply + other) / 2, 3)) + ["op", f"write {start_file(other, phase)}"]
+    return lines + [".endc"], names
+
+
+def walk_deck(code, phase, supply, start, index):
+    """One grid point below the middle, solved from nodesets on the point one step warmer."""
+    lines = deck_start(code, phase, supply, start, 0)
+    found, names = measures(supply, index)
+    lines += [f"option temp={temperatures(supply)[index]:g}", "op", *found, f"print {' '.join(names)}",
+              "set filetype=ascii", f"write {point_file(supply, index, phase)}"]
+    return lines + [".endc"], names
+
+
+def curves(printed):
+    """{supply: (temperatures, mean Vref, mean drop on R1)} from the values printed in each phase, [phase 0, phase 1]."""
+    if len(printed) != 2:
+        raise measure.MeasurementError(f"{len(printed)} sets of sweep values, where each of the two phases has one")
     found = {}
     for supply in SUPPLIES:
-        tables = [measure.read_table(folder / f"sweep_{supply:g}_{phase}.txt", ["v(vref)", "r1"]) for phase in (0, 1)]
-        if not numpy.array_equal(tables[0]["time"], tables[1]["time"]):
-            raise measure.MeasurementError("the two phases were swept over different temperatures")
-        found[supply] = (tables[0]["time"], (tables[0]["v(vref)"] + tables[1]["v(vref)"]) / 2,
-                         (tables[0]["r1"] + tables[1]["r1"]) / 2)
+        grid = temperatures(supply)
+        means = {}
+        for kind in ("vref", "r1"):
+            wanted = [point_name(kind, supply, index) for index in range(len(grid))]
+            missing = [name for phase in printed for name in wanted if name not in phase]
+            if missing:
+                raise measure.MeasurementError(f"the sweeps printed no value for {', '.join(missing)}")
+            means[kind] = numpy.array([(printed[0][name] + printed[1][name]) / 2 for name in wanted])
+        found[supply] = (grid, means["vref"], means["r1"])
     return found
+
+
+def failed(untrimmed, code):
+    return {"box_ppm": 1e6, "err_pct": 100.0, "untrimmed_pct": (untrimmed - NOMINAL) / NOMINAL * 100, "code": code}
 
 
 def figures(taps, r1_voltage, code, swept):
     """Figures from the 27 C taps, the chosen code and the swept curves."""
     untrimmed = taps[CENTRE]
-    if not measure.operating(untrimmed, r1_voltage, TRIM_TEMPERATURE + 273.15):
-        return {"box_ppm": 1e6, "err_pct": 100.0, "untrimmed_pct": (untrimmed - NOMINAL) / NOMINAL * 100, "code": code}
-    for temperatures, volts, drops in swept.values():
+    if not swept or not measure.operating(untrimmed, r1_voltage, TRIM_TEMPERATURE + 273.15):
+        return failed(untrimmed, code)
+    for grid, volts, drops in swept.values():
         started = [measure.operating(volt, drop, temperature + 273.15, low=0.9, high=1.5)
-                   for temperature, volt, drop in zip(temperatures, volts, drops)]
+                   for temperature, volt, drop in zip(grid, volts, drops)]
         if not all(started):
-            return {"box_ppm": 1e6, "err_pct": 100.0, "untrimmed_pct": (untrimmed - NOMINAL) / NOMINAL * 100, "code": code}
-    temperatures, volts, _ = swept[TRIM_SUPPLY]
+            return failed(untrimmed, code)
+    grid, volts, _ = swept[TRIM_SUPPLY]
     return {
-        "box_ppm": measure.box_ppm(temperatures, volts),
+        "box_ppm": measure.box_ppm(grid, volts),
         "err_pct": measure.worst_error_pct(numpy.concatenate([curve[1] for curve in swept.values()])),
         "untrimmed_pct": (untrimmed - NOMINAL) / NOMINAL * 100,
         "code": code,
         "trim_target_v": TARGET,
         "error_125c_mv": max(abs(curve[1][-1] - NOMINAL) for curve in swept.values()) * 1e3,
-        "centre_offset_mv": (volts[numpy.argmin(numpy.abs(temperatures - TRIM_TEMPERATURE))] - (volts.max() + volts.min()) / 2) * 1e3,
+        "centre_offset_mv": (volts[numpy.argmin(numpy.abs(grid - TRIM_TEMPERATURE))] - (volts.max() + volts.min()) / 2) * 1e3,
     }
+
+
+def solved(name, deck):
+    """Run a deck, and fail if an operating point was only reached by ngspice's transient fallback."""
+    log = ngspice.run(name, deck)
+    # ngspice 45 runs a transient op when gmin and source stepping fail, and that can settle anywhere
+    if re.search(r"transient op started", Path(log).read_text(errors="replace"), re.I):
+        raise measure.MeasurementError(f"an operating point of {name} fell back to a transient op; see {log}")
+    return log
+
+
+def solved_values(name, deck, names):
+    return measure.read_printed(solved(name, deck), names)
 
 
 def measured():
     _, _, folder = ngspice.environment()
-    log = ngspice.run("taps", tap_deck())
+    log = solved("taps", tap_deck())
     names = [f"tap{code}_phase{phase}" for phase in (0, 1) for code in range(CODES)] + ["r1_phase0", "r1_phase1"]
     printed = measure.read_printed(log, names)
     taps = numpy.array([(printed[f"tap{code}_phase0"] + printed[f"tap{code}_phase1"]) / 2 for code in range(CODES)])
     r1_voltage = (printed["r1_phase0"] + printed["r1_phase1"]) / 2
     code = choose(taps)
-    ngspice.run("sweep", sweep_deck(code))
-    return figures(taps, r1_voltage, code, curves(folder))
+
+    # Nodesets from a point that is not the working point would carry it to every temperature.
+    kelvin = TRIM_TEMPERATURE + 273.15
+    if not all(measure.operating(printed[f"tap{CENTRE}_phase{phase}"], printed[f"r1_phase{phase}"], kelvin) for phase in (0, 1)):
+        return failed(taps[CENTRE], code)
+
+    printed = [{}, {}]
+    for phase in (0, 1):
+        # 1.8 V first: its deck writes the other supplies' starting points
+        for supply in sorted(SUPPLIES, key=lambda supply: supply != TRIM_SUPPLY):
+            if supply == TRIM_SUPPLY:
+                deck = hot_deck(code, phase, supply, read_solution(folder / "taps.raw"), phase)
+            else:
+                deck = hot_deck(code, phase, supply, read_solution(folder / start_file(supply, phase)), 0)
+            printed[phase].update(solved_values(f"hot_{label(supply)}_phase{phase}", *deck))
+            for index in range(middle(supply) - 1, -1, -1):
+                deck = walk_deck(code, phase, supply, read_solution(folder / point_file(supply, index + 1, phase)), index)
+                printed[phase].update(solved_values(f"walk_{label(supply)}_{index}_phase{phase}", *deck))
+    return figures(taps, r1_voltage, code, curves(printed))
 
 
 def main():

@@ -2,226 +2,41 @@
 .subckt bgr_trim VDD VSS OTOP OBOT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTAP
 
 * Trim string
-* Every step is six R_U in parallel, the unit of R1 and R2, so the step keeps the tc of R2
-* and a fixed ratio to R1 at every process corner. A dedicated 740 ohm unit would be 2 um
-* long with 30% of it in the head, which has no tc, and the trim would then tilt the curve
-* by up to 4 ppm/K at the end codes.
-xr0_0 tap1 OBOT VSS sky130_fd_pr__res_high_po w=1.41 l=18 $ R_U, six in parallel give 740 ohm and 2.24 mV
-xr0_1 tap1 OBOT VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr0_2 tap1 OBOT VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr0_3 tap1 OBOT VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr0_4 tap1 OBOT VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr0_5 tap1 OBOT VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr1_0 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_1 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_3 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_4 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_5 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr2_0 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr2_1 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr2_2 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr2_3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr2_4 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr2_5 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr3_0 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr3_1 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr3_2 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr3_3 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr3_4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr3_5 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr4_0 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr4_1 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr4_2 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr4_3 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr4_4 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr4_5 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr5_0 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr5_1 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr5_2 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr5_3 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr5_4 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr5_5 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr6_0 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr6_1 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr6_2 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr6_3 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr6_4 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr6_5 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr7_0 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr7_1 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr7_2 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr7_3 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr7_4 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr7_5 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr8_0 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr8_1 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr8_2 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr8_3 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr8_4 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr8_5 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr9_0 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr9_1 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr9_2 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr9_3 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr9_4 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr9_5 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr10_0 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr10_1 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr10_2 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr10_3 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr10_4 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr10_5 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr11_0 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr11_1 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr11_2 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr11_3 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr11_4 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr11_5 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr12_0 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr12_1 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr12_2 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr12_3 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr12_4 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr12_5 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr13_0 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr13_1 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr13_2 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr13_3 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr13_4 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr13_5 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr14_0 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr14_1 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr14_2 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr14_3 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr14_4 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr14_5 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr15_0 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr15_1 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr15_2 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr15_3 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr15_4 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr15_5 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr16_0 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr16_1 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr16_2 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr16_3 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr16_4 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr16_5 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr17_0 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr17_1 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr17_2 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr17_3 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr17_4 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr17_5 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr18_0 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr18_1 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr18_2 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr18_3 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr18_4 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr18_5 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr19_0 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr19_1 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr19_2 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr19_3 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr19_4 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr19_5 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr20_0 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr20_1 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr20_2 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr20_3 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr20_4 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr20_5 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr21_0 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr21_1 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr21_2 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr21_3 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr21_4 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr21_5 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr22_0 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr22_1 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr22_2 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr22_3 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr22_4 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr22_5 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr23_0 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr23_1 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr23_2 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr23_3 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr23_4 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr23_5 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr24_0 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr24_1 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr24_2 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr24_3 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr24_4 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr24_5 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr25_0 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr25_1 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr25_2 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr25_3 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr25_4 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr25_5 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr26_0 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr26_1 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr26_2 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr26_3 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr26_4 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr26_5 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr27_0 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr27_1 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr27_2 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr27_3 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr27_4 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr27_5 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr28_0 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr28_1 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr28_2 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr28_3 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr28_4 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr28_5 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr29_0 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr29_1 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr29_2 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr29_3 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr29_4 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr29_5 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-
-xr30_0 OTOP tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr30_1 OTOP tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr30_2 OTOP tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr30_3 OTOP tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr30_4 OTOP tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr30_5 OTOP tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=18
+* Each step is one res_high_po w=9.235 l=19.685, 738 ohm, in place of six R_U (w=1.41 l=18) in
+* parallel. It has their head and their body, so it keeps R_U's 5% share of head and with it the tc
+* of R2 and a fixed ratio to R1, and its area gives the mismatch of the six. A 5.73 um unit would
+* carry 8% of head and tilt the curve at the end codes.
+xr0 tap1 OBOT VSS sky130_fd_pr__res_high_po w=9.235 l=19.685 $ 738 ohm, 2.23 mV at 27 C
+xr1 tap2 tap1 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr2 tap3 tap2 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr3 tap4 tap3 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr4 tap5 tap4 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr5 tap6 tap5 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr6 tap7 tap6 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr7 tap8 tap7 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr8 tap9 tap8 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr9 tap10 tap9 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr10 tap11 tap10 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr11 tap12 tap11 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr12 tap13 tap12 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr13 tap14 tap13 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr14 tap15 tap14 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr15 tap16 tap15 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr16 tap17 tap16 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr17 tap18 tap17 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr18 tap19 tap18 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr19 tap20 tap19 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr20 tap21 tap20 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr21 tap22 tap21 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr22 tap23 tap22 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr23 tap24 tap23 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr24 tap25 tap24 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr25 tap26 tap25 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr26 tap27 tap26 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr27 tap28 tap27 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr28 tap29 tap28 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr29 tap30 tap29 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+xr30 OTOP tap30 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
 
 * Selector tree, PMOS only
 * The tree's n-well is tied to OTOP, apart from the inverters' well on VDD. Every diffusion

@@ -1,12 +1,54 @@
 import math
+import tempfile
 import unittest
+from pathlib import Path
+from unittest import mock
 
 import numpy
 
-from bgr import measure, trim
+from bgr import measure, ngspice, trim
 
 KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
+
+# two points of four vectors, as ngspice writes them with filetype=ascii
+RAW = """Title: * taps
+Date: Wed Dec 23 15:52:56  2026
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(vref)\tvoltage
+\t2\tv(xtop.gate)\tvoltage
+\t3\tv(m.xtop.xamp.x1.msky130_fd_pr__nfet_01v8#body)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t1.202000000000000e+00
+\t1.172000000000000e+00
+\t0.000000000000000e+00
+ 1\t1.800000000000000e+00
+\t1.203000000000000e+00
+\t1.171000000000000e+00
+\t1.000000000000000e-03
+"""
+
+
+def solution(**extra):
+    found = {f"v({node})": numpy.array([0.5, 0.6]) for node in trim.KEY_NODES}
+    found.update(extra)
+    return found
+
+
+def printed(shift=0.0):
+    """Values as the sweep decks print them: Vref rising with the grid index, the drop on R1 at VT ln 8."""
+    values = {}
+    for supply in trim.SUPPLIES:
+        for index, temperature in enumerate(trim.temperatures(supply)):
+            values[trim.point_name("vref", supply, index)] = 1.19 + 1e-4 * index + shift
+            values[trim.point_name("r1", supply, index)] = measure.BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(8)
+    return values
 
 
 class Trim(unittest.TestCase):
@@ -38,6 +80,128 @@ class Trim(unittest.TestCase):
         found = trim.figures(1.16 + 0.0024 * numpy.arange(32), DROP, 17, swept)
         self.assertGreater(found["err_pct"], 1)
         self.assertGreater(found["box_ppm"], 50)
+
+    def test_no_sweep_fails(self):
+        self.assertEqual(trim.figures(1.16 + 0.0024 * numpy.arange(32), DROP, 17, {})["box_ppm"], 1e6)
+
+
+class Solution(unittest.TestCase):
+    def write(self, text):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "taps.raw").write_text(text)
+        return folder / "taps.raw"
+
+    def test_read(self):
+        found = trim.read_solution(self.write(RAW))
+        numpy.testing.assert_allclose(found["v(vref)"], [1.202, 1.203])
+        numpy.testing.assert_allclose(found["v(xtop.gate)"], [1.172, 1.171])
+        numpy.testing.assert_allclose(found["v(v-sweep)"], [0.0, 1.8])
+
+    def test_garbled_raw_fails(self):
+        broken = [RAW.replace("No. Points: 2", "No. Points: 3"),
+                  RAW.replace("\t1.171000000000000e+00\n", ""),
+                  RAW.replace("1.172000000000000e+00", "1.17.2"),
+                  RAW.replace(" 1\t1.8", " 0\t1.8"),
+                  RAW.replace("Flags: real", "Flags: complex"),
+                  RAW.replace("\t2\tv(xtop.gate)", "\t7\tv(xtop.gate)"),
+                  RAW.replace("1.203000000000000e+00", "nan"),
+                  RAW.split("Values:")[0]]
+        for text in broken:
+            with self.assertRaises(measure.MeasurementError):
+                trim.read_solution(self.write(text))
+        with self.assertRaises(measure.MeasurementError):
+            trim.read_solution(Path(tempfile.mkdtemp()) / "taps.raw")
+
+    def test_nodesets_take_their_point(self):
+        lines = trim.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 1)
+        self.assertIn(".nodeset v(xtop.gate)=0.98", lines)
+        self.assertIn(".nodeset v(vref)=0.6", lines)
+        lines = trim.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 0)
+        self.assertIn(".nodeset v(xtop.gate)=1.17", lines)
+
+    def test_nodesets_skip_inputs_and_device_nodes(self):
+        lines = trim.nodesets(solution(**{"v(vdd)": numpy.array([1.8, 1.8]), "v(trim4)": numpy.array([1.8, 1.8]),
+                                          "v(m.xtop.x1.msky130_fd_pr__nfet_01v8#body)": numpy.array([0.0, 0.0]),
+                                          "i(vdd)": numpy.array([1e-5, 1e-5])}), 0)
+        self.assertEqual(len(lines), len(trim.KEY_NODES))
+        self.assertFalse([line for line in lines if "#" in line or "vdd" in line or "trim4" in line])
+
+    def test_nodesets_need_the_core(self):
+        found = solution()
+        del found["v(xtop.gate)"]
+        with self.assertRaises(measure.MeasurementError):
+            trim.nodesets(found, 0)
+
+
+class Decks(unittest.TestCase):
+    def test_grid(self):
+        self.assertEqual(list(trim.temperatures(1.8)), list(range(-40, 126, 15)))
+        self.assertEqual(list(trim.temperatures(1.62)), [-40, -7, 26, 59, 92, 125])
+        self.assertEqual(trim.temperatures(1.8)[trim.middle(1.8)], 20)
+        self.assertEqual(trim.temperatures(1.98)[trim.middle(1.98)], 26)
+
+    def test_hot_deck_reads_each_point_at_its_temperature(self):
+        lines, names = trim.hot_deck(18, 1, 1.8, solution(), 1)
+        self.assertIn("dc temp 20 125 15", lines)
+        self.assertIn("let vref_1p8_4 = v(vref)[0]", lines)
+        self.assertIn("let vref_1p8_11 = v(vref)[7]", lines)
+        self.assertEqual(names[:2], ["vref_1p8_4", "r1_1p8_4"])
+        self.assertIn("write point_1p8_4_phase1.raw", lines)
+        # the other supplies start halfway from 1.8 V, with the inputs at the same supply
+        self.assertIn("alter vdd dc=1.71", lines)
+        self.assertIn("alter vphase dc=1.71", lines)
+        self.assertIn("write start_1p62_phase1.raw", lines)
+        self.assertIn("alter vtrim1 dc=1.89", lines)
+        self.assertIn("alter vtrim0 dc=0.0", lines)
+        self.assertIn(".param supply=1.8 phase_select=1", lines)
+        self.assertNotIn(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", lines)
+
+    def test_walk_deck_solves_its_own_point(self):
+        lines, names = trim.walk_deck(18, 0, 1.62, solution(), 0)
+        self.assertEqual(names, ["vref_1p62_0", "r1_1p62_0"])
+        self.assertLess(lines.index("option temp=-40"), lines.index("op"))
+        self.assertIn("let vref_1p62_0 = v(vref)", lines)
+        self.assertIn("write point_1p62_0_phase0.raw", lines)
+        self.assertIn(".nodeset v(vref)=0.5", lines)
+        self.assertNotIn("dc temp", " ".join(lines))
+
+
+class Curves(unittest.TestCase):
+    def test_known_answer(self):
+        found = trim.curves([printed(), printed(2e-3)])
+        grid, volts, drops = found[1.8]
+        self.assertEqual(list(grid), list(range(-40, 126, 15)))
+        numpy.testing.assert_allclose(volts, 1.191 + 1e-4 * numpy.arange(12))
+        numpy.testing.assert_allclose(drops, measure.BOLTZMANN_OVER_Q * (grid + 273.15) * math.log(8))
+        self.assertEqual(len(found[1.62][1]), 6)
+
+    def test_order_follows_the_index(self):
+        values = printed()
+        values["vref_1p8_0"], values["vref_1p8_11"] = values["vref_1p8_11"], values["vref_1p8_0"]
+        volts = trim.curves([values, values])[1.8][1]
+        self.assertGreater(volts[0], volts[-1])
+
+    def test_missing_point_fails(self):
+        values = printed()
+        del values["r1_1p62_3"]
+        with self.assertRaises(measure.MeasurementError):
+            trim.curves([printed(), values])
+        with self.assertRaises(measure.MeasurementError):
+            trim.curves([printed()])
+
+
+class Runs(unittest.TestCase):
+    def test_transient_fallback_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        for text, fails in (("Note: Starting dynamic gmin stepping\nvref_1p8_0 = 1.2\n", False),
+                            ("Note: Transient op started\nNote: Transient op finished successfully\n", True)):
+            (folder / "walk.log").write_text(text)
+            with mock.patch.object(ngspice, "run", return_value=folder / "walk.log"):
+                if fails:
+                    with self.assertRaises(measure.MeasurementError):
+                        trim.solved("walk", [])
+                else:
+                    self.assertEqual(trim.solved("walk", []), folder / "walk.log")
 
 
 if __name__ == "__main__":
