@@ -76,6 +76,7 @@ def figures(printed, wave, kelvin, supply):
 def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
     names = [f"{name}_phase{phase}" for phase in (0, 1) for name in STATIC + GAIN]
+    measure.check_converged(folder / "run.log")
     printed = measure.read_printed(folder / "run.log", names)
     columns = ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.bypass_n)"] + [f"v(xtop.{name})" for name in PHASES]
     wave = measure.read_table(folder / "chop_wave.txt", columns)

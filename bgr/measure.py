@@ -47,6 +47,18 @@ def read_printed(path, names):
     return values
 
 
+def check_converged(path):
+    """Fail if an operating point in the log was only reached by ngspice's transient fallback.
+
+    ngspice 45 runs a transient op when gmin and source stepping fail, and that can settle anywhere.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    if re.search(r"transient op started", path.read_text(errors="replace"), re.I):
+        raise MeasurementError(f"an operating point fell back to a transient op; see {path}")
+
+
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, the scale first."""
     path = Path(path)
@@ -72,26 +84,37 @@ def read_table(path, names):
     return table
 
 
-def read_raw(path):
-    """{variable: value} of a one-point ASCII rawfile, as ngspice writes a noise summary."""
+def read_solution(path):
+    """{vector: values over the points} from an ASCII rawfile of real vectors."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
-    text = path.read_text(errors="replace")
-    head, separator, values = text.partition("\nValues:\n")
+    head, separator, values = path.read_text(errors="replace").partition("\nValues:\n")
     variables = re.search(r"(?ms)^Variables:\n(.*)", head)
-    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
-    if not separator or not variables or not points or points[1] != "1":
-        raise MeasurementError(f"{path} is not a one-point ASCII rawfile")
-    names = [line.split()[1] for line in variables[1].splitlines() if line.strip()]
-    words = values.split()
-    if not words or words[0] != "0" or len(words) != len(names) + 1:
-        raise MeasurementError(f"{path} holds {len(words) - 1} values for {len(names)} variables")
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not separator or not variables or not points or not re.search(r"(?m)^Flags:\s*real\b", head):
+        raise MeasurementError(f"{path} is not an ASCII rawfile of real vectors")
+    rows = [line.split() for line in variables[1].splitlines() if line.strip()]
+    if not rows or any(len(row) < 2 or row[0] != str(index) for index, row in enumerate(rows)):
+        raise MeasurementError(f"{path}: the list of variables is garbled")
+    names, count, words = [row[1] for row in rows], int(points[1]), values.split()
+    if count < 1 or len(words) != count * (len(names) + 1):
+        raise MeasurementError(f"{path} holds {len(words)} numbers for {count} points of {len(names)} vectors")
     try:
-        numbers = [float(word) for word in words[1:]]
+        table = numpy.array(words, float).reshape(count, len(names) + 1)
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    return dict(zip(names, numbers))
+    if not numpy.array_equal(table[:, 0], numpy.arange(count)) or not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError(f"{path}: the points are out of order, or a value is not finite")
+    return {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+def read_raw(path):
+    """{variable: value} of a one-point ASCII rawfile, as ngspice writes a noise summary."""
+    solution = read_solution(path)
+    if any(len(values) != 1 for values in solution.values()):
+        raise MeasurementError(f"{path} holds more than one point")
+    return {name: float(values[0]) for name, values in solution.items()}
 
 
 def window_mean(time, value, start, end):

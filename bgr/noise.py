@@ -31,6 +31,7 @@ def figures(printed, integrated, kelvin):
 
 def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    measure.check_converged(folder / "run.log")
     printed = measure.read_printed(folder / "run.log", ["vref_phase0", "r1_phase0"])
     integrated = measure.read_raw(folder / "noise_integrated.raw")
     return figures(printed, integrated, float(os.environ["SIGNOFF_TEMP"]) + 273.15)

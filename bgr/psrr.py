@@ -21,6 +21,7 @@ def figures(printed, kelvin):
 
 def measured():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    measure.check_converged(folder / "run.log")
     return figures(measure.read_printed(folder / "run.log", NAMES), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
 
 

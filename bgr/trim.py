@@ -85,31 +85,6 @@ def tap_deck():
     return lines + [".endc"]
 
 
-def read_solution(path):
-    """{vector: values over the points} from an ASCII rawfile of real vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasurementError(f"{path} is missing")
-    head, separator, values = path.read_text(errors="replace").partition("\nValues:\n")
-    variables = re.search(r"(?ms)^Variables:\n(.*)", head)
-    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
-    if not separator or not variables or not points or not re.search(r"(?m)^Flags:\s*real\b", head):
-        raise measure.MeasurementError(f"{path} is not an ASCII rawfile of real vectors")
-    rows = [line.split() for line in variables[1].splitlines() if line.strip()]
-    if not rows or any(len(row) < 2 or row[0] != str(index) for index, row in enumerate(rows)):
-        raise measure.MeasurementError(f"{path}: the list of variables is garbled")
-    names, count, words = [row[1] for row in rows], int(points[1]), values.split()
-    if count < 1 or len(words) != count * (len(names) + 1):
-        raise measure.MeasurementError(f"{path} holds {len(words)} numbers for {count} points of {len(names)} vectors")
-    try:
-        table = numpy.array(words, float).reshape(count, len(names) + 1)
-    except ValueError as error:
-        raise measure.MeasurementError(f"{path}: {error}") from None
-    if not numpy.array_equal(table[:, 0], numpy.arange(count)) or not numpy.all(numpy.isfinite(table)):
-        raise measure.MeasurementError(f"{path}: the points are out of order, or a value is not finite")
-    return {name: table[:, column + 1] for column, name in enumerate(names)}
-
-
 def nodesets(solution, point):
     """.nodeset lines that put every node of the top level where one point of a solution left it."""
     found = {}
@@ -220,9 +195,7 @@ def figures(taps, r1_voltage, code, swept):
 def solved(name, deck):
     """Run a deck, and fail if an operating point was only reached by ngspice's transient fallback."""
     log = ngspice.run(name, deck)
-    # ngspice 45 runs a transient op when gmin and source stepping fail, and that can settle anywhere
-    if re.search(r"transient op started", Path(log).read_text(errors="replace"), re.I):
-        raise measure.MeasurementError(f"an operating point of {name} fell back to a transient op; see {log}")
+    measure.check_converged(log)
     return log
 
 
@@ -249,12 +222,12 @@ def measured():
         # 1.8 V first: its deck writes the other supplies' starting points
         for supply in sorted(SUPPLIES, key=lambda supply: supply != TRIM_SUPPLY):
             if supply == TRIM_SUPPLY:
-                deck = hot_deck(code, phase, supply, read_solution(folder / "taps.raw"), phase)
+                deck = hot_deck(code, phase, supply, measure.read_solution(folder / "taps.raw"), phase)
             else:
-                deck = hot_deck(code, phase, supply, read_solution(folder / start_file(supply, phase)), 0)
+                deck = hot_deck(code, phase, supply, measure.read_solution(folder / start_file(supply, phase)), 0)
             printed[phase].update(solved_values(f"hot_{label(supply)}_phase{phase}", *deck))
             for index in range(middle(supply) - 1, -1, -1):
-                deck = walk_deck(code, phase, supply, read_solution(folder / point_file(supply, index + 1, phase)), index)
+                deck = walk_deck(code, phase, supply, measure.read_solution(folder / point_file(supply, index + 1, phase)), index)
                 printed[phase].update(solved_values(f"walk_{label(supply)}_{index}_phase{phase}", *deck))
     return figures(taps, r1_voltage, code, curves(printed))
 

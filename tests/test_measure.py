@@ -173,6 +173,16 @@ class Reading(unittest.TestCase):
         with self.assertRaises(measure.MeasurementError):
             measure.read_printed(log, ["r1_final"])
 
+    def test_transient_op_fallback_fails(self):
+        log = self.folder / "run.log"
+        log.write_text("Note: Starting source stepping\nNote: Dynamic gmin stepping completed\n")
+        measure.check_converged(log)
+        log.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+        with self.assertRaises(measure.MeasurementError):
+            measure.check_converged(log)
+        with self.assertRaises(measure.MeasurementError):
+            measure.check_converged(self.folder / "none.log")
+
     def test_missing_file_or_name_fails(self):
         with self.assertRaises(measure.MeasurementError):
             measure.read_printed(self.folder / "none.log", ["a"])
@@ -195,7 +205,7 @@ class Reading(unittest.TestCase):
 
     def test_raw(self):
         raw = self.folder / "noise.raw"
-        raw.write_text("Title: t\nPlotname: Integrated Noise\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+        raw.write_text("Title: t\nPlotname: Integrated Noise\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
                        "\t0\tv(onoise_total)\tvoltage\n\t1\tv(inoise_total)\tvoltage\nValues:\n 0\t8.5e-05\n\t3.7e-02\n")
         self.assertEqual(measure.read_raw(raw), {"v(onoise_total)": 8.5e-05, "v(inoise_total)": 3.7e-02})
         raw.write_text(raw.read_text().replace("\t3.7e-02\n", ""))

@@ -92,7 +92,7 @@ class Solution(unittest.TestCase):
         return folder / "taps.raw"
 
     def test_read(self):
-        found = trim.read_solution(self.write(RAW))
+        found = measure.read_solution(self.write(RAW))
         numpy.testing.assert_allclose(found["v(vref)"], [1.202, 1.203])
         numpy.testing.assert_allclose(found["v(xtop.gate)"], [1.172, 1.171])
         numpy.testing.assert_allclose(found["v(v-sweep)"], [0.0, 1.8])
@@ -108,9 +108,9 @@ class Solution(unittest.TestCase):
                   RAW.split("Values:")[0]]
         for text in broken:
             with self.assertRaises(measure.MeasurementError):
-                trim.read_solution(self.write(text))
+                measure.read_solution(self.write(text))
         with self.assertRaises(measure.MeasurementError):
-            trim.read_solution(Path(tempfile.mkdtemp()) / "taps.raw")
+            measure.read_solution(Path(tempfile.mkdtemp()) / "taps.raw")
 
     def test_nodesets_take_their_point(self):
         lines = trim.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 1)
