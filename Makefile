@@ -8,7 +8,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all test unit signoff chop clean
+.PHONY: all test unit signoff chop ramp_phase2 clean
 
 all: build/chopgen.spice build/clock.inc
 
@@ -28,6 +28,10 @@ build/clock.inc: bgr/clock.py
 # the whole circuit chopping at typical: Vref, ripple, residual offset and supply current
 chop: all
 	signoff sim signoff/bandgap.toml chop --corner tt --samples 0
+
+# supply ramps of 1 us to 1 ms at fast_hot in static phase 2, to look for a second state
+ramp_phase2: all
+	signoff sim tests/cases/ramp_phase2.toml ramp_phase2 --corner fast_hot --at ramp=1u,10u,100u,1m
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work, by reading it against the specification and the kit's
-models; no simulation was part of either review. Each finding below gives the case that fails, its severity,
-the fix taken into the design, and the bench or run that covers it. "Status" is what the first cut of the
-schematic shows today, from the runs named in the README's results table.
+models; no simulation was part of either review. The first cut was then reviewed by rerunning its benches
+(rows R1 to R11). Each finding below gives the case that fails, its severity, the fix taken into the design,
+and the bench or run that covers it. "Status" is what the schematic shows today, from the runs named in the
+README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,7 @@ schematic shows today, from the runs named in the README's results table.
      - Output chopper between the folding nodes and the NMOS cascode sources, and a load chopper on the
        output phases at the PMOS cascode sources. Only the cascodes stay outside the choppers.
      - chop ``offset_uv`` over 20 samples
-     - Built. The chop runs fail their chop-period check (the divider drops counts at the bench's time
-       step), so no offset over samples is measured yet.
+     - Met. offset_uv 65.5 uV in the worst of 20 samples.
    * - 2
      - Settling was budgeted at nominal R and C. At slow_cold the filter's time constant is 20.5 us, and
        0.1% alone takes 142 us of the 200 us.
@@ -32,8 +32,8 @@ schematic shows today, from the runs named in the README's results table.
      - The generator bypasses the filter while RST_N is low and for 128 clocks after, and opens the bypass
        in the middle of a half-period. Loop unity-gain frequency 40 to 80 kHz. The start-up pulls GATE low.
      - startup ``settle_us`` at the three corners; stability prints the unity-gain frequency
-     - Built. Unity-gain frequency 54 kHz at tt and 73 kHz at fast_hot; the startup runs fail their
-       chop-period check like the chop runs.
+     - Met. Unity-gain frequency 38.6, 54.5 and 72.9 kHz at slow_cold, tt and fast_hot; settle_us 70.5 us
+       at slow_cold.
    * - 3
      - The kit's pnp model has NF(T) and IKF(T) terms that the zero-TC argument left out; the small
        W0p68L0p68 unit alone gives about 50 ppm/C.
@@ -41,20 +41,21 @@ schematic shows today, from the runs named in the README's results table.
      - W3p40L3p40 units for Q1 to Q3, a res_high_po shunt Rs across Q3 (120 units, 41% of the branch
        current) and a trim target centred on the box.
      - trim ``box_ppm`` at tt
-     - Built.
+     - Met. 29.4 ppm/C at tt.
    * - 4
      - Mismatch that one trim cannot remove (XTI drawn with IS, mirror gm/I over temperature) had no budget.
      - Risk to vref_trimmed_mismatch
      - Q1:Q2 as 2:16 units, mirror devices of 320 um2, a 2.4 mV budget line.
      - trim ``err_pct`` over 20 samples, with ``error_125c_mv`` printed alone
-     - Built.
+     - Met. err_pct 0.78% in the worst of 20 samples.
    * - 5
      - The residual offset reaches Vref with a gain near 10, and EA and EB saw injected charge through
        different impedances.
      - Risk to vref_trimmed and chopped_matches_dc
      - A 17.7 kOhm res_high_po (four R_U units, no DC current) between EA and its chopper switches.
      - chop ``offset_uv`` and ``dc_gap_mv``
-     - Built. No valid chopped run yet; runs at other temperatures and supplies are not made.
+     - Met at the three corners (dc_gap_mv 0.18 to 0.27). Runs at other temperatures and supplies are
+       not made.
    * - 6
      - A reference that never started is flat, settled and supply-independent, so settle and psrr_dc pass
        on a dead circuit.
@@ -78,13 +79,14 @@ schematic shows today, from the runs named in the README's results table.
      - The transient starts with GATE at the mean of the two static points, and the bench fails when the
        last five chop averages of VTAP differ by more than 20 uV.
      - chop over 20 samples
-     - Built. A post check that PI1 rose every 2 us was added after the divider was found to drop counts.
+     - Met. The last five chop averages of VTAP agree within 20 uV in every corner and sample run; the
+       post also checks that PI1 rose every 2 us.
    * - 9
      - CI time counted one run per bench; the chop bench runs 23 times.
      - Cost, time-outs
      - CLK held in slowramp; seconds per chop period measured.
      - per-bench times in the README
-     - Measured on the first whole run.
+     - Measured: see rows R2 and R4, and the README's run times.
    * - R2-1
      - ``offset_uv`` had no definition. Reading only the shift of chopped against static Vref misses an
        unchopped offset that sits in both static phases; reading only V(EB) - V(EA) misses charge injected
@@ -103,3 +105,76 @@ schematic shows today, from the runs named in the README's results table.
        startup bench releases RST_N at that limit.
      - startup ``settle_us``; a mismatch sample with a large raw offset is not run yet
      - Open for the mismatch sample (pending list).
+   * - R1
+     - The generator's flops dropped counts in ngspice: PI1 rose 2 to 5 times in 20 us instead of 10.
+       The cause was the clock source: ngspice loses the breakpoints of ``pulse()`` and of a repeated
+       ``pwl`` in some periods and takes one long step from the start of a CLK edge.
+     - No chopped figure
+     - CLK written out as PWL point by point, every 0.5 ns on each rising edge (``build/clock.inc`` from
+       ``bgr/clock.py``), at the default trtol. The PI1 check stays and fails the run.
+     - chop and startup at the three corners, chop over 20 samples
+     - Fixed. Every run counted every edge.
+   * - R2
+     - The generator set the transient's cost: 85 cells (775 transistors), and a correct 100 us chop run
+       took 22 minutes.
+     - CI could not hold 23 chop runs
+     - Generator of 37 cells (350 transistors); 102 res_high_po instances in place of 350; the filter as
+       one unit; a chop run of 78 us.
+     - chop at tt, timed
+     - Fixed. A chop run takes 3.0 to 3.4 minutes on one core.
+   * - R3
+     - The filter's chain of eight res_xhigh_po units ran away: in slowramp at fast_hot its inner nodes went
+       from 8 mV to -11 kV in one step, and in trim operating points of mismatch samples they sat at up to
+       1.4e11 V.
+     - startup_slow_ramp, loop_phase_margin and the trim rows failed
+     - One unit of l = 253.6 um, with no inner node. The 1e14 ohm node shunt came out with it.
+     - slowramp, stability and trim at the three corners, trim over 20 samples
+     - Fixed. slowramp 1.1936, 1.1979 and 1.1906 V, phase margin 87 to 88 deg, every trim point on the
+       working point.
+   * - R4
+     - chop and startup ran at reltol 1e-3, which allows 1.2 mV at 1.2 V.
+     - Chopped figures unresolved
+     - reltol 1e-4 in both decks.
+     - chop at tt, and once at reltol 5e-5 with vntol 0.5 uV
+     - Fixed. At half the tolerance dc_gap_mv moved by 0.5 uV, offset_uv by 0.04 uV and ripple_mvpp by
+       0.013 uV.
+   * - R5
+     - A state at twice the core current at fast_hot, 1.98 V, phase 2, was claimed but did not reproduce.
+     - A start-up risk, or a false entry in the open items
+     - Supply ramps of 1 us, 10 us, 100 us and 1 ms from 0 V at fast_hot, 1.98 V, 125 C in static phase 2,
+       with the clock held and RST_N low.
+     - ``make ramp_phase2`` (outside CI)
+     - No second state. All four ramps end at the working point: drop on R1 72.4 mV (1.014 times
+       VT ln 8), 29.8 uA. The claim is taken out of the open items.
+   * - R6
+     - Each phase came through buf_1 and its complement through inv_1, a stage apart (skew up to 457 ps at
+       slow_cold).
+     - Dynamic offset
+     - Equal clkinv_2 drivers fed from a NOR and a NAND, with the arrival order of their inputs set so that
+       the NOR's slow rise and the drivers' unequal edges cancel.
+     - chop ``skew_ps``
+     - Fixed. 12, 19 and 35 ps at tt, slow_cold and fast_hot.
+   * - R7
+     - offset_uv divided by the large-signal ratio (VTAP - VE3) / (VEB - VE2) of 9.57, where the
+       small-signal gain from EB - EA to VTAP is 10.3.
+     - Offset read 8% high
+     - The chop bench measures the small-signal gain by two AC current injections, at EAS and at EA, in
+       each static phase.
+     - ``tests/test_benches.py``; chop ``tap_gain``
+     - Fixed. tap_gain 10.15 to 10.65 over the corners.
+   * - R8
+     - slowramp ran in reset and printed Vref without judging the core current.
+     - A wrong state could pass
+     - A post that prints vref_v only when the drop on R1 is within 30% of VT ln 8, and 0 V otherwise; the
+       deck says that its figure is static phase 1 under reset.
+     - slowramp at the three corners; ``tests/test_benches.py``
+     - Fixed.
+   * - R11
+     - The noise bench read 6,877,513 uVrms at tt. With the 1e14 ohm node shunt and the eight-unit filter
+       the small-signal matrix was near singular, and every source's gain to VREF read about 1e5 times high.
+       Neither alone did it.
+     - The stretch figure was meaningless
+     - The shunt is gone and the filter is one unit. The noise, psrr and chop posts now fail a run whose
+       operating point fell back to ngspice's transient op, which happened to the noise bench at slow_cold.
+     - noise at tt
+     - Fixed. 85.9 uVrms at tt, as in the first cut's README; the stretch row is still missed.

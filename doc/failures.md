@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the circuit and its benches, with its cause and the fix.
 
 ## Core and mirror
 
@@ -66,6 +66,22 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Skipped counts.** The divider's flip-flops skipped counts in ngspice at fast_hot even with a tight time
   step, until a clkbuf_2 gave them a sharp clock edge. This is taken as a simulator effect (the Liberty
   hold time at slow clock edges is about zero), and the buffer as cheap insurance.
+- **The divider's counts were dropped by the clock source, not by the flops.** At the default truncation
+  tolerance ngspice loses the breakpoints of `pulse()`, and of a `pwl` repeated with `r=`, in some periods. It
+  then takes one 0.56 ns step from the start of a CLK edge, and within that step, with CLK at 0.46 V, a flop
+  of the divider flipped to a false Newton solution. PI1 rose with a 1.5 us period at tt and fast_hot.
+  trtol=2 or 1 counted correctly at 40 to 100% more cost. The benches now take CLK from a PWL written out
+  point by point (build/clock.inc, by bgr/clock.py), every 0.5 ns on each rising edge, which counted every
+  edge at all three corners at the default trtol.
+- **The generator cost more than the analog blocks.** 85 cells (775 transistors) of which 43 were delay
+  cells, and 20 us of the whole circuit took 381 s with the written-out clock. The generator is now 37 cells
+  (350 transistors): a Johnson divider, one four-cell delay for the dead time, the output phases one
+  inverter behind the input phases and a ripple counter for the bypass. The same 20 us take 53 s.
+- **Dead time 0.80 ns at fast_hot** with three delay cells in the lean generator. Four cells give 1.08 ns.
+- **Phase and complement 100 to 450 ps apart.** A NOR's slow rise and the drivers' unequal rise and fall
+  did not cancel, and inv_1 or inv_2 drivers made it worse at slow_cold. Equal clkinv_2 drivers, with
+  inverters and tied-input NOR2 cells setting the order in which the gates' inputs arrive, bring the skew
+  to 35 ps or less at every corner.
 
 ## Benches
 
@@ -76,14 +92,23 @@ Each entry is a failure met while building the first cut, with its cause and the
   so `i(xtop.vprobe)` failed in the stability bench.
 - **The chop bench's divider missed clock edges.** At ngspice's default truncation tolerance and a 100 ns
   maximum step, PI1 rose once in 20 us instead of ten times, so the early chop figures (a ripple of 7 uV,
-  for example) were taken from a chopper that hardly chopped. A tolerance of `trtol=4` gives a 2.000 us
-  period, but 20 us of the whole circuit then take about 4 minutes, so a chop run takes about 20 minutes
-  and a startup run about 50. The chop and startup posts now check that PI1 rose every 2 us over their
-  record and fail the run otherwise. The benches keep the fast settings until the generator and the
-  benches are reworked for a shorter run, and their rows stand on the pending list.
+  for example) were taken from a chopper that hardly chopped. The chop and startup posts check that PI1
+  rose every 2 us over their record and fail the run otherwise. The cause and the fix are under the
+  phase generator above.
 - **res_xhigh_po overflowed in mismatch samples despite the nodesets.** A 1e14 ohm shunt on every node
-  (`rshunt`, in the configuration's spice options) keeps the matrix regular; it moved VTAP by 1 uV in a
-  sample at tt, where 1e13 ohm moved it by 14 uV and 1e10 ohm gave a false point.
+  (`rshunt`) kept the matrix regular in the first cut, but it hid the filter's real fault (below), and
+  with the eight-unit filter it made the noise bench read 6.9 V rms at tt: the small-signal matrix was
+  near singular, and every device's gain to VREF read about 1e5 times high. The shunt is gone, and with
+  the one-unit filter the noise bench reads 85.9 uVrms at tt, with or without it.
+- **The filter's chain of eight units ran away.** res_xhigh_po's body resistance turns negative beyond
+  about 7 V per um of a unit's length. In slowramp at fast_hot the inner nodes went from 8 mV to -11 kV in
+  one step, and in operating points of mismatch samples they sat at up to 1.4e11 V while a current
+  circulated through the closed bypass. The filter is now one unit of l = 253.6 um with no inner node.
+- **The startup post read the supply ramp as a phase edge.** PI1 rises with VDD while the generator is
+  held in reset, and the count check saw a 56 us period. It now checks from PI1's first fall.
+- **The chop bench's offset figure read 8% high.** It divided by the large-signal ratio (VTAP - VE3) /
+  (VEB - VE2) of 9.57, where the small-signal gain from EB - EA to VTAP is 10.3 at tt. The bench now
+  measures that gain with two AC current injections in each static phase.
 - **The trim bench's operating points are not robust yet.** ngspice solves each point of a temperature
   sweep from scratch, and with mismatch or at the corners it lands on false points: taps near -450 V in
   two tt samples, VREF at 5.1 V and a state at twice the core current at fast_hot, and no convergence at
