@@ -109,8 +109,21 @@ Each entry is a failure met while building the circuit and its benches, with its
 - **The chop bench's offset figure read 8% high.** It divided by the large-signal ratio (VTAP - VE3) /
   (VEB - VE2) of 9.57, where the small-signal gain from EB - EA to VTAP is 10.3 at tt. The bench now
   measures that gain with two AC current injections in each static phase.
-- **The trim bench's operating points are not robust yet.** ngspice solves each point of a temperature
-  sweep from scratch, and with mismatch or at the corners it lands on false points: taps near -450 V in
-  two tt samples, VREF at 5.1 V and a state at twice the core current at fast_hot, and no convergence at
-  one slow_cold temperature. The bench prints failing values or fails there. Open: the filter's
-  realisation or a continuation from a known-good point.
+- **The trim bench's operating points were not robust.** ngspice solves each point of a `dc temp` sweep
+  from scratch, and with mismatch or at the corners it landed on false points: taps near -450 V in two tt
+  samples, VREF at 5.1 V at fast_hot, and no convergence at one slow_cold temperature. With the filter as
+  one unit the false points went, but `option noopiter` sent every point to gmin stepping, which was slow.
+  Every point now starts from nodesets of the 27 C solution: warm points are carried in one sweep, cold
+  points are walked one deck at a time from the point one step warmer (carried cold points fell back to
+  gmin stepping even at 1 C steps), and 1.62 V and 1.98 V start from a halfway supply. A run takes 1.5 to
+  2 minutes in place of about 4.5.
+- **Carried points stopped up to 61 uV short.** ngspice accepts a carried point once it is within reltol,
+  1.2 mV at VREF. The sweep decks run at reltol 1e-5, within 2 uV of a point solved from scratch.
+- **A transient fallback gave a false 1.08 V point** in a scratch trim run. Every post of a bench with an
+  operating point now fails a run whose log shows ngspice's transient op.
+- **One long unit for every core resistor bent the curve.** With R1, R2, Rs and the balancing resistor
+  all of l = 75.6 um, the head share fell from 5% to 1.25% and the box rose to 30.1 ppm/C, and no Rs
+  brought it below 29.9. R1 and R2 keep R_U, and only Rs and the balancing resistor use long units.
+- **Rs of long units moved the box.** Its smaller head share gives it a tc 1.9e-5/K above R1's, which
+  raised 125 C against -40 C by 0.06 mV (box 30.1 ppm/C). Lengthening the unit from 75.6 to 76.4 um
+  (1% more Rs) put both ends of the box at the same voltage (29.4 ppm/C).
