@@ -6,9 +6,9 @@ is a current-mode bandgap whose error amplifier is chopped at 500 kHz, so its of
 of the band and one trim holds over temperature. A 5-bit tap on the output resistor trims it, and an RC filter
 removes the chopper ripple before the 2 pF load. There is no output buffer.
 
-This is a first cut: every block is transistors and simulated together with the phase generator's standard
-cells, and every figure below comes from the schematic. Nothing is drawn yet, and the model, the logic's own
-benches and its OpenROAD flow are not built (signoff/pending lists them).
+Every block is transistors, simulated together with the phase generator's standard cells, and every
+figure below comes from the schematic. Nothing is drawn yet, and the model, the logic's own benches and its
+OpenROAD flow are not built (signoff/pending lists them).
 
 ## Block diagram
 
@@ -33,13 +33,13 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 
 | Block | File | Contents |
 |---|---|---|
-| bgr_core | design/bgr_core.spice | Q1 (2 units) and Q2 (16 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (4), R2 (36), Rs (120) and the balancing resistor (4) of one res_high_po unit R_U (w 1.41, l 18), input chopper |
+| bgr_core | design/bgr_core.spice | Q1 (2 units) and Q2 (16 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (4) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
 | bgr_mirror | design/bgr_mirror.spice | P1, P2, P3 and the IBIAS copy (pfet_01v8_lvt 40/8), the start-up sense copy (I_u / 4), C_GATE |
 | bgr_amp | design/bgr_amp.spice | folded cascode, lvt pair with its n-well on the common source, output chopper at the folding nodes, load chopper at the PMOS cascode sources |
 | bgr_startup | design/bgr_startup.spice | start-up pull-down and over-current guard |
-| bgr_trim | design/bgr_trim.spice | 31 steps of six R_U in parallel (2.23 mV at 27 C), 62 lvt switches, well on OTOP |
-| bgr_filter | design/bgr_filter.spice | eight 100 kOhm res_xhigh_po units, four 5 pF MIM units, lvt bypass switch |
-| chopgen | rtl/chopgen.sv | divide by 4, non-overlapping NOR pairs, output phases behind a delay chain, 128-clock bypass counter; synthesised by `make` to build/chopgen.spice |
+| bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 9.235, l 19.685) with the head and body of six R_U in parallel (2.23 mV at 27 C), 62 lvt switches, well on OTOP |
+| bgr_filter | design/bgr_filter.spice | one 0.8 MOhm res_xhigh_po unit (l 253.6), four 5 pF MIM units, lvt bypass switch |
+| chopgen | rtl/chopgen.sv | Johnson divide-by-4, a NOR and a NAND for each phase behind equal drivers, output phases one inverter behind, ripple counter for the bypass; 37 cells, synthesised by `make` to build/chopgen.spice |
 | bgr_top | design/bgr_top.spice | the level, with estimated wire loads |
 
 ## Ports
@@ -56,31 +56,52 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 | TRIM[4:0] | in | CMOS | trim code, 16 is the centre, a higher code gives a higher Vref |
 | VREF | out | 1.200 V | filtered reference into a 2 pF high-impedance load |
 
+## Phase generator
+
+A two-flop Johnson counter divides CLK by four, and `divider[0]` is the chopper phase, which PHASE replaces
+while CHOP_EN is low. The phase and a copy of it four delay cells later drive a NOR for each phase and a NAND
+for each complement, so the delay sets the dead time, and each phase and its complement leave through equal
+clkinv_2 drivers. The output and load phases are the input phases inverted once more. A ripple counter on the
+divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which falls in the middle of
+phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
+PHASE, and RST_N low clears every flop.
+
+| Figure (chop bench, whole circuit) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Dead time, smallest over both pairs | 1.37 ns | 2.26 ns | 1.09 ns |
+| Output lag, smallest to largest | 0.17 to 0.17 ns | 0.29 to 0.30 ns | 0.11 to 0.14 ns |
+| Phase to complement skew, largest | 12 ps | 19 ps | 35 ps |
+| Bypass release | 64.003 us | 64.004 us | 64.002 us |
+
 ## Results
 
-All figures come from the schematic, in runs of commit 40e06a9: the trim figures from `signoff run`
-(whole, not finished in this session), the others from `signoff sim signoff/bandgap.toml BENCH --corner C`.
-No chopped figure is valid yet, because the chop and startup transients drop counts of the divider at the
-benches' time step (doc/failures.md); their runs now fail a chop-period check instead of printing figures.
-Every unmet row stands in signoff/pending.
+Every figure comes from the schematic, in `signoff sim signoff/bandgap.toml BENCH --corner C` runs of commit
+24d040f (mismatch rows with `--samples 20`). All binding rows are met on the schematic. The rows left in
+signoff/pending are those whose bench or part is not built yet.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| tempco_box | at most 50 ppm/C | 29.9 ppm/C, code 18 | tt |
-| vref_trimmed | at most 1.0% | 0.48% at tt; no valid figure at slow_cold, where an operating point of the sweep did not converge, or at fast_hot, where operating points land on false points of the filter | all three |
-| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | not measured: samples 2 and 5 landed on false operating points, samples 1 and 3 stopped on ngspice errors in their operating points | tt |
-| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.19% at the centre code, no spread yet | tt |
-| offset_residual (offset_uv, 20 samples) | at most 200 uV | not measured (chop-period check fails) | tt |
-| ripple, ripple_mismatch | at most 1 mVpp | not measured (chop-period check fails) | all, tt samples |
-| supply_current | at most 60 uA | not measured (chop-period check fails) | tt |
-| vref_chopped | 1.164 to 1.236 V | not measured (chop-period check fails); static Vref at the centre code is 1.1977 V | all three |
-| chopped_matches_dc | at most 1.2 mV | not measured (chop-period check fails) | tt |
-| psrr_dc | at least 45 dB | 46.8 dB (52.7 dB at tt) | slow_cold |
-| settle | at most 200 us | not measured (chop-period check fails) | all three |
-| startup_slow_ramp | 1.164 to 1.236 V | 1.1977 V at tt, 1.1931 V at slow_cold, -1601 V at fast_hot (false state of the filter resistor) | all three |
-| loop_phase_margin | at least 45 deg | 87.8 deg at 54.2 kHz (tt), 88.0 deg at 38.4 kHz (slow_cold); 87.0 deg at 72.6 kHz at fast_hot, printed as 0 because the operating point puts VREF on a false point | all three |
-| noise_0p1_10hz (stretch) | at most 20 uVrms | 85.9 uVrms, of which the pair's flicker is 9.6 uVrms (an estimate from .noise in static phase 1) | tt |
+| tempco_box | at most 50 ppm/C | 29.4 ppm/C, code 18 | tt |
+| vref_trimmed | at most 1.0% | 0.37% (slow_cold), 0.47% (tt), 0.57% (fast_hot), code 18 at each | all three |
+| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.31 to 0.78% (sample 19), codes 15 to 23 | tt |
+| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -1.15 to +0.91% about the mean, -0.18% without mismatch | tt |
+| offset_residual (offset_uv, 20 samples) | at most 200 uV | 0.5 to 65.5 uV (sample 14), from static offsets of 0.07 to 1.7 mV | tt |
+| ripple | at most 1 mVpp | 3.5 uVpp (slow_cold), 6.8 uVpp (tt), 12.2 uVpp (fast_hot) | all three |
+| ripple_mismatch (20 samples) | at most 1 mVpp | 7.4 to 88.7 uVpp (sample 16) | tt |
+| supply_current | at most 60 uA | 20.7 uA (14.6 uA at slow_cold, 30.4 uA at fast_hot) | tt |
+| vref_chopped | 1.164 to 1.236 V | 1.1938 V (slow_cold), 1.1981 V (tt), 1.1908 V (fast_hot) | all three |
+| chopped_matches_dc | at most 1.2 mV | 0.18 mV (0.27 mV at slow_cold, 0.21 mV at fast_hot) | tt |
+| psrr_dc | at least 45 dB | 46.7 dB (52.7 dB at tt, 54.6 dB at fast_hot) | slow_cold |
+| settle | at most 200 us | 70.5 us (slow_cold), 54.8 us (tt), 48.1 us (fast_hot) | all three |
+| startup_slow_ramp | 1.164 to 1.236 V | 1.1936 V (slow_cold), 1.1979 V (tt), 1.1906 V (fast_hot) | all three |
+| loop_phase_margin | at least 45 deg | 88.0 deg at 38.6 kHz (slow_cold), 87.8 deg at 54.5 kHz (tt), 87.0 deg at 72.9 kHz (fast_hot) | all three |
+| noise_0p1_10hz (stretch) | at most 20 uVrms | 85.9 uVrms, an estimate from .noise in static phase 1; missed | tt |
 | model_agreement, logic and flow rows | | not built | |
+
+The chopped figures hold at half the transient tolerance: a chop run at tt with reltol 5e-5 and vntol 0.5 uV
+moved dc_gap_mv by 0.5 uV, offset_uv by 0.04 uV and ripple_mvpp by 0.013 uV. In the noise estimate the
+flicker noise of the two Q1 units gives 52 uVrms and that of the amplifier's load mirror 29 uVrms. The
+specification's estimate keeps both, although chopping would move the load mirror's out of the band.
 
 ## Commands
 
@@ -88,8 +109,11 @@ Two commands do all the set-up and the work; both build the phase generator from
 
 | Command | What it does |
 |---|---|
-| `make chop` | the main job: the whole circuit chopping at typical, printing Vref, ripple, residual offset and supply current |
+| `make chop` | the main job: the whole circuit chopping at typical, printing Vref, ripple, residual offset, supply current, dead time and output lag |
 | `make test` | the unit tests of the benches' measurements, then `signoff run` on every configuration in signoff/, then the open items |
+
+`make ramp_phase2`, outside CI, ramps the supply at fast_hot in static phase 2 over 1 us, 10 us, 100 us and
+1 ms, to look for a second operating state; every ramp ends at the working point.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with
 ngspice, Yosys and the sky130A kit under $PDK_ROOT. `signoff run` prints a verdict as its last line, and only
@@ -101,10 +125,10 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
-| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V | box_ppm, err_pct, untrimmed_pct, code |
-| chop | deck and post | static operating points in both phases, then 100 us of chopping from their mean, figures from the last chop periods | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua |
-| startup | deck and post | 10 us ramp from 0 V, clock running, RST_N released 50 us after the ramp | settle_us |
-| slowramp | deck | 1 ms ramp, clock held, chopper static | vref_v |
+| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V, every point started from nodesets of the 27 C solution | box_ppm, err_pct, untrimmed_pct, code |
+| chop | deck and post | static operating points and the small-signal gain from EB - EA to VTAP in both phases, then 78 us of chopping from their mean at reltol 1e-4; figures from the last five chop periods, which start 4 us after the bypass opens | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua, dead_time_ns, lag_ns, skew_ps |
+| startup | deck and post | 10 us ramp from 0 V at reltol 1e-4, clock running, RST_N released 50 us after the ramp, 210 us in all | settle_us |
+| slowramp | deck and post | 1 ms ramp, clock held and RST_N low, so the figure is static phase 1 seen through the bypass | vref_v |
 | psrr | deck and post | gain from VDD to VREF at 1 Hz in both static phases, averaged | dc_db |
 | stability | command (bgr/stability.py) | loop gain broken at GATE (two-injection probe) in both static phases | pm_deg, unity-gain frequency |
 | noise | deck and post | .noise in static phase 1, 0.1 to 10 Hz, the input pair's flicker taken out | uvrms |
@@ -113,24 +137,26 @@ Every bench first checks that the reference started (Vref within 1.164 to 1.236 
 30% of VT ln 8) and prints a failing value for its figure otherwise. DC figures are the mean of the two static
 phases. The residual offset `offset_uv` is the magnitude of the static-phase mean of V(EB) - V(EA) plus the
 shift of the chopped tap voltage from its static mean, referred back through the gain from EB - EA to the
-tap, so that an offset which sits in both static phases and one that only chopping adds both count.
+tap, so that an offset which sits in both static phases and one that only chopping adds both count. The
+gain is the small-signal one, from two AC current injections: one into EAS, which drops across the
+balancing resistor as a change of EB - EA, and one into EA, which shows what the same current does to Q1
+alone. A post fails its run when an operating point fell back to ngspice's transient op, and a clocked
+bench fails unless PI1 rose every 2 us over its record.
+
+The clocked benches take CLK from build/clock.inc, which `make` writes with bgr/clock.py: a PWL with every
+point written out, 0.5 ns apart on each rising edge. ngspice loses the breakpoints of `pulse()` and of a
+repeated PWL in some periods, and the generator's flops then drop a count (doc/failures.md).
 
 ## Run times
 
-The chop bench's transient takes about 3.5 s of one core for each 2 us chop period at the settings that it
-uses now, and about 25 s at the tighter truncation tolerance (`trtol=4`) that the divider needs to count
-correctly in ngspice (doc/failures.md).
+Measured on this machine with other simulations sharing its 8 cores, one core a run.
 
-| Bench | One run at tt, alone on a core |
+| Bench | One run |
 |---|---|
-| chop (100 us) | 3 min |
-| startup (250 us) | 6.5 min |
-| trim (72 operating points, before the supply corners went to a 33 C grid) | 6.8 min |
-| stability | 16 s |
-| psrr | 10 s |
-| slowramp | 19 s |
-| noise | 20 s |
+| chop (78 us) | 3.0 min (tt), 3.3 min (slow_cold), 3.4 min (fast_hot); 3.5 min a sample over 20 samples on 4 cores |
+| startup (210 us) | 7.3 min (tt), 7.5 min (slow_cold), 8.8 min (fast_hot) |
+| trim | 1.5 min (tt and slow_cold), 2.0 min (fast_hot), 1.3 to 1.8 min a sample |
+| stability, psrr, slowramp, noise | 10 to 20 s each |
 
-A whole `signoff run` runs trim and chop 23 times each and startup three times. The first whole run shared
-the 8 cores with other simulations, where a trim run took 8 to 20 minutes, and it had not finished when this
-cut was committed, so the CI time on 8 cores is not measured yet.
+A whole `signoff run` runs trim and chop 23 times each and startup three times, about 150 minutes of one
+core.
