@@ -66,7 +66,7 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (chop bench, whole circuit) | tt | slow_cold | fast_hot |
+| Figure (chop bench, whole circuit, schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Dead time, smallest over both pairs | 1.37 ns | 2.26 ns | 1.09 ns |
 | Output lag, smallest to largest | 0.17 to 0.17 ns | 0.29 to 0.30 ns | 0.11 to 0.14 ns |
@@ -75,9 +75,10 @@ PHASE, and RST_N low clears every flop.
 
 ## Results
 
-Every figure comes from the schematic, in `signoff sim signoff/bandgap.toml BENCH --corner C` runs of commit
-24d040f (mismatch rows with `--samples 20`). All binding rows are met on the schematic. The rows left in
-signoff/pending are those whose bench or part is not built yet.
+Every figure comes from the schematic, in the whole `signoff run signoff/bandgap.toml` that `.ci/run` made
+on a clean clone of commit 606f375, with 20 samples for the mismatch rows. Runs of each bench with `signoff sim`
+gave the same values. All binding rows are met on the schematic. The rows left in signoff/pending are those
+whose bench or part is not built yet.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
@@ -158,5 +159,5 @@ Measured on this machine with other simulations sharing its 8 cores, one core a 
 | trim | 1.5 min (tt and slow_cold), 2.0 min (fast_hot), 1.3 to 1.8 min a sample |
 | stability, psrr, slowramp, noise | 10 to 20 s each |
 
-A whole `signoff run` runs trim and chop 23 times each and startup three times, about 150 minutes of one
-core.
+A whole `signoff run` runs trim and chop 23 times each and startup three times, about 140 minutes of one
+core. `.ci/run` on a clean clone of commit 606f375 took 22 min 6 s on 8 cores, 1322 s of it in the sign-off's benches.
