@@ -38,7 +38,7 @@ README's results table.
      - The kit's pnp model has NF(T) and IKF(T) terms that the zero-TC argument left out; the small
        W0p68L0p68 unit alone gives about 50 ppm/C.
      - Fails tempco_box
-     - W3p40L3p40 units for Q1 to Q3, a res_high_po shunt Rs across Q3 (120 units, 41% of the branch
+     - W3p40L3p40 units for Q1 to Q3, a res_high_po shunt Rs across Q3 (537 kOhm, 41% of the branch
        current) and a trim target centred on the box.
      - trim ``box_ppm`` at tt
      - Met. 29.4 ppm/C at tt.
