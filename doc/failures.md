@@ -106,6 +106,9 @@ Each entry is a failure met while building the circuit and its benches, with its
   circulated through the closed bypass. The filter is now one unit of l = 253.6 um with no inner node.
 - **The startup post read the supply ramp as a phase edge.** PI1 rises with VDD while the generator is
   held in reset, and the count check saw a 56 us period. It now checks from PI1's first fall.
+- **The startup post refused the whole record.** Written without `linearize`, ngspice's first point comes
+  at 5 ps, not 0, and the settling measurement required a point at 0. It now accepts a first point up to
+  a hundredth of a chop period late.
 - **The chop bench's offset figure read 8% high.** It divided by the large-signal ratio (VTAP - VE3) /
   (VEB - VE2) of 9.57, where the small-signal gain from EB - EA to VTAP is 10.3 at tt. The bench now
   measures that gain with two AC current injections in each static phase.
