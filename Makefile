@@ -8,9 +8,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all test unit signoff chop ramp_phase2 clean
+.PHONY: all layout test unit signoff chop ramp_phase2 clean
 
-all: build/chopgen.spice build/clock.inc
+all: build/chopgen.spice build/clock.inc layout
+
+layout: build/gds/bgr_core.gds
 
 # abc hangs where TMPDIR is long
 build/chopgen.json: rtl/chopgen.sv scripts/chopgen.tcl
@@ -19,6 +21,13 @@ build/chopgen.json: rtl/chopgen.sv scripts/chopgen.tcl
 
 build/chopgen.spice: build/chopgen.json bgr/gate_netlist.py
 	$(PYTHON) bgr/gate_netlist.py --top chopgen -o $@ $<
+
+build/gds/bgr_core.gds: scripts/draw_core.py
+	$(PYTHON) scripts/draw_core.py -o $@
+
+# the layout's picture in doc/, committed
+doc/bgr_core_layout.png: build/gds/bgr_core.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< -o $@ --width 1000
 
 # CLK for the clocked benches, as long as the longest of them
 build/clock.inc: bgr/clock.py

@@ -9,6 +9,20 @@ from bgr.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "design" / "bgr_top.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Blocks that a bench includes itself, as schematic, where its configuration judges one drawn block
+# alone; the phase generator's kit cells come with it.
+SCHEMATIC_FILES = {
+    "bgr_mirror": [ROOT / "design" / "bgr_mirror.spice"],
+    "bgr_amp": [ROOT / "design" / "bgr_amp.spice"],
+    "bgr_startup": [ROOT / "design" / "bgr_startup.spice"],
+    "bgr_trim": [ROOT / "design" / "bgr_trim.spice"],
+    "bgr_filter": [ROOT / "design" / "bgr_filter.spice"],
+    "chopgen": [KIT_CELLS, ROOT / "build" / "chopgen.spice"],
+}
+schematic_blocks = []
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"could not find a valid modelname|undefined parameter|unable to open", re.I | re.M)
 
@@ -38,13 +52,29 @@ def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0", 
     return lines
 
 
+def schematic_files(blocks):
+    """The files of blocks that the bench includes as schematic, each once."""
+    files = []
+    for block in blocks:
+        if block not in SCHEMATIC_FILES:
+            raise MeasurementError(f"{block} is no block of this design")
+        for path in SCHEMATIC_FILES[block]:
+            if not path.exists():
+                raise MeasurementError(f"{path} is missing: run make first")
+            if path not in files:
+                files.append(path)
+    return files
+
+
 def run(name, body, top=None):
     """Run a deck whose body follows the header, the cells and the top level; return its log."""
     header, netlist, folder = environment()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     top_text = top if top is not None else f'.include "{TOP}"'
-    deck.write_text("\n".join([f"* {name}", f'.include "{header}"', f'.include "{netlist}"', top_text, *body, ".end", ""]))
+    blocks = [f'.include "{path}"' for path in schematic_files(schematic_blocks)]
+    deck.write_text("\n".join([f"* {name}", f'.include "{header}"', f'.include "{netlist}"', *blocks, top_text, *body,
+                               ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)

@@ -3,6 +3,7 @@
 Prints box_ppm, err_pct, untrimmed_pct and code. Every figure is the mean of the two static chopper phases.
 """
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -170,6 +171,18 @@ def failed(untrimmed, code):
     return {"box_ppm": 1e6, "err_pct": 100.0, "untrimmed_pct": (untrimmed - NOMINAL) / NOMINAL * 100, "code": code}
 
 
+def steps(taps):
+    """The mean step and the reach below and above the centre code, at 27 C and 1.8 V, in % of 1.200 V."""
+    taps = numpy.asarray(taps, float)
+    return {
+        "step_mv": (taps[-1] - taps[0]) / (CODES - 1) * 1e3,
+        "step_pct": (taps[-1] - taps[0]) / (CODES - 1) / NOMINAL * 100,
+        "largest_step_mv": numpy.diff(taps).max() * 1e3,
+        "range_down_pct": (taps[0] - taps[CENTRE]) / NOMINAL * 100,
+        "range_up_pct": (taps[-1] - taps[CENTRE]) / NOMINAL * 100,
+    }
+
+
 def figures(taps, r1_voltage, code, swept):
     """Figures from the 27 C taps, the chosen code and the swept curves."""
     untrimmed = taps[CENTRE]
@@ -187,6 +200,8 @@ def figures(taps, r1_voltage, code, swept):
         "untrimmed_pct": (untrimmed - NOMINAL) / NOMINAL * 100,
         "code": code,
         "trim_target_v": TARGET,
+        "trimmed_v": taps[code],
+        **steps(taps),
         "error_125c_mv": max(abs(curve[1][-1] - NOMINAL) for curve in swept.values()) * 1e3,
         "centre_offset_mv": (volts[numpy.argmin(numpy.abs(grid - TRIM_TEMPERATURE))] - (volts.max() + volts.min()) / 2) * 1e3,
     }
@@ -233,6 +248,10 @@ def measured():
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Trim search over temperature and supply, run by signoff.")
+    parser.add_argument("--schematic", nargs="*", default=[], metavar="BLOCK",
+                        help="blocks that the deck includes as schematic, where the configuration lists one drawn block")
+    ngspice.schematic_blocks[:] = parser.parse_args().schematic
     return measure.report("trim", measured)
 
 

@@ -28,11 +28,11 @@ xq2_15 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_0 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_1 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Unit resistor R_U: res_high_po w=1.41 l=18, about 4.43 kOhm. The head (about 221 ohm) has no
+* Unit resistor R_U: res_high_po w=1.41 l=18, about 4.33 kOhm at 27 C. The head (about 221 ohm) has no
 * temperature coefficient, so R1 and R2 use the same unit to keep one tc, and the trim steps keep
 * its 5% share of head.
 
-* R1, 4 units: 17.7 kOhm sets I = VT ln 8 / R1 = 3.03 uA at 27 C
+* R1, 4 units: 17.3 kOhm sets I = VT ln 8 / R1, about 3.1 uA at 27 C
 xr1_0 EB R1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
 xr1_1 R1_1 R1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
 xr1_2 R1_2 R1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
@@ -80,7 +80,7 @@ xr2_35 R2_35 E3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
 * Long units (1.2% head against R_U's 5%) give Rs a tc 1.9e-5/K above R1's, which the length
 * makes up: 76.4 um puts both ends of the box at the same voltage at tt. Draw each unit as one
 * strip, because every drawn piece adds a head.
-xrs_0 E3 RS_1 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4 $ 537 kOhm takes about 41% of the branch current, so the zero-TC voltage sits at the trim target
+xrs_0 E3 RS_1 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4 $ about 530 kOhm takes about 41% of the branch current, so the zero-TC voltage sits at the trim target
 xrs_1 RS_1 RS_2 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
 xrs_2 RS_2 RS_3 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
 xrs_3 RS_3 RS_4 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
@@ -112,7 +112,7 @@ xrs_28 RS_28 RS_29 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
 xrs_29 RS_29 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
 
 * Balancing resistor
-xrb EA EAS VSS sky130_fd_pr__res_high_po w=1.41 l=75.615 $ 17.7 kOhm as R1, no DC current, so EA sees EB's source impedance for the injected charge
+xrb EA EAS VSS sky130_fd_pr__res_high_po w=1.41 l=75.615 $ R1's value, no DC current, so EA sees EB's source impedance for the injected charge
 
 * Input chopper. At slow_cold VBE is 0.85 V, so the lvt PMOS carries the signal (about 38 kOhm)
 * and the lvt NMOS helps at the hot corners. Small devices keep the injected charge near 1 fC.

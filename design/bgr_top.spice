@@ -11,21 +11,12 @@ xtrim VDD VSS OTOP OBOT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTAP bgr_trim
 xfilter VDD VSS VTAP BYPASS_N VREF bgr_filter
 
 * Estimated wire loads, about 0.15 fF/um of metal 2 over the routes that the floorplan
-* implies. They come out once a block is drawn and extracted.
-cw_ea EA VSS 15f
-cw_eb EB VSS 15f
-cw_inp INP VSS 8f
-cw_inn INN VSS 8f
+* implies. They come out once a block is drawn and extracted, so the core's nets have none.
 cw_gate GATE VSS 30f
 cw_ibias IBIAS VSS 10f
 cw_sense SENSE VSS 10f
 cw_otop OTOP VSS 15f
-cw_obot OBOT VSS 15f
 cw_vtap VTAP VSS 10f
-cw_pi1 PI1 VSS 30f
-cw_pi1b PI1B VSS 30f
-cw_pi2 PI2 VSS 30f
-cw_pi2b PI2B VSS 30f
 cw_po1 PO1 VSS 20f
 cw_po1b PO1B VSS 20f
 cw_po2 PO2 VSS 20f

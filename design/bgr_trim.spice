@@ -2,45 +2,45 @@
 .subckt bgr_trim VDD VSS OTOP OBOT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTAP
 
 * Trim string
-* Each step is one res_high_po w=9.235 l=19.685, 738 ohm, in place of six R_U (w=1.41 l=18) in
-* parallel. It has their head and their body, so it keeps R_U's 5% share of head and with it the tc
-* of R2 and a fixed ratio to R1, and its area gives the mismatch of the six. A 5.73 um unit would
-* carry 8% of head and tilt the curve at the end codes.
-xr0 tap1 OBOT VSS sky130_fd_pr__res_high_po w=9.235 l=19.685 $ 738 ohm, 2.23 mV at 27 C
-xr1 tap2 tap1 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr2 tap3 tap2 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr3 tap4 tap3 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr4 tap5 tap4 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr5 tap6 tap5 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr6 tap7 tap6 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr7 tap8 tap7 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr8 tap9 tap8 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr9 tap10 tap9 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr10 tap11 tap10 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr11 tap12 tap11 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr12 tap13 tap12 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr13 tap14 tap13 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr14 tap15 tap14 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr15 tap16 tap15 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr16 tap17 tap16 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr17 tap18 tap17 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr18 tap19 tap18 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr19 tap20 tap19 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr20 tap21 tap20 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr21 tap22 tap21 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr22 tap23 tap22 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr23 tap24 tap23 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr24 tap25 tap24 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr25 tap26 tap25 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr26 tap27 tap26 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr27 tap28 tap27 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr28 tap29 tap28 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr29 tap30 tap29 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
-xr30 OTOP tap30 VSS sky130_fd_pr__res_high_po w=9.235 l=19.685
+* Each step is one res_high_po w=8.71 l=19.655, 763 ohm, with the head and the body of seventeen
+* strings of three R_U (w=1.41 l=18) in parallel, 3/17 of R_U, for a step of 0.2% of 1.200 V. It
+* keeps R_U's 5% share of head, so it keeps the tc of R2 and a fixed ratio to R1. A 5.73 um unit
+* would carry 8% of head and tilt the curve at the end codes.
+xr0 tap1 OBOT VSS sky130_fd_pr__res_high_po w=8.71 l=19.655 $ 763 ohm, 2.38 mV at 27 C
+xr1 tap2 tap1 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr2 tap3 tap2 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr3 tap4 tap3 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr4 tap5 tap4 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr5 tap6 tap5 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr6 tap7 tap6 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr7 tap8 tap7 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr8 tap9 tap8 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr9 tap10 tap9 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr10 tap11 tap10 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr11 tap12 tap11 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr12 tap13 tap12 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr13 tap14 tap13 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr14 tap15 tap14 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr15 tap16 tap15 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr16 tap17 tap16 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr17 tap18 tap17 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr18 tap19 tap18 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr19 tap20 tap19 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr20 tap21 tap20 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr21 tap22 tap21 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr22 tap23 tap22 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr23 tap24 tap23 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr24 tap25 tap24 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr25 tap26 tap25 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr26 tap27 tap26 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr27 tap28 tap27 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr28 tap29 tap28 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr29 tap30 tap29 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
+xr30 OTOP tap30 VSS sky130_fd_pr__res_high_po w=8.71 l=19.655
 
 * Selector tree, PMOS only
 * The tree's n-well is tied to OTOP, apart from the inverters' well on VDD. Every diffusion
-* then sits within 70 mV of its well, so the junction leakage stays inside the string. On a
+* then sits within 74 mV of its well at 27 C, so the junction leakage stays inside the string. On a
 * VDD well the 124 diffusions add 0.4 nA to the current in R2 at 125 C and move VTAP by 66 uV.
 * Level 0, TRIM0
 xsw0_0 sel0_0 TRIM0 OBOT OTOP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 9 kohm at slow_cold and still on below 1 V at start-up

@@ -8,7 +8,7 @@ from unittest import mock
 
 import numpy
 
-from bgr import chop, measure, noise, psrr, slowramp, startup, stability
+from bgr import chop, measure, ngspice, noise, psrr, slowramp, startup, stability
 
 KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
@@ -279,3 +279,19 @@ class Noise(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SchematicBlocks(unittest.TestCase):
+    def test_kit_cells_come_before_the_generator_once(self):
+        files = ngspice.schematic_files(["chopgen", "bgr_amp", "chopgen"])
+        self.assertEqual(files, [ngspice.KIT_CELLS, ngspice.ROOT / "build" / "chopgen.spice",
+                                 ngspice.ROOT / "design" / "bgr_amp.spice"])
+
+    def test_unknown_block_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            ngspice.schematic_files(["bgr_nothing"])
+
+    def test_missing_file_fails(self):
+        with mock.patch.dict(ngspice.SCHEMATIC_FILES, {"bgr_amp": [Path("/nonexistent/bgr_amp.spice")]}):
+            with self.assertRaises(measure.MeasurementError):
+                ngspice.schematic_files(["bgr_amp"])

@@ -73,6 +73,19 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(found["err_pct"], 9e-3 / 1.2 * 100, places=6)
         self.assertAlmostEqual(found["untrimmed_pct"], (taps[16] - 1.2) / 1.2 * 100, places=9)
         self.assertEqual(found["code"], 17)
+        self.assertAlmostEqual(found["trimmed_v"], taps[17], places=12)
+        self.assertAlmostEqual(found["step_pct"], 0.2, places=9)
+
+    def test_steps(self):
+        taps = 1.16 + 0.0024 * numpy.arange(32)
+        found = trim.steps(taps)
+        self.assertAlmostEqual(found["step_mv"], 2.4, places=9)
+        self.assertAlmostEqual(found["step_pct"], 0.2, places=9)
+        self.assertAlmostEqual(found["largest_step_mv"], 2.4, places=9)
+        self.assertAlmostEqual(found["range_down_pct"], -3.2, places=9)
+        self.assertAlmostEqual(found["range_up_pct"], 3.0, places=9)
+        taps[20:] += 1e-3
+        self.assertAlmostEqual(trim.steps(taps)["largest_step_mv"], 3.4, places=9)
 
     def test_dead_core(self):
         temperatures = numpy.arange(-40, 126, 5.0)
