@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed twice before design work, by reading it against the specification and the kit's
 models; no simulation was part of either review. The first cut was then reviewed by rerunning its benches
-(rows R1 to R11). Each finding below gives the case that fails, its severity, the fix taken into the design,
+(rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). Each finding below gives the case that fails, its severity, the fix taken into the design,
 and the bench or run that covers it. "Status" is what the schematic shows today, from the runs named in the
 README's results table.
 
@@ -178,3 +178,37 @@ README's results table.
        operating point fell back to ngspice's transient op, which happened to the noise bench at slow_cold.
      - noise at tt
      - Fixed. 85.9 uVrms at tt, as in the first cut's README; the stretch row is still missed.
+   * - R9
+     - The trim step was 2.25 mV (0.187%) and the string spanned -2.99% to +2.81% from code 16. The
+       1.2031 V target took code 18 at tt, which left +2.4% for mismatch.
+     - Trim coverage over mismatch
+     - Each of the 31 steps is one res_high_po w 8.71 l 19.655 with the head and body of 3/17 of R_U, so
+       the string keeps R2's tc and a fixed ratio to R1. Two R_U in series in each branch (2/11) would have
+       given a half step of 1.23 mV.
+     - trim ``step_pct``, ``range_down_pct``, ``range_up_pct`` and ``code`` at the three corners;
+       ``tests/test_trim.py``
+     - Fixed. Step 0.197 to 0.199% over the corners, -3.17% to +2.97% from code 16 at tt, code 17 at
+       every corner.
+   * - R10
+     - DC PSRR at slow_cold was 46.4 dB against 45 dB, 1.72 mV over the supply range against the plan's
+       1 mV. With every VDD terminal on its own source, the mirror's output conductance gave 105% of the
+       gain from VDD to VREF at 1 Hz: P3 at 0.40 V of VSD has 3.6%/V of gds/I and P1 and P2 at 0.81 V have
+       2.5%/V, and the loop holds the core current, so the difference moves the output branch. The
+       amplifier took 5% off, and the start-up, filter, trim tree, phase generator and C_GATE stay below
+       2 uV/V together.
+     - psrr_dc at risk
+     - Each mirror leg (P1, P2, P3 and the IBIAS copy) is a self-cascode, 40/8 under 240/3 on the same
+       GATE, so every lower device sees about 0.13 V. Lengthening does not help, because the lvt model's
+       gds/I does not fall with L from 8 to 20 um. C_GATE went from 25 to 21 units to hold the unity-gain
+       frequency.
+     - psrr at the three corners; stability at the three corners
+     - Fixed. 57.8 dB at slow_cold, 62.5 dB at tt, 63.2 dB at fast_hot (psrr, extracted core).
+   * - R12
+     - In the first drawing of the core every bus track ran the core's whole width, with PI1 beside INN.
+       The extracted netlist gave 11 fF from PI1 to INN, and the chop bench at tt read 1.2057 V against
+       1.1999 V static (dc_gap_mv 5.77) and offset_uv 573.
+     - Fails chopped_matches_dc and offset_residual
+     - Each track is only as long as its drops need, and the phases run below VDD, away from INP, INN, EB
+       and EAS. The four phase couplings to INP and INN are now 1.5 to 1.7 fF each.
+     - chop on the extracted core (models configuration)
+     - Fixed. dc_gap_mv 0.13, offset_uv 27.8 and 6.8 uVpp at tt without mismatch.

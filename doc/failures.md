@@ -17,6 +17,21 @@ Each entry is a failure met while building the circuit and its benches, with its
 - **Loop unity-gain frequency 29 kHz at tt and 20 kHz at slow_cold.** C_GATE of 90 pF was sized for a
   pair transconductance that the amplifier does not reach. C_GATE is now 45 pF (54 kHz at tt).
 
+- **Lengthening the mirror did not raise its output resistance.** pfet_01v8_lvt at ss and -40 C keeps
+  3.6%/V of gds/I at 0.40 V and 2.5%/V at 0.81 V for every L from 8 to 20 um. In the whole circuit 40/20
+  gave 42.8 dB of PSRR, 100/20 47.0 dB and two 40/20 in series 42.1 dB, against 46.7 dB. The legs became
+  self-cascodes (57.8 dB at slow_cold).
+- **A self-cascode with the upper device's well on its own source did not converge.** Every gmin and
+  source step failed in phase 0, and the transient op gave 1.219 V. The wells stay on VDD.
+- **Upper devices of 320/4 and 640/4 fell back to the transient op** in phase 0 (1.144 V and 1.058 V).
+  240/3 converges at every corner.
+- **A self-cascoded SENSE copy made dynamic gmin stepping fail** at 5 of 6 operating points. SENSE stays
+  one device, 9.4/8, so that it still carries a quarter of a leg's current.
+- **The upper devices' gates cut the unity-gain frequency by 11 to 14%.** C_GATE went from 25 to 21 units
+  (54.7, 39.4 and 71.2 kHz at tt, slow_cold and fast_hot).
+- **ngspice's `tf` crashed on the whole circuit.** The supply-path gains were read with `ac` at 1 Hz, one
+  source at a time.
+
 ## Amplifier
 
 - **PMOS cascode in triode.** The first cascode-gate diode (lvt 0.42/8) was far too dense. A wider diode
@@ -54,6 +69,20 @@ Each entry is a failure met while building the circuit and its benches, with its
   nodesets of 1.2 V on the filter's nodes, and the trim bench's temperature sweeps skip the direct Newton
   step (`option noopiter`), because ngspice solves every temperature point from the junctions' initial
   guess.
+
+- **Trim step 0.187%, range -2.99% to +2.81%.** Each step was six R_U in parallel (2.25 mV at tt), and
+  the tt target took code 18, which left 2.4% above it for mismatch. Each step is now one unit with the
+  head and body of 3/17 of R_U: 2.38 mV (0.198%) at tt and -3.17% to +2.97% from code 16, with the target
+  at code 17 at every corner. The longer string above the tap raises OTOP by 4 mV, which costs 0.2 mV of
+  P3's headroom at 1.62 V and 125 C: err_pct at tt went from 0.47% to 0.49% and the box from 29.41 to
+  29.55 ppm/C (trim at tt, schematic).
+
+## Layout
+
+- **Bus tracks the core's whole width.** The first drawing ran every met2 track of the bus from end to
+  end, with PI1 beside INN. Its extracted netlist coupled 11 fF from PI1 to INN, and the chopped Vref at
+  tt sat 5.77 mV above the static one, with offset_uv 573. Each track now ends at its last drop, and the
+  phases run below VDD (dc_gap_mv 0.13 on the extracted core).
 
 ## Phase generator
 
