@@ -42,6 +42,26 @@ chop: all
 ramp_phase2: all
 	signoff sim tests/cases/ramp_phase2.toml ramp_phase2 --corner fast_hot --at ramp=1u,10u,100u,1m
 
+# each block's shortest bench at the crossings of process, temperature, supply and passives
+CROSSINGS := slow_cold_rc_low fast_hot_low_supply fast_hot_rc_high slow_hot_rc_low
+CROSSING_BENCHES := psrr stability slowramp trim chop
+
+# A missed row or a failed run does not stop the others, and fails the target at the end.
+.PHONY: crossings settle_late_reset_mismatch
+crossings: all
+	@missed=; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+			--out build/crossings/$$corner/$$bench || missed="$$missed $$corner/$$bench"; \
+	done; done; test -z "$$missed" || { echo "missed or failed:$$missed"; exit 1; }
+
+# Sample 12 has the largest raw amplifier offset of the 20 mismatch samples (doc/crossings.md).
+# signoff gives sample k the seed k and has no option for one sample alone, so samples 1 to 12 run.
+LATE_RESET_SAMPLE := 12
+
+settle_late_reset_mismatch: all
+	signoff sim tests/cases/settle_late_reset_mismatch.toml startup --corner tt --samples $(LATE_RESET_SAMPLE) \
+		--at release=60u -j 6 --out build/settle_late_reset_mismatch
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 

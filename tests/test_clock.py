@@ -27,6 +27,13 @@ class Clock(unittest.TestCase):
         self.assertIn("500.5n 0.25", text)
         self.assertTrue(text.rstrip().endswith("+ )"))
 
+    def test_written_times_rise_to_the_end(self):
+        text = clock.source(250000)
+        times = [float(word[:-1]) for word in text.split() if word.endswith("n")]
+        self.assertGreater(len(times), 3000)
+        self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
+        self.assertIn("200000.5n 0.25", text)
+
     def test_bad_length_fails(self):
         with self.assertRaises(ValueError):
             clock.points(0)

@@ -6,16 +6,16 @@ is a current-mode bandgap whose error amplifier is chopped at 500 kHz, so its of
 of the band and one trim holds over temperature. A 5-bit tap on the output resistor trims it, and an RC filter
 removes the chopper ripple before the 2 pF load. There is no output buffer.
 
-Every block is transistors, simulated together with the phase generator's standard cells, and every
-figure below comes from the schematic. Nothing is drawn yet, and the model, the logic's own benches and its
-OpenROAD flow are not built (signoff/pending lists them).
+Every block is transistors, simulated together with the phase generator's standard cells. The core is
+drawn, and every bench simulates its extracted netlist with the other blocks as schematic. The model, the
+logic's own benches and its OpenROAD flow are not built (signoff/pending lists them).
 
 ## Block diagram
 
 ```
              VDD
    +----------+-----------+---------------+-------------+
- bgr_mirror: P1          P2              P3           IBIAS and SENSE copies, C_GATE (45 pF)
+ bgr_mirror: P1          P2              P3           IBIAS and SENSE copies, C_GATE (38 pF)
    | EA       | EB        | OTOP          |
    |          R1          bgr_trim: 31 steps, 5-level PMOS tree -- VTAP -- bgr_filter -- VREF (2 pF)
   Q1 (2)      |           |                                      (0.8 MOhm res_xhigh_po, 20 pF, bypass)
@@ -27,20 +27,20 @@ OpenROAD flow are not built (signoff/pending lists them).
  TRIM[4:0] -- bgr_trim
 ```
 
-A PTAT current I = VT ln 8 / R1 (3.03 uA at 27 C) flows in each of three branches. The amplifier holds EA
+A PTAT current I = VT ln 8 / R1 (about 3.1 uA at 27 C) flows in each of three branches. The amplifier holds EA
 equal to EB. The output branch adds I times R2 and the tapped part of the string to the VBE of Q3, whose
 shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage near the trim target.
 
 | Block | File | Contents |
 |---|---|---|
-| bgr_core | design/bgr_core.spice | Q1 (2 units) and Q2 (16 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (4) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
-| bgr_mirror | design/bgr_mirror.spice | P1, P2, P3 and the IBIAS copy (pfet_01v8_lvt 40/8), the start-up sense copy (I_u / 4), C_GATE |
+| bgr_core | design/bgr_core.spice, drawn by scripts/draw_core.py | Q1 (2 units) and Q2 (16 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (4) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
+| bgr_mirror | design/bgr_mirror.spice | P1, P2, P3 and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3, the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
 | bgr_amp | design/bgr_amp.spice | folded cascode, lvt pair with its n-well on the common source, output chopper at the folding nodes, load chopper at the PMOS cascode sources |
 | bgr_startup | design/bgr_startup.spice | start-up pull-down and over-current guard |
-| bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 9.235, l 19.685) with the head and body of six R_U in parallel (2.23 mV at 27 C), 62 lvt switches, well on OTOP |
+| bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 8.71, l 19.655) with the head and body of 3/17 of R_U (2.38 mV at 27 C), 62 lvt switches, well on OTOP |
 | bgr_filter | design/bgr_filter.spice | one 0.8 MOhm res_xhigh_po unit (l 253.6), four 5 pF MIM units, lvt bypass switch |
 | chopgen | rtl/chopgen.sv | Johnson divide-by-4, a NOR and a NAND for each phase behind equal drivers, output phases one inverter behind, ripple counter for the bypass; 37 cells, synthesised by `make` to build/chopgen.spice |
-| bgr_top | design/bgr_top.spice | the level, with estimated wire loads |
+| bgr_top | design/bgr_top.spice | the level, with estimated wire loads on the nets between the blocks that are not drawn |
 
 ## Ports
 
@@ -72,6 +72,30 @@ PHASE, and RST_N low clears every flop.
 | Output lag, smallest to largest | 0.17 to 0.17 ns | 0.29 to 0.30 ns | 0.11 to 0.14 ns |
 | Phase to complement skew, largest | 12 ps | 19 ps | 35 ps |
 | Bypass release | 64.003 us | 64.004 us | 64.002 us |
+
+## Layout of the core
+
+The core (bgr_core) is drawn by scripts/draw_core.py, a klayout.db script that `make layout` runs to write
+build/gds/bgr_core.gds. The other blocks are not drawn yet. From left to right it holds the pnp array, the
+input chopper, R1 with R2, and Rs with the balancing resistor, above a bus of met2 tracks that joins them
+and carries the ports.
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+| Part | Drawing |
+|---|---|
+| pnp array | the kit's pnp_05v5_W3p40L3p40 cell at 6.44 um pitch, 5 x 4 units point-symmetric about the centre (Q1 and Q3 two units each, cross-coupled in the middle rows, Q2 the other 16), in a ring of 22 dummies with every terminal on VSS; emitters on three met2 tracks a row, joined by met3 |
+| R1 and R2 | 40 units of R_U side by side at 1.71 um pitch under one implant, R1's four units in two pairs placed symmetrically among R2's, a dummy at each end |
+| Rs and balancing resistor | 30 units of l 76.4 and one of l 75.615 in one array, a dummy at each end, each unit one strip |
+| input chopper | four switches side by side, the two on EB mirrored against the two on EAS, each an lvt nfet and pfet with their own straps |
+| guard rings | a ptap ring around each resistor array and the chopper; the pnp array's collector rings form its own |
+
+The phases run on the lowest tracks of the bus, below VDD and away from INP, INN, EB and EAS, and every
+track ends at its last drop (doc/failures.md gives the case that set this). signoff/core.toml judges the
+drawing alone: DRC in KLayout's and Magic's decks, LVS by netgen, and tempco_box with the extracted core
+and the other blocks as schematic. The models configuration simulates the same extracted core in every
+bench, so bgr_top has no estimated wire loads on the core's nets. The picture is written by
+`make doc/bgr_core_layout.png` (scripts/layout_png.py) and committed.
 
 ## Results
 
@@ -113,8 +137,15 @@ Two commands do all the set-up and the work; both build the phase generator from
 | `make chop` | the main job: the whole circuit chopping at typical, printing Vref, ripple, residual offset, supply current, dead time and output lag |
 | `make test` | the unit tests of the benches' measurements, then `signoff run` on every configuration in signoff/, then the open items |
 
-`make ramp_phase2`, outside CI, ramps the supply at fast_hot in static phase 2 over 1 us, 10 us, 100 us and
-1 ms, to look for a second operating state; every ramp ends at the working point.
+Three targets run outside CI, and doc/crossings.md records the last two.
+
+| Target | What it does |
+|---|---|
+| `make ramp_phase2` | ramps the supply at fast_hot in static phase 2 over 1 us, 10 us, 100 us and 1 ms, to look for a second operating state; every ramp ends at the working point |
+| `make crossings` | each block's shortest bench at four crossings of process, temperature, supply and passives outside the sign-off corners (tests/cases/crossings.toml) |
+| `make settle_late_reset_mismatch` | the startup bench with RST_N at its latest release on the mismatch sample of largest raw offset, with the samples before it |
+
+`make layout` writes the core's GDS, and `make` does it too.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with
 ngspice, Yosys and the sky130A kit under $PDK_ROOT. `signoff run` prints a verdict as its last line, and only

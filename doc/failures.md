@@ -159,3 +159,16 @@ Each entry is a failure met while building the circuit and its benches, with its
 - **Rs of long units moved the box.** Its smaller head share gives it a tc 1.9e-5/K above R1's, which
   raised 125 C against -40 C by 0.06 mV (box 30.1 ppm/C). Lengthening the unit from 75.6 to 76.4 um
   (1% more Rs) put both ends of the box at the same voltage (29.4 ppm/C).
+- **The clock's PWL lost its edges after 100 us.** bgr/clock.py wrote its times with six significant
+  digits, so from 100 us on the points of each rising edge merged (`100000n 0 100000n 0.25 100001n 0.5`)
+  and ngspice warned of non-increasing time points. In 3 of 16 mismatch samples of the startup bench the
+  generator then skipped a state and PI1 rose every 1.5 us. The times are now written to 0.1 ns; the
+  chop bench (78 us) never reached that part of the clock, but every startup run (210 us) did.
+
+## Crossings
+
+- **PSRR at 125 C and 1.62 V.** psrr_dc reads 34.0 dB at ff and 34.5 dB at ss with low
+  passives, against 63.4 dB at 1.98 V. Not mended; the path is not traced yet (signoff/pending).
+- **No operating point in the psrr bench** at ss, -40 C, 1.62 V with low passives, in static
+  phase 1. ngspice's transient op ended at 1.1456 V, which the post refuses. Not mended (signoff/pending).
+
