@@ -203,6 +203,16 @@ class Reading(unittest.TestCase):
         read = measure.read_table(table, ["v(vtap)"])
         self.assertTrue(numpy.allclose(read["v(vtap)"], [2.0, 2.1, 2.2]))
 
+    def test_repeated_time_keeps_the_last_row(self):
+        table = self.folder / "wave.txt"
+        table.write_text("time v(vref)\n0 1.0\n1.0950150000e-04 1.1\n1.0950150000e-04 1.3\n2e-4 1.2\n")
+        read = measure.read_table(table, ["v(vref)"])
+        self.assertTrue(numpy.allclose(read["time"], [0, 1.095015e-4, 2e-4]))
+        self.assertTrue(numpy.allclose(read["v(vref)"], [1.0, 1.3, 1.2]))
+        table.write_text("time v(vref)\n0 1.0\n2e-6 1.1\n1e-6 1.2\n")
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(table, ["v(vref)"])
+
     def test_raw(self):
         raw = self.folder / "noise.raw"
         raw.write_text("Title: t\nPlotname: Integrated Noise\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"

@@ -82,46 +82,41 @@ ff, 0.45% at ss), so the miss is in rejection and not in accuracy.
 RST_N keeps the chopper static, so until it rises Vref is off by the amplifier's raw offset times the gain
 of about 10 from EB - EA to the tap. The latest release is 50 us after VDD reaches its final value, which
 is 60 us in the startup bench's 10 us ramp. `make settle_late_reset_mismatch` runs the startup bench at tt
-with `--at release=60u` over mismatch samples 1 to 16, using tests/cases/settle_late_reset_mismatch.toml,
-whose row holds every sample to the settle limit of 200 us. It ran in build/settle_late_reset_mismatch on
-two cores and took 63 min 11 s.
+with `--at release=60u` over the mismatch samples up to the chosen one, using
+tests/cases/settle_late_reset_mismatch.toml, whose row holds every sample to the settle limit of 200 us.
 
-signoff numbers the samples from 1 and gives sample k the seed k (`--seed S` moves to S x 10000 + k).
-`--samples N` runs samples 1 to N with the nominal run, and takes no N below 2, so there is no way to run
-sample 16 alone and the target runs all sixteen.
+signoff numbers the samples from 1 and gives sample k the seed k. `--samples N` runs samples 1 to N with
+the nominal run and takes no N below 2, so the target runs every sample up to the chosen one.
 
-We chose the sample from the chop bench over the 20 samples of the mismatch rows:
-`signoff sim signoff/bandgap.toml chop --corner tt --samples 20 -j 2 --out build/offset_scan`, run on the
-schematic before the core was drawn, with the same devices as 3addd99. The raw offset is half the change
-of V(EB) - V(EA) between the two static phases in each sample's run.log. The psrr bench's static Vref
-gives the same order at 3addd99. The extracted core draws the samples in another order, so this choice
-holds for the schematic only.
+We chose the sample from the chop bench over the 20 samples of the mismatch rows,
+`signoff sim signoff/bandgap.toml chop --corner tt --samples 20 -j 4`, on the same design and extracted
+core. The raw offset is half the change of V(EB) - V(EA) between the two static phases. The extracted
+core draws its devices' mismatch in another order than the schematic, so the choice holds for the
+extracted core only (on the schematic core, sample 16 was largest at 1.70 mV).
 
-| Sample | Raw offset | Split of VTAP between static phases | Chopped residual (offset_uv) |
+| Sample | Raw offset | tap_gain | Chopped residual (offset_uv) |
 |---|---|---|---|
-| 16 | 1.70 mV | ±17.7 mV | 4.3 uV |
-| 6 | 1.59 mV | ±16.5 mV | 11.6 uV |
-| 8 | 1.50 mV | ±15.4 mV | 2.5 uV |
-| 9 | 1.25 mV | ±12.9 mV | 18.1 uV |
-| 3 | 1.13 mV | ±11.7 mV | 1.7 uV |
+| 12 | 1.78 mV | 10.42 | 10.0 uV |
+| 13 | 1.55 mV | 10.50 | 5.9 uV |
+| 19 | 1.20 mV | 10.50 | 10.7 uV |
+| 16 | 1.18 mV | 10.39 | 2.3 uV |
+| 1 | 1.13 mV | 10.46 | 35.6 uV |
+
+The run took about 26 minutes on six cores.
 
 | Run | settle_us | Limit | Final Vref |
 |---|---|---|---|
-| tt, nominal | 54.9 us | at most 200 us | 1.2001 V |
-| tt, sample 16 | 79.4 us | at most 200 us | 1.2057 V |
-| tt, samples 2, 3, 5 to 14 | 50.5 to 79.2 us | at most 200 us | 1.1980 to 1.2055 V |
-| tt, samples 1, 4 and 15 | no value | | |
+| tt, nominal | 54.3 us | at most 200 us | 1.2038 V |
+| tt, sample 12 | 79.8 us | at most 200 us | 1.2009 V |
+| tt, samples 1 to 11 | 51.3 to 77.7 us | at most 200 us | 1.1952 to 1.2125 V |
 
-In sample 16 the chop-period average of Vref sat 17.3 mV above its final value just before the release,
-close to the raw offset times the tap gain of 10.3 (17.5 mV). It was within 0.1% of final from 79.4 us, 19.4 us
-after RST_N rose, and stayed there through the bypass release at 124 us. The last five chop averages
-agreed within 0.9 uV.
+Every sample settles within 80 us, 20 us after RST_N rises, and so sits well inside the limit.
 
-Samples 1, 4 and 15 gave no value, because the post found PI1 rising 1.5 us after the previous rise,
-13, 72 and 21 times, from 111, 101 and 105 us on. The clock is at fault, not the generator. bgr/clock.py
-writes the PWL times with six significant digits, so from 100 us on the points of each rising edge
-collapse (`100000n 0 100000n 0.25 100001n 0.5 100002n 0.75 100002n 1`) and ngspice warns of
-non-increasing PWL time points. With the times written to 0.1 ns, in a copy of the same tree, samples 1
-and 4 settled in 72.8 and 70.9 us with no warning, and the nominal run moved by 0.01 us. The chop bench
-stops at 78 us and never meets this, but the startup bench runs to 210 us, so its nominal runs take their
-final value from the damaged part of the clock as well.
+Two things failed on the way, both in the benches. In the first run, on the schematic core, samples 1, 4
+and 15 gave no value because PI1 rose every 1.5 us after 101 to 111 us. bgr/clock.py wrote the PWL times
+with six significant digits, so from 100 us on the points of each rising edge merged
+(`100000n 0 100000n 0.25 100001n 0.5`). The times are now written to 0.1 ns. In the run above, samples 7
+and 9 were then refused because their waveform repeated a time: ngspice took steps at a clock edge that
+wrdata's eleven digits do not resolve. The post now keeps the last row of a repeated time and still
+refuses a time that goes back; read again with it, sample 7 settles in 74.2 us and sample 9 in 58.2 us,
+which the table includes.

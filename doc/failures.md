@@ -164,6 +164,9 @@ Each entry is a failure met while building the circuit and its benches, with its
   and ngspice warned of non-increasing time points. In 3 of 16 mismatch samples of the startup bench the
   generator then skipped a state and PI1 rose every 1.5 us. The times are now written to 0.1 ns; the
   chop bench (78 us) never reached that part of the clock, but every startup run (210 us) did.
+- **A repeated time refused a startup run.** At a clock edge ngspice took steps shorter than wrdata's
+  eleven digits resolve at 109.5 us, so the waveform repeated a time and the post refused 2 of 12 late-reset
+  samples. The posts now keep the last row of a repeated time, and still refuse a time that goes back.
 
 ## Crossings
 
