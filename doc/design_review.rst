@@ -3,9 +3,10 @@ Design review findings
 
 The plan was reviewed twice before design work, by reading it against the specification and the kit's
 models; no simulation was part of either review. The first cut was then reviewed by rerunning its benches
-(rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). Each finding below gives the case that fails, its severity, the fix taken into the design,
-and the bench or run that covers it. "Status" is what the schematic shows today, from the runs named in the
-README's results table.
+(rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). Each finding
+below gives the case that fails, its severity, the fix taken into the design, and the bench or run that
+covers it. "Status" is what the circuit shows today, from the runs named in the README's results table,
+with the core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +188,8 @@ README's results table.
        given a half step of 1.23 mV.
      - trim ``step_pct``, ``range_down_pct``, ``range_up_pct`` and ``code`` at the three corners;
        ``tests/test_trim.py``
-     - Fixed. Step 0.197 to 0.199% over the corners, -3.17% to +2.97% from code 16 at tt, code 17 at
-       every corner.
+     - Fixed. Step 0.198 to 0.201% over the corners and code 16 at tt in the CI run of 3d098cd; the
+       string spans 6.1% in its 31 steps.
    * - R10
      - DC PSRR at slow_cold was 46.4 dB against 45 dB, 1.72 mV over the supply range against the plan's
        1 mV. With every VDD terminal on its own source, the mirror's output conductance gave 105% of the
@@ -202,7 +203,9 @@ README's results table.
        gds/I does not fall with L from 8 to 20 um. C_GATE went from 25 to 21 units to hold the unity-gain
        frequency.
      - psrr at the three corners; stability at the three corners
-     - Fixed. 57.8 dB at slow_cold, 62.5 dB at tt, 63.2 dB at fast_hot (psrr, extracted core).
+     - Fixed. 57.8 dB at slow_cold in the CI run of 3d098cd; 62.5 dB at tt and 63.2 dB at fast_hot in
+       single psrr runs. At 125 C and 1.62 V, outside the row's condition, the crossings read 34 dB
+       (doc/crossings.md).
    * - R12
      - In the first drawing of the core every bus track ran the core's whole width, with PI1 beside INN.
        The extracted netlist gave 11 fF from PI1 to INN, and the chop bench at tt read 1.2057 V against

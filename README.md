@@ -66,11 +66,11 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (chop bench, whole circuit, schematic) | tt | slow_cold | fast_hot |
+| Figure (chop bench, whole circuit, extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Dead time, smallest over both pairs | 1.37 ns | 2.26 ns | 1.09 ns |
-| Output lag, smallest to largest | 0.17 to 0.17 ns | 0.29 to 0.30 ns | 0.11 to 0.14 ns |
-| Phase to complement skew, largest | 12 ps | 19 ps | 35 ps |
+| Dead time, smallest over both pairs | 1.36 ns | 2.26 ns | 1.08 ns |
+| Output lag, smallest to largest | 0.13 to 0.15 ns | 0.22 to 0.25 ns | 0.09 to 0.12 ns |
+| Phase to complement skew, largest | 21 ps | 34 ps | 34 ps |
 | Bypass release | 64.003 us | 64.004 us | 64.002 us |
 
 ## Layout of the core
@@ -99,34 +99,34 @@ bench, so bgr_top has no estimated wire loads on the core's nets. The picture is
 
 ## Results
 
-Every figure comes from the schematic, in the whole `signoff run signoff/bandgap.toml` that `.ci/run` made
-on a clean clone of commit 606f375, with 20 samples for the mismatch rows. Runs of each bench with `signoff sim`
-gave the same values. All binding rows are met on the schematic. The rows left in signoff/pending are those
-whose bench or part is not built yet.
+Every figure comes from the whole `signoff run signoff/bandgap.toml` that `.ci/run` made on a clean clone of
+commit 3d098cd, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
+the mismatch rows. All binding rows are met. The rows left in signoff/pending are those whose bench or part
+is not built yet, and two cases of the crossings (doc/crossings.md).
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| tempco_box | at most 50 ppm/C | 29.4 ppm/C, code 18 | tt |
-| vref_trimmed | at most 1.0% | 0.37% (slow_cold), 0.47% (tt), 0.57% (fast_hot), code 18 at each | all three |
-| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.31 to 0.78% (sample 19), codes 15 to 23 | tt |
-| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -1.15 to +0.91% about the mean, -0.18% without mismatch | tt |
-| offset_residual (offset_uv, 20 samples) | at most 200 uV | 0.5 to 65.5 uV (sample 14), from static offsets of 0.07 to 1.7 mV | tt |
-| ripple | at most 1 mVpp | 3.5 uVpp (slow_cold), 6.8 uVpp (tt), 12.2 uVpp (fast_hot) | all three |
-| ripple_mismatch (20 samples) | at most 1 mVpp | 7.4 to 88.7 uVpp (sample 16) | tt |
-| supply_current | at most 60 uA | 20.7 uA (14.6 uA at slow_cold, 30.4 uA at fast_hot) | tt |
-| vref_chopped | 1.164 to 1.236 V | 1.1938 V (slow_cold), 1.1981 V (tt), 1.1908 V (fast_hot) | all three |
-| chopped_matches_dc | at most 1.2 mV | 0.18 mV (0.27 mV at slow_cold, 0.21 mV at fast_hot) | tt |
-| psrr_dc | at least 45 dB | 46.7 dB (52.7 dB at tt, 54.6 dB at fast_hot) | slow_cold |
-| settle | at most 200 us | 70.5 us (slow_cold), 54.8 us (tt), 48.1 us (fast_hot) | all three |
-| startup_slow_ramp | 1.164 to 1.236 V | 1.1936 V (slow_cold), 1.1979 V (tt), 1.1906 V (fast_hot) | all three |
-| loop_phase_margin | at least 45 deg | 88.0 deg at 38.6 kHz (slow_cold), 87.8 deg at 54.5 kHz (tt), 87.0 deg at 72.9 kHz (fast_hot) | all three |
-| noise_0p1_10hz (stretch) | at most 20 uVrms | 85.9 uVrms, an estimate from .noise in static phase 1; missed | tt |
+| tempco_box | at most 50 ppm/C | 30.4 ppm/C, code 16 (30.4 ppm/C also in signoff/core.toml) | tt |
+| vref_trimmed | at most 1.0% | 0.36% (slow_cold, code 15), 0.32% (tt, code 16), 0.36% (fast_hot, code 16) | all three |
+| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.30 to 0.71% (sample 7), codes 12 to 19 | tt |
+| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.98 to +1.46% | tt |
+| offset_residual (offset_uv, 20 samples) | at most 200 uV | 0.17 to 55.2 uV (sample 15) | tt |
+| ripple | at most 1 mVpp | 3.5 uVpp (slow_cold), 6.7 uVpp (tt), 12.0 uVpp (fast_hot) | all three |
+| ripple_mismatch (20 samples) | at most 1 mVpp | 6.5 to 94.0 uVpp (sample 12) | tt |
+| supply_current | at most 60 uA | 20.7 uA (14.5 uA at slow_cold, 30.4 uA at fast_hot) | tt |
+| vref_chopped | 1.164 to 1.236 V | 1.1992 V (slow_cold), 1.2038 V (tt), 1.1973 V (fast_hot) | all three |
+| chopped_matches_dc | at most 1.2 mV | 0.009 mV (0.15 mV at slow_cold, 0.006 mV at fast_hot) | tt |
+| psrr_dc | at least 45 dB | 57.8 dB | slow_cold |
+| settle | at most 200 us | 70.3 us (slow_cold), 54.3 us (tt), 47.4 us (fast_hot) | all three |
+| startup_slow_ramp | 1.164 to 1.236 V | 1.1991 V (slow_cold), 1.2038 V (tt), 1.1973 V (fast_hot) | all three |
+| loop_phase_margin | at least 45 deg | 87.9 deg at 39.4 kHz (slow_cold), 87.6 deg at 54.7 kHz (tt), 86.8 deg at 71.2 kHz (fast_hot) | all three |
+| noise_0p1_10hz (stretch) | at most 20 uVrms | 86.9 uVrms, an estimate from .noise in static phase 1; missed | tt |
 | model_agreement, logic and flow rows | | not built | |
 
-The chopped figures hold at half the transient tolerance: a chop run at tt with reltol 5e-5 and vntol 0.5 uV
-moved dc_gap_mv by 0.5 uV, offset_uv by 0.04 uV and ripple_mvpp by 0.013 uV. In the noise estimate the
-flicker noise of the two Q1 units gives 52 uVrms and that of the amplifier's load mirror 29 uVrms. The
-specification's estimate keeps both, although chopping would move the load mirror's out of the band.
+The drawn core (signoff/core.toml) has no DRC error in either deck, matches its schematic in LVS (99
+devices, 11 ports), adds 306 fF of wiring and takes 22,158 um2. In the noise estimate the flicker noise of
+the two Q1 units and of the amplifier's load mirror dominates. The specification's estimate keeps both,
+although chopping would move the load mirror's out of the band.
 
 ## Commands
 
@@ -190,5 +190,7 @@ Measured on this machine with other simulations sharing its 8 cores, one core a 
 | trim | 1.5 min (tt and slow_cold), 2.0 min (fast_hot), 1.3 to 1.8 min a sample |
 | stability, psrr, slowramp, noise | 10 to 20 s each |
 
-A whole `signoff run` runs trim and chop 23 times each and startup three times, about 140 minutes of one
-core. `.ci/run` on a clean clone of commit 606f375 took 22 min 6 s on 8 cores, 1322 s of it in the sign-off's benches.
+A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each and startup three times, about
+140 minutes of one core; signoff/core.toml adds one trim run and the layout checks, about 2 minutes.
+`.ci/run` on a clean clone of commit 3d098cd took 21 min 40 s on 8 cores, 1198 s of it in the models
+configuration's benches.
