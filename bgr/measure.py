@@ -74,13 +74,13 @@ def read_table(path, names):
         raise MeasurementError(f"{path}: a row is not numeric ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(header):
         raise MeasurementError(f"{path}: rows do not match the header {header}")
-    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) < 0):
+    steps = numpy.diff(data[:, 0])
+    if not numpy.all(numpy.isfinite(data)) or numpy.any(steps < 0):
         raise MeasurementError(f"{path}: the scale is not increasing, or a value is not finite")
 
     # ngspice's steps at a clock edge can be shorter than wrdata's eleven digits resolve (10 fs at
     # 100 us), so a time can repeat: keep the last row of each.
-    last = numpy.append(numpy.diff(data[:, 0]) > 0, True)
-    data = data[last]
+    data = data[numpy.append(steps > 0, True)]
     if len(data) < 2:
         raise MeasurementError(f"{path} holds no waveform")
     table = {"time": data[:, 0]}

@@ -30,6 +30,7 @@ ARRAY = [                 # bottom row first; point-symmetric about the centre
 EMITTER_NET = {"1": "EA", "2": "E2", "3": "E3"}
 EMITTER_TRACKS = {"EA": (2.0, 2.6), "E2": (3.05, 3.65), "E3": (4.1, 4.7)}   # met2, inside the emitter's met1
 EMITTER_COLLECTORS = {"EA": 14.0, "E2": 20.3, "E3": 30.8}                   # met3, over the array
+TRACK_CENTRE = {net: (low + high) / 2 for net, (low, high) in EMITTER_TRACKS.items()}
 
 # res_high_po w 1.41
 RES_W = 1.41
@@ -161,10 +162,8 @@ def draw_pnp_array(drawing, x0, y0):
             drawing.box("li1", x + 0.5, y + 3.1, x + (1.1 if kind else 1.7), y + 3.6)
 
             if kind:
-                net = EMITTER_NET[kind]
-                low, high = EMITTER_TRACKS[net]
                 for offset in (2.5, 3.35, 4.2):
-                    drawing.via1(x + offset, y + (low + high) / 2)
+                    drawing.via1(x + offset, y + TRACK_CENTRE[EMITTER_NET[kind]])
 
     # emitter tracks and collectors
     width = (columns - 1) * PNP_PITCH + PNP_CELL
@@ -172,10 +171,10 @@ def draw_pnp_array(drawing, x0, y0):
         for net, (low, high) in EMITTER_TRACKS.items():
             drawing.box("met2", x0, y0 + row * PNP_PITCH + low, x0 + width, y0 + row * PNP_PITCH + high)
     for net, x in EMITTER_COLLECTORS.items():
-        top = y0 + (rows - 2) * PNP_PITCH + sum(EMITTER_TRACKS[net]) / 2
+        top = y0 + (rows - 2) * PNP_PITCH + TRACK_CENTRE[net]
         for row in range(1, rows - 1):
             if net in (EMITTER_NET[kind] for kind in ARRAY[row - 1].split()):
-                drawing.via2(x0 + x, y0 + row * PNP_PITCH + sum(EMITTER_TRACKS[net]) / 2)
+                drawing.via2(x0 + x, y0 + row * PNP_PITCH + TRACK_CENTRE[net])
         drawing.box("met3", x0 + x - 0.2, y0, x0 + x + 0.2, top)
         drawing.drops.append((net, x0 + x, y0))
 
@@ -190,12 +189,12 @@ def draw_resistor(drawing, x, y, length):
     """One res_high_po unit, body from y to y + length; implants come with its group."""
     drawing.box("poly", x, y - RES_HEAD, x + RES_W, y + length + RES_HEAD)
     drawing.box("res", x, y, x + RES_W, y + length)
-    centre = x + RES_W / 2
     for end in ("bottom", "top"):
+        centre, middle = head(x, y, length, end)
         if end == "bottom":
-            slot, li_low, li_high, middle = (y - 2.0, y), y - RES_HEAD, y + 0.08, y - 1.04
+            slot, li_low, li_high = (y - 2.0, y), y - RES_HEAD, y + 0.08
         else:
-            slot, li_low, li_high, middle = (y + length, y + length + 2.0), y + length - 0.08, y + length + RES_HEAD, y + length + 1.04
+            slot, li_low, li_high = (y + length, y + length + 2.0), y + length - 0.08, y + length + RES_HEAD
         for offset in (-0.45, 0.26):
             drawing.box("licon", centre + offset, slot[0], centre + offset + 0.19, slot[1])
         drawing.box("li1", x, li_low, x + RES_W, li_high)
@@ -216,11 +215,10 @@ def draw_resistor_group(drawing, x0, y0, strips, chains, ends, dummies):
     positions = [x0 + index * RES_PITCH for index in range(len(strips))]
     for x, length in zip(positions, strips):
         draw_resistor(drawing, x, y0, length)
-    longest = max(strips)
-    drawing.box("rpm", x0 - 0.2, y0 - RES_HEAD - 0.2, positions[-1] + RES_W + 0.2, y0 + longest + RES_HEAD + 0.2)
-    drawing.box("psdm", x0 - 0.11, y0 - RES_HEAD - 0.11, positions[-1] + RES_W + 0.11, y0 + longest + RES_HEAD + 0.11)
-    drawing.box("npc", x0 - 0.095, y0 - RES_HEAD - 0.095, positions[-1] + RES_W + 0.095, y0 + longest + RES_HEAD + 0.095)
-    drawing.guard_ring(x0 - 1.2, y0 - RES_HEAD - 1.2, positions[-1] + RES_W + 1.2, y0 + longest + RES_HEAD + 1.2)
+    low, high, right = y0 - RES_HEAD, y0 + max(strips) + RES_HEAD, positions[-1] + RES_W
+    for layer, grow in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        drawing.box(layer, x0 - grow, low - grow, right + grow, high + grow)
+    drawing.guard_ring(x0 - 1.2, low - 1.2, right + 1.2, high + 1.2)
 
     def centre(strip, end):
         return head(positions[strip], y0, strips[strip], end)
@@ -247,7 +245,7 @@ def draw_resistor_group(drawing, x0, y0, strips, chains, ends, dummies):
         (x, low), (_, high) = centre(strip, "bottom"), centre(strip, "top")
         drawing.box("met1", x - 0.655, low, x + 0.655, high)
         drawing.drop("VSS", x - 0.4, low)
-    return positions[-1] + RES_W - x0
+    return right - x0
 
 
 def group_a():
