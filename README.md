@@ -66,7 +66,7 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (chop bench, whole circuit, extracted core) | tt | slow_cold | fast_hot |
+| Figure (chop bench, whole circuit, extracted core, CI run of 3d098cd) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Dead time, smallest over both pairs | 1.36 ns | 2.26 ns | 1.08 ns |
 | Output lag, smallest to largest | 0.13 to 0.15 ns | 0.22 to 0.25 ns | 0.09 to 0.12 ns |
