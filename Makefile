@@ -62,6 +62,31 @@ settle_late_reset_mismatch: all
 	signoff sim tests/cases/settle_late_reset_mismatch.toml startup --corner tt --samples $(LATE_RESET_SAMPLE) \
 		--at release=60u -j 6 --out build/settle_late_reset_mismatch
 
+# The model's trim yield over 1000 parts, with the spread of 20 transistor samples, recorded in doc/
+.PHONY: yield typical_parameters datasheet_plots
+yield: all
+	signoff sim signoff/bandgap.toml model --corner tt --samples 20 -j 6 --out build/yield
+	$(PYTHON) -m bgr.trim_yield build/yield/spec/model --parts 1000 --seed 1 \
+		--markdown doc/trim_yield.md --plot doc/trim_yield.png
+
+# The production trim's model of the typical part, committed: the model bench's parameters at tt
+typical_parameters: all
+	signoff sim signoff/bandgap.toml model --corner tt --samples 0 --out build/typical_parameters
+	$(PYTHON) -c 'import json, sys; found = json.load(open(sys.argv[1])); \
+		found["generated_by"] = "make typical_parameters: the model bench at tt, extracted core"; \
+		json.dump(found, open(sys.argv[2], "w"), indent=1)' \
+		build/typical_parameters/spec/model/tt/parameters.json bgr/typical_parameters.json
+
+# The datasheet's plots in doc/, from typical runs of trim, chop and startup
+DATASHEET := build/datasheet
+datasheet_plots: all
+	signoff sim signoff/bandgap.toml trim --corner tt --samples 0 --out $(DATASHEET)/trim
+	signoff sim signoff/bandgap.toml chop --corner tt --samples 0 --out $(DATASHEET)/chop
+	signoff sim signoff/bandgap.toml startup --corner tt --samples 0 --out $(DATASHEET)/startup
+	$(PYTHON) scripts/datasheet_plots.py --trim $(DATASHEET)/trim/spec/trim/tt --chop $(DATASHEET)/chop/spec/chop/tt \
+		--startup $(DATASHEET)/startup/spec/startup/tt --view extracted -o doc \
+		--run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- bgr benches design rtl scripts || echo ' with uncommitted changes')"
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from bgr import measure, ngspice
+from bgr import measure, ngspice, production_trim
 
 NOMINAL = 1.200
 # The typical curve peaks near 35 C, 2.7 mV above the middle of its box, so we trim that far above 1.200 V to
@@ -23,6 +23,8 @@ SUPPLIES = (1.62, 1.8, 1.98)
 CODES = 32
 # The box is taken at 1.8 V on a 15 C grid; the supply corners, which only add their offset, on a 33 C grid.
 TEMPERATURE_STEPS = {1.62: 33, 1.8: 15, 1.98: 33}
+# Any other supply, as the model bench runs at its corner's, takes the fine grid
+FINE_STEP = 15
 CENTRE = 16
 # At the default reltol a point carried from its neighbour stopped up to 60 uV from the converged Vref;
 # at 1e-5 it stays within 2 uV.
@@ -33,7 +35,7 @@ KEY_NODES = ("vref", "xtop.vtap", "xtop.gate", "xtop.eb", "xtop.xcore.e2")
 
 
 def temperatures(supply):
-    return numpy.arange(-40.0, 125.0 + 1e-6, TEMPERATURE_STEPS[supply])
+    return numpy.arange(-40.0, 125.0 + 1e-6, TEMPERATURE_STEPS.get(supply, FINE_STEP))
 
 
 def label(supply):
@@ -125,7 +127,7 @@ def hot_deck(code, phase, supply, start, point):
     """
     lines = deck_start(code, phase, supply, start, point)
     grid, names = temperatures(supply), []
-    lines.append(f"dc temp {grid[middle(supply)]:g} {grid[-1]:g} {TEMPERATURE_STEPS[supply]:g}")
+    lines.append(f"dc temp {grid[middle(supply)]:g} {grid[-1]:g} {grid[1] - grid[0]:g}")
     for position, index in enumerate(range(middle(supply), len(grid))):
         found, printed = measures(supply, index, position)
         lines += found
@@ -226,6 +228,7 @@ def measured():
     taps = numpy.array([(printed[f"tap{code}_phase0"] + printed[f"tap{code}_phase1"]) / 2 for code in range(CODES)])
     r1_voltage = (printed["r1_phase0"] + printed["r1_phase1"]) / 2
     code = choose(taps)
+    production = production_trim.procedure(production_trim.load_plan(), lambda tap: float(taps[tap]))
 
     # Nodesets from a point that is not the working point would carry it to every temperature.
     kelvin = TRIM_TEMPERATURE + 273.15
@@ -244,7 +247,20 @@ def measured():
             for index in range(middle(supply) - 1, -1, -1):
                 deck = walk_deck(code, phase, supply, measure.read_solution(folder / point_file(supply, index + 1, phase)), index)
                 printed[phase].update(solved_values(f"walk_{label(supply)}_{index}_phase{phase}", *deck))
-    return figures(taps, r1_voltage, code, curves(printed))
+    swept = curves(printed)
+    write_curves(folder, taps, swept)
+    return {**figures(taps, r1_voltage, code, swept), "production_code": production["code"],
+            "production_checked": int(production["checked"])}
+
+
+def write_curves(folder, taps, swept):
+    """The taps at 27 C and the trimmed curves, as CSV for the datasheet's plots."""
+    numpy.savetxt(folder / "taps.csv", numpy.column_stack([numpy.arange(CODES), taps]), delimiter=",",
+                  header="code,vref_v", comments="")
+    rows = [(supply, temperature, volt) for supply, (grid, volts, _) in swept.items()
+            for temperature, volt in zip(grid, volts)]
+    numpy.savetxt(folder / "curves.csv", numpy.array(rows), delimiter=",", header="supply_v,temperature_c,vref_v",
+                  comments="")
 
 
 def main():

@@ -63,8 +63,13 @@ with the core extracted from its layout.
      - Passes a dead circuit
      - Every bench checks Vref in 1.164 to 1.236 V and the core current within 30% of design (the drop on
        R1 against VT ln 8) before it prints, and prints a failing value otherwise.
-     - unit tests in ``tests/test_benches.py``; the planted start-up fault is not built yet
-     - Checks built; the fault is on the pending list.
+     - unit tests in ``tests/test_benches.py``; the planted fault
+       ``tests/cases/startup_pull_down_open.patch`` (the pull-down's drain off GATE), judged by
+       startup_slow_ramp at every corner in CI
+     - Met. Under the fault slowramp reads 0 V at tt, and the startup bench at tt prints 210 us (the run
+       length, final value 95 uV), both in single runs of the patched copy. The psrr bench refuses the
+       run, because its operating point falls back to a transient op, so CI judges the fault on
+       startup_slow_ramp.
    * - 7
      - With the lvt pair's n-well on VDD, the tail has no headroom at slow_cold.
      - Risk to psrr_dc and loop gain
@@ -215,3 +220,13 @@ with the core extracted from its layout.
        and EAS. The four phase couplings to INP and INN are now 1.5 to 1.7 fF each.
      - chop on the extracted core (models configuration)
      - Fixed. dc_gap_mv 0.13, offset_uv 27.8 and 6.8 uVpp at tt without mismatch.
+   * - R13
+     - RST_N releases the generator's flops with no synchroniser. A release near a CLK edge can leave one
+       divider flop a cycle late, and the ripple stages see the release with the clock latency that builds
+       up along the counter.
+     - Low: one chop period's delay at most
+     - None in the logic. Every state of the Johnson divider is in its cycle, so a late flop only delays
+       the count, and no ripple stage gets a clock edge within three CLK periods of the release. The flow's
+       SDC leaves removal from RST_N out of hold timing and keeps recovery.
+     - logic bench (releases in both halves of CLK); flow slacks at slow and fast
+     - Met in the logic and flow benches.

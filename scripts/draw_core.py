@@ -48,6 +48,9 @@ BUS_TOP = -2.0
 BUS_PITCH = 1.4
 BUS_WIDTH = 0.6
 PORTS = ["VDD", "VSS", "EA", "EB", "OBOT", "INP", "INN", "PI1", "PI1B", "PI2", "PI2B"]
+# Inner nets that benches probe. Labelled, they keep their names in an extraction that LVS cannot
+# match, as under a planted layout fault.
+PROBED = ["E2", "EAS"]
 
 
 def nm(value):
@@ -135,7 +138,7 @@ class Drawing:
                 raise ValueError(f"net {net} has no drop to the bus")
             left, right = min(places) - 1.5, max(places) + 0.5
             self.box("met2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
-            if net in PORTS:
+            if net in PORTS or net in PROBED:
                 self.label("met2", net, left + 0.5, y)
         for net, x, y in self.drops:
             track = BUS_TOP - BUS.index(net) * BUS_PITCH

@@ -1,0 +1,69 @@
+import json
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy
+
+from bgr import trim_yield
+from bgr.measure import MeasurementError
+from tests.test_model import ideal_parameters
+
+COUNT = 12
+
+
+def write_run(folder, name, parameters, units=None):
+    run = folder / name
+    run.mkdir()
+    (run / "parameters.json").write_text(parameters.to_json())
+    if units is None:
+        units = {"pnp_vbe": [parameters.pnp_vbe.tolist()] * 2,
+                 "unit_resistance": [parameters.unit_resistance.tolist()] * 2,
+                 "shunt_resistance": [parameters.shunt_resistance.tolist()] * 2,
+                 "step_resistance": [parameters.step_resistance.tolist()] * 2}
+    (run / "units.json").write_text(json.dumps(units) if isinstance(units, dict) else units)
+
+
+class Drawer(unittest.TestCase):
+    def test_draws_keep_the_observed_sigma(self):
+        generator = numpy.random.default_rng(1)
+        observed = generator.normal(0.0, 2e-3, size=(400, 3)) * numpy.array([1.0, 2.0, 0.0])
+        draws = trim_yield.drawer(observed, numpy.random.default_rng(2))(4000)
+        self.assertAlmostEqual(draws[:, 0].std() / 2e-3, 1.0, delta=0.08)
+        self.assertAlmostEqual(draws[:, 1].std() / 4e-3, 1.0, delta=0.08)
+        self.assertEqual(draws[:, 2].std(), 0.0)
+
+
+class Runs(unittest.TestCase):
+    def test_no_spread_gives_the_typical_part(self):
+        folder = Path(tempfile.mkdtemp())
+        for name in ("tt", "tt_sample_1", "tt_sample_2"):
+            write_run(folder, name, ideal_parameters())
+        results = trim_yield.simulate(*trim_yield.runs(folder), parts=3, seed=1)
+        self.assertEqual(len({result["code"] for result in results}), 1)
+        self.assertAlmostEqual(results[0]["error_pct"], results[2]["error_pct"], delta=1e-9)
+
+    def test_missing_samples_fail(self):
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", ideal_parameters())
+        with self.assertRaises(MeasurementError):
+            trim_yield.runs(folder)
+
+    def test_garbled_units_fail(self):
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", ideal_parameters())
+        write_run(folder, "tt_sample_1", ideal_parameters(), units='{"pnp_vbe": [[1, 2')
+        with self.assertRaises(MeasurementError):
+            trim_yield.runs(folder)
+
+    def test_units_without_a_table_fail(self):
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", ideal_parameters())
+        write_run(folder, "tt_sample_1", ideal_parameters(), units={"pnp_vbe": []})
+        nominal, samples = trim_yield.runs(folder)
+        with self.assertRaises(MeasurementError):
+            trim_yield.unit_deviations(nominal, samples)
+
+
+if __name__ == "__main__":
+    unittest.main()

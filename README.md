@@ -7,8 +7,10 @@ of the band and one trim holds over temperature. A 5-bit tap on the output resis
 removes the chopper ripple before the 2 pF load. There is no output buffer.
 
 Every block is transistors, simulated together with the phase generator's standard cells. The core is
-drawn, and every bench simulates its extracted netlist with the other blocks as schematic. The model, the
-logic's own benches and its OpenROAD flow are not built (signoff/pending lists them).
+drawn, and every bench simulates its extracted netlist with the other blocks as schematic. A Python model
+(bgr/model.py) takes its parameters from block runs and predicts Vref over temperature, supply and
+mismatch, and the production trim procedure is built on it. The phase generator also has its own logic
+bench in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -137,13 +139,17 @@ Two commands do all the set-up and the work; both build the phase generator from
 | `make chop` | the main job: the whole circuit chopping at typical, printing Vref, ripple, residual offset, supply current, dead time and output lag |
 | `make test` | the unit tests of the benches' measurements, then `signoff run` on every configuration in signoff/, then the open items |
 
-Three targets run outside CI, and doc/crossings.md records the last two.
+These targets run outside CI. doc/crossings.md records the crossings and the late reset, and
+doc/trim_yield.md the yield.
 
 | Target | What it does |
 |---|---|
 | `make ramp_phase2` | ramps the supply at fast_hot in static phase 2 over 1 us, 10 us, 100 us and 1 ms, to look for a second operating state; every ramp ends at the working point |
 | `make crossings` | each block's shortest bench at four crossings of process, temperature, supply and passives outside the sign-off corners (tests/cases/crossings.toml) |
 | `make settle_late_reset_mismatch` | the startup bench with RST_N at its latest release on the mismatch sample of largest raw offset, with the samples before it |
+| `make yield` | the model bench over 20 mismatch samples, then 1000 model parts drawn with their spread and trimmed by the production procedure (bgr/trim_yield.py) |
+| `make typical_parameters` | the model bench at tt, whose parameters the production trim uses (bgr/typical_parameters.json, generated) |
+| `make datasheet_plots` | trim, chop and startup at tt, and the datasheet's plots drawn from them (scripts/datasheet_plots.py) |
 
 `make layout` writes the core's GDS, and `make` does it too.
 
@@ -164,6 +170,9 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 | psrr | deck and post | gain from VDD to VREF at 1 Hz in both static phases, averaged | dc_db |
 | stability | command (bgr/stability.py) | loop gain broken at GATE (two-injection probe) in both static phases | pm_deg, unity-gain frequency |
 | noise | deck and post | .noise in static phase 1, 0.1 to 10 Hz, the input pair's flicker taken out | uvrms |
+| model | command (bgr/model_bench.py) | block runs give the model's parameters (next section), then the whole circuit's Vref at code 16 from -40 to 125 C in both static phases is held against the model's | vref_err_mv |
+| logic | command (bgr/logic.py), no corners | Icarus runs benches/chopgen_tb.sv, a self-checking bench around a reference model of the phases, and benches/chopgen_reset_tb.sv, the reset test; the kit cells' delays come from SDF that the bench writes from the typical Liberty | failures, reset_unknown |
+| flow | command (bgr/flow.py), no corners | the stock OpenROAD flow on sky130hd (flow/chopgen/) to a finished layout, then OpenSTA on the routed design at each corner alone with 5% derate | route_violations, setup and hold slack at slow and fast |
 
 Every bench first checks that the reference started (Vref within 1.164 to 1.236 V and the drop on R1 within
 30% of VT ln 8) and prints a failing value for its figure otherwise. DC figures are the mean of the two static

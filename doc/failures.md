@@ -111,6 +111,30 @@ Each entry is a failure met while building the circuit and its benches, with its
   did not cancel, and inv_1 or inv_2 drivers made it worse at slow_cold. Equal clkinv_2 drivers, with
   inverters and tied-input NOR2 cells setting the order in which the gates' inputs arrive, bring the skew
   to 35 ps or less at every corner.
+- **Icarus gave the kit cells no delay.** With FUNCTIONAL their models have none, without it every
+  specify path is zero, and UNIT_DELAY reaches only the kit's flip-flops. The logic bench writes SDF from
+  the typical Liberty at each cell's load, so non-overlap and the output lag show in event time.
+- **The stock flow left the held cells unpowered.** set_dont_touch on the 23 phase-path cells made the
+  flow's global_connect skip them, and 92 supply pins stayed open. A post-PDN step releases them,
+  connects them and holds them again.
+- **Reset removal failed on the ripple stages,** by 0.77 ns at the divider and 5.78 ns at BYPASS_N at the
+  slow corner, because the ripple clocks' latency builds up stage by stage against an asynchronous RST_N
+  with no input delay. Removal from RST_N is left out of hold timing (the SDC gives the reason), and
+  recovery is still timed.
+
+## Model
+
+- **The open-loop offset sweep could not resolve the balance.** Swept open loop with the mirror's drains
+  held, GATE jumped from 0.82 to 1.11 V within one 400 uV step, and 1601 points at 12 temperatures ran
+  over 12 minutes for one supply. The bench now closes the loop through a 100 MOhm servo from P2's
+  current error to the amplifier's input, one operating point a temperature, 5 s for both phases.
+- **A layout fault renamed the core's inner nets.** With one Q2 unit's emitter left open, LVS could not
+  match the extracted core, its inner nets kept names made of coordinates, and every bench that probes
+  xtop.xcore.e2 failed in ngspice, which is no catch. E2 and EAS now carry labels in the drawing and keep
+  their names.
+- **The start-up fault crashed the psrr bench.** With the pull-down open, the psrr deck's operating point
+  fell back to a transient op and its post refused the run at slow_cold. The fault is judged on
+  startup_slow_ramp, where Vref stays at 0 V.
 
 ## Benches
 
