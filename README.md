@@ -68,7 +68,7 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (chop bench, whole circuit, extracted core, CI run of 3d098cd) | tt | slow_cold | fast_hot |
+| Figure (chop bench, whole circuit, extracted core, CI run of edc5123) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Dead time, smallest over both pairs | 1.36 ns | 2.26 ns | 1.08 ns |
 | Output lag, smallest to largest | 0.13 to 0.15 ns | 0.22 to 0.25 ns | 0.09 to 0.12 ns |
@@ -102,9 +102,10 @@ bench, so bgr_top has no estimated wire loads on the core's nets. The picture is
 ## Results
 
 Every figure comes from the whole `signoff run signoff/bandgap.toml` that `.ci/run` made on a clean clone of
-commit 3d098cd, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
-the mismatch rows. All binding rows are met. The rows left in signoff/pending are those whose bench or part
-is not built yet, and two cases of the crossings (doc/crossings.md).
+commit edc5123, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
+the mismatch rows. Both configurations signed off (SIGNOFF PASS), and every binding row is met. The items
+left in signoff/pending are the missed noise stretch row and two cases of the crossings (doc/crossings.md).
+doc/datasheet.md gives the same figures with their conditions.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
@@ -123,7 +124,16 @@ is not built yet, and two cases of the crossings (doc/crossings.md).
 | startup_slow_ramp | 1.164 to 1.236 V | 1.1991 V (slow_cold), 1.2038 V (tt), 1.1973 V (fast_hot) | all three |
 | loop_phase_margin | at least 45 deg | 87.9 deg at 39.4 kHz (slow_cold), 87.6 deg at 54.7 kHz (tt), 86.8 deg at 71.2 kHz (fast_hot) | all three |
 | noise_0p1_10hz (stretch) | at most 20 uVrms | 86.9 uVrms, an estimate from .noise in static phase 1; missed | tt |
-| model_agreement, logic and flow rows | | not built | |
+| model_agreement | at most 2 mV | 0.021 mV, the model's Vref against the whole circuit's at code 16 | tt |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | one run |
+| flow_route | 0 | 0 routing violations | one run |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 294.1 ns, 0.53 ns (ss, -40 C, 1.60 V, 5% derate) | one run |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 297.8 ns, 0.13 ns (ff, -40 C, 1.95 V, 5% derate) | one run |
+
+The planted faults are all caught in the same run: Q2's corner unit drawn without its emitter vias moves
+model_agreement to 23.0 mV, the start-up's pull-down off GATE leaves slowramp at 0 V at every corner, the
+bypass released on the 64th edge gives 130 logic failures, and signoff/core.toml's swapped chopper gates
+fail LVS. tests/cases/ holds their patches.
 
 The drawn core (signoff/core.toml) has no DRC error in either deck, matches its schematic in LVS (99
 devices, 11 ports), adds 306 fF of wiring and takes 22,158 um2. In the noise estimate the flicker noise of
@@ -154,7 +164,8 @@ doc/trim_yield.md the yield.
 `make layout` writes the core's GDS, and `make` does it too.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with
-ngspice, Yosys and the sky130A kit under $PDK_ROOT. `signoff run` prints a verdict as its last line, and only
+ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow by
+default) and the sky130A kit under $PDK_ROOT. `signoff run` prints a verdict as its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in requirements.txt and runs
 `make test`.
@@ -170,7 +181,7 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 | psrr | deck and post | gain from VDD to VREF at 1 Hz in both static phases, averaged | dc_db |
 | stability | command (bgr/stability.py) | loop gain broken at GATE (two-injection probe) in both static phases | pm_deg, unity-gain frequency |
 | noise | deck and post | .noise in static phase 1, 0.1 to 10 Hz, the input pair's flicker taken out | uvrms |
-| model | command (bgr/model_bench.py) | block runs give the model's parameters (next section), then the whole circuit's Vref at code 16 from -40 to 125 C in both static phases is held against the model's | vref_err_mv |
+| model | command (bgr/model_bench.py) | block runs give the model's parameters (doc/datasheet.md, Model), then the whole circuit's Vref at code 16 from -40 to 125 C in both static phases is held against the model's | vref_err_mv |
 | logic | command (bgr/logic.py), no corners | Icarus runs benches/chopgen_tb.sv, a self-checking bench around a reference model of the phases, and benches/chopgen_reset_tb.sv, the reset test; the kit cells' delays come from SDF that the bench writes from the typical Liberty | failures, reset_unknown |
 | flow | command (bgr/flow.py), no corners | the stock OpenROAD flow on sky130hd (flow/chopgen/) to a finished layout, then OpenSTA on the routed design at each corner alone with 5% derate | route_violations, setup and hold slack at slow and fast |
 
@@ -198,8 +209,12 @@ Measured on this machine with other simulations sharing its 8 cores, one core a 
 | startup (210 us) | 7.3 min (tt), 7.5 min (slow_cold), 8.8 min (fast_hot) |
 | trim | 1.5 min (tt and slow_cold), 2.0 min (fast_hot), 1.3 to 1.8 min a sample |
 | stability, psrr, slowramp, noise | 10 to 20 s each |
+| model | 1.2 min |
+| flow | 1.0 min |
+| logic | 3 s |
 
-A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each and startup three times, about
-140 minutes of one core; signoff/core.toml adds one trim run and the layout checks, about 2 minutes.
-`.ci/run` on a clean clone of commit 3d098cd took 21 min 40 s on 8 cores, 1198 s of it in the models
-configuration's benches.
+A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each, startup three times and
+the model, logic and flow benches once, about 145 minutes of one core, and its three planted faults add
+about a minute. signoff/core.toml adds one trim run and the layout checks, about 2 minutes. `.ci/run` on a
+clean clone of commit edc5123 took 26 min 9 s on 8 cores, 1402 s of it in the models configuration's
+benches, while three other simulations shared the machine.

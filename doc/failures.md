@@ -192,6 +192,31 @@ Each entry is a failure met while building the circuit and its benches, with its
   eleven digits resolve at 109.5 us, so the waveform repeated a time and the post refused 2 of 12 late-reset
   samples. The posts now keep the last row of a repeated time, and still refuse a time that goes back.
 
+## Noise stretch row
+
+The estimate of noise_0p1_10hz reads 86.9 uVrms at tt, on the extracted core and on the schematic alike.
+Its contributions at VREF are the flicker noise of Q1 (52.6 uVrms), the amplifier's folding sinks
+(47.5), Q2 (40.1), the load mirror (29.1), P1 to P3 (6.3) and Q3 (5.9), added as root-sum-square. All but
+Q3's enter between EB and EA and reach the tap through a gain of 10.4. We made three attempts, each in a
+scratch copy of the design of commit edc5123 with single runs at tt (noise, trim, psrr at slow_cold,
+stability at the three corners, chop), and adopted none of them.
+
+- **Attempt 1, larger amplifier devices.** Every IBIAS nfet from 4/8 to 8/16 and the load mirror from 16/2
+  to 48/6, each at its W/L. 71.6 uVrms on the extracted core, with the sinks at 24.0 and the load at
+  10.4 uVrms. Trim and psrr did not move, and the phase margin fell by about 4 deg.
+- **Attempt 2, a lower gain from the core.** Q2 at 45 units (1:22.5) and R1 at 6 units, for a gain of 6.96
+  at the same current. 57.0 uVrms on the schematic, box 31.75 ppm/C. The psrr bench at slow_cold found no
+  operating point in static phase 1 without nodesets from phase 2.
+- **Attempt 3, twice the current in Q1 and Q2**, with attempts 1 and 2. P1 and P2 with a second leg each and
+  R1 at 3 units. 38.0 uVrms on the schematic, box 30.63 ppm/C, err 0.27%, psrr 57.6 dB, 26.8 uA.
+
+The pnp units alone still give 33 uVrms after attempt 3, ahead of the input chopper where chopping cannot
+remove them. By estimate a 1:64 ratio and twice the current again would come near 24 uVrms, at three times
+the pnp array and about twice the supply current. We take 20 uVrms as out of reach for this core. Attempt 3
+would need a redrawn core for 6 uA more, for a row that gates nothing, so the design keeps 86.9 uVrms.
+Note that the sinks and the load mirror sit inside the output and load choppers, so their flicker leaves
+the band in chopped operation; only the estimate as defined keeps it.
+
 ## Crossings
 
 - **PSRR at 125 C and 1.62 V.** psrr_dc reads 34.0 dB at ff and 34.5 dB at ss with low
