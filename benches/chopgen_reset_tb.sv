@@ -18,11 +18,7 @@ module chopgen_reset_tb;
 
   chopgen dut (.*);
 
-  // Kit-cell delays at tt, written by bgr.logic
-  initial $sdf_annotate("chopgen.sdf", dut);
-  for (genvar i = 0; i < DelayCells; i++) begin : dead_time
-    initial $sdf_annotate($sformatf("dead_time_%0d.sdf", i), dut.dead_time[i].delay);
-  end
+  `include "chopgen_delays.svh"
 
   wire [8:0] outputs = {PI1, PI1B, PI2, PI2B, PO1, PO1B, PO2, PO2B, BYPASS_N};
 

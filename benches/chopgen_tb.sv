@@ -17,11 +17,7 @@ module chopgen_tb;
 
   chopgen dut (.*);
 
-  // Kit-cell delays at tt, written by bgr.logic
-  initial $sdf_annotate("chopgen.sdf", dut);
-  for (genvar i = 0; i < DelayCells; i++) begin : dead_time
-    initial $sdf_annotate($sformatf("dead_time_%0d.sdf", i), dut.dead_time[i].delay);
-  end
+  `include "chopgen_delays.svh"
 
   // Clock, held low while clock_enable is clear
   bit clock_enable = 1'b1;

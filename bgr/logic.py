@@ -292,7 +292,7 @@ def simulate(bench, figure, chain_cells, where):
 
     # The kit's timing models without FUNCTIONAL, whose specify paths take the SDF delays. A model file
     # holds cells that don't elaborate (lpflow_bleeder), so the bench is the one root.
-    compiled = run(["iverilog", "-g2012", "-gspecify", "-Ttyp", "-s", bench, f"-P{bench}.DelayCells={chain_cells}",
+    compiled = run(["iverilog", "-g2012", "-gspecify", "-Ttyp", f"-I{source.parent}", "-s", bench, f"-P{bench}.DelayCells={chain_cells}",
                     "-o", f"{bench}.vvp", source, RTL, *MODELS], f"{bench}.compile.log", where)
     if compiled.returncode != 0:
         raise measure.MeasurementError(f"{bench} did not compile; see {where / (bench + '.compile.log')}")
