@@ -24,6 +24,10 @@ cload VREF 0 2p
 * res_xhigh_po's body overflows in the first Newton steps from zero, so the filter starts at 1.2 V
 .nodeset v(vref)=1.2 v(xtop.vtap)=1.2
 
+* Dynamic gmin stepping in steps of 3 rather than 10. At ss, -40 C, 1.62 V with low passives the
+* default steps lost static phase 1 and fell back to a transient op that had not settled.
+.option gminfactor=3
+
 .control
 save v(vref) v(xtop.eb) v(xtop.xcore.e2)
 op

@@ -64,6 +64,12 @@ corner or at typical alone (supply current, the chopped-to-static gap and the bo
 the same limits here. Every block chops, trims and starts at every crossing, and two cases are open
 items in signoff/pending.
 
+**Mended since.** With dynamic gmin stepping in steps of 3 rather than 10 (`.option gminfactor=3` in
+benches/psrr.sp), the psrr bench at slow_cold_rc_low converges in both phases at 1.198 V, the chop and
+slowramp runs' value, and reads 56.9 dB. The other crossings and the sign-off corners give the same
+figures as before (57.8 dB at slow_cold, 62.5 dB at tt, 63.2 dB at fast_hot), in single psrr runs of
+commit 392e1ce with that option.
+
 At slow_cold_rc_low the psrr bench's operating point in static phase 1 did not converge. Dynamic and
 true gmin stepping and source stepping failed, and ngspice's transient op ended at 1.1456 V, which the
 post refuses. Phase 2 converged, and the chop and slowramp runs at the same crossing reach 1.198 V, so
@@ -120,3 +126,13 @@ and 9 were then refused because their waveform repeated a time: ngspice took ste
 wrdata's eleven digits do not resolve. The post now keeps the last row of a repeated time and still
 refuses a time that goes back; read again with it, sample 7 settles in 74.2 us and sample 9 in 58.2 us,
 which the table includes.
+
+**Traced since, not mended.** At 125 C and 1.62 V the upper device of P3 keeps only 0.17 V of VSD, because
+OTOP sits the trim string and R2 above Q3, while P1's and P2's upper devices see EA and EB near VBE. There
+its gds/I is 0.57/V against 0.085/V in P1 and P2, and the difference moves VREF by 20 mV per volt of
+supply. Strings of 41 R_U in series with the drains of P1 and P2 give all three legs the same VSD within a
+few mV. In a scratch copy of the design with these strings, psrr_dc read 65.0 dB at
+fast_hot_low_supply, 92.4 dB at slow_hot_rc_low and 66.3 dB at slow_cold, and the rows of the chop, trim,
+slowramp, stability, startup and model benches were met in single runs, with the chop and trim mismatch
+rows met over 20 samples. The last variant of the strings was still being checked when this was written. The change moves the typical Vref at code 16 from 1.2038 to 1.2056 V and every figure
+of the datasheet, so it waits for a whole CI run before it is taken into the design.

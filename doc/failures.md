@@ -222,5 +222,8 @@ the band in chopped operation; only the estimate as defined keeps it.
 - **PSRR at 125 C and 1.62 V.** psrr_dc reads 34.0 dB at ff and 34.5 dB at ss with low
   passives, against 63.4 dB at 1.98 V. Not mended; the path is not traced yet (signoff/pending).
 - **No operating point in the psrr bench** at ss, -40 C, 1.62 V with low passives, in static
-  phase 1. ngspice's transient op ended at 1.1456 V, which the post refuses. Not mended (signoff/pending).
+  phase 1. ngspice's transient op ended at 1.1456 V, which the post refuses. Dynamic gmin stepping in
+  steps of 3 (`.option gminfactor=3`) finds the working point at 1.198 V, and the bench reads 56.9 dB.
+- **PSRR at 125 C and 1.62 V** (previous item) is traced to P3's upper device at 0.17 V of VSD. Headroom
+  strings under P1 and P2 mend it in a scratch copy (65.0 dB); not taken into the design yet.
 
