@@ -127,12 +127,24 @@ wrdata's eleven digits do not resolve. The post now keeps the last row of a repe
 refuses a time that goes back; read again with it, sample 7 settles in 74.2 us and sample 9 in 58.2 us,
 which the table includes.
 
-**Traced since, not mended.** At 125 C and 1.62 V the upper device of P3 keeps only 0.17 V of VSD, because
-OTOP sits the trim string and R2 above Q3, while P1's and P2's upper devices see EA and EB near VBE. There
-its gds/I is 0.57/V against 0.085/V in P1 and P2, and the difference moves VREF by 20 mV per volt of
-supply. Strings of 41 R_U in series with the drains of P1 and P2 give all three legs the same VSD within a
-few mV. In a scratch copy of the design with these strings, psrr_dc read 65.0 dB at
-fast_hot_low_supply, 92.4 dB at slow_hot_rc_low and 66.3 dB at slow_cold, and the rows of the chop, trim,
-slowramp, stability, startup and model benches were met in single runs, with the chop and trim mismatch
-rows met over 20 samples. The last variant of the strings was still being checked when this was written. The change moves the typical Vref at code 16 from 1.2038 to 1.2056 V and every figure
-of the datasheet, so it waits for a whole CI run before it is taken into the design.
+**Traced since, not mended.** With the supply injected at each VDD terminal alone (ff, 125 C, 1.62 V), the
+mirror legs make the whole gain of 0.0199 V/V (P1 +2.61, P2 -8.01, P3 +5.42 V/V), and no other block
+reaches 1 mV/V. OTOP sits the trim string and R2 above Q3, so P3's upper device keeps 0.17 V of VSD and a
+gds/I of 0.57/V, against 0.90 V and 0.085/V in P1 and P2. We made three attempts in scratch copies of the
+design, each judged by the psrr bench at fast_hot_low_supply:
+
+| Attempt | Change | psrr_dc |
+|---|---|---|
+| 1 | upper devices resized, 120/3 to 480/6 | 31.7 to 37.3 dB (35.5 dB at 480/3) |
+| 2 | lower devices resized, 60/8 to 160/8 | at most 39.2 dB (38.6 dB at 80/8) |
+| 3 | a string of R_U between each of P1's and P2's upper devices and EA and EB, so that all three legs see the same VSD | 65.0 dB with 41 units; 73.5 dB with 40.8 units and P3's lower device at 39.85/8 |
+
+The match is sharp: 40, 41 and 42 units read 44.3, 65.0 and 39.0 dB. With 41 units the untrimmed Vref at
+code 16 rose by 1.7 mV and the untrimmed_spread stretch row read up to +1.61% over 20 samples, so the
+recommended form narrows P3's lower device by 0.4% (w 39.85) and uses 40 units of R_U plus one of
+l 14.154 in each string. That form read 73.5 dB at fast_hot_low_supply (48.4 dB in the worst of 20
+samples), 72.2 dB at slow_hot_rc_low and 66.3 dB at slow_cold, and met every row of `make crossings`, with
+trim at tt at 30.45 ppm/C and 0.297%. Its chop and trim runs over 20 samples, startup at fast_hot and a
+whole CI run were not made, and it costs 81.6 R_U units in the mirror, so it is not in the design yet.
+The mirror would take a VSS port for the strings' bodies, which bgr_top and the model bench's decks
+follow.

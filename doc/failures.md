@@ -224,6 +224,8 @@ the band in chopped operation; only the estimate as defined keeps it.
 - **No operating point in the psrr bench** at ss, -40 C, 1.62 V with low passives, in static
   phase 1. ngspice's transient op ended at 1.1456 V, which the post refuses. Dynamic gmin stepping in
   steps of 3 (`.option gminfactor=3`) finds the working point at 1.198 V, and the bench reads 56.9 dB.
-- **PSRR at 125 C and 1.62 V** (previous item) is traced to P3's upper device at 0.17 V of VSD. Headroom
-  strings under P1 and P2 mend it in a scratch copy (65.0 dB); not taken into the design yet.
+- **PSRR at 125 C and 1.62 V** (previous item) is traced to P3's upper device at 0.17 V of VSD. Resizing
+  the upper or lower mirror devices gave at most 39.2 dB. Headroom strings under P1 and P2 read 65.0 dB
+  with 41 R_U but pushed untrimmed_spread to +1.61%, and 73.5 dB with 40.8 R_U and P3 narrowed by 0.4%,
+  in a scratch copy (doc/crossings.md); not taken into the design yet.
 
