@@ -104,7 +104,7 @@ bench, so bgr_top has no estimated wire loads on the core's nets. The picture is
 Every figure comes from the whole `signoff run signoff/bandgap.toml` that `.ci/run` made on a clean clone of
 commit edc5123, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
 the mismatch rows. Both configurations signed off (SIGNOFF PASS), and every binding row is met. The items
-left in signoff/pending are the missed noise stretch row and two cases of the crossings (doc/crossings.md).
+left in signoff/pending are the missed noise stretch row and one case of the crossings (doc/crossings.md).
 doc/datasheet.md gives the same figures with their conditions.
 
 | Row | Limit | Result | Corner |

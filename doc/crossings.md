@@ -61,8 +61,8 @@ it, and slow_cold_rc_low and slow_hot_rc_low gave the same trim run.
 
 The specification binds DC PSRR at the slow corner, 1.62 V and -40 C only. The other rows bind at every
 corner or at typical alone (supply current, the chopped-to-static gap and the box), and we hold them to
-the same limits here. Every block chops, trims and starts at every crossing, and two cases are open
-items in signoff/pending.
+the same limits here. Every block chops, trims and starts at every crossing. Two cases were found; the
+bench case below is mended, and the PSRR case is an open item in signoff/pending.
 
 **Mended since.** With dynamic gmin stepping in steps of 3 rather than 10 (`.option gminfactor=3` in
 benches/psrr.sp), the psrr bench at slow_cold_rc_low converges in both phases at 1.198 V, the chop and
