@@ -23,4 +23,5 @@ cload VREF 0 2p
 .tran 1u 1.2m 0 2u uic
 .meas tran vref_final avg v(vref) from=1.15m to=1.2m
 .meas tran r1_final avg par('v(xtop.eb)-v(xtop.xcore.e2)') from=1.15m to=1.2m
+.meas tran bypass_final avg par('v(xtop.vtap)-v(vref)') from=1.15m to=1.2m
 .end

@@ -1,15 +1,21 @@
-"""Post-processing of the chop bench: prints vref_v, dc_gap_mv, ripple_mvpp, offset_uv and idd_ua."""
+"""chop bench: the chopped reference at the centre code against its two static phases.
+
+Prints vref_v, dc_gap_mv, ripple_mvpp, offset_uv and idd_ua, with the phases' timing.
+"""
 
 import os
 import sys
-from pathlib import Path
 
 import numpy
 
-from bgr import measure
+from bgr import measure, ngspice, phases
 
 STATIC = ["vtap", "vref", "difference", "r1"]
 GAIN = ["balanced_tap", "balanced_drop", "direct_tap"]
+PRINTED = [f"{name}_phase{{phase}}" for name in ("vtap", "difference", "gate") + tuple(GAIN)]
+CLOCK = ngspice.ROOT / "build" / "clock.inc"
+RUN = "78u"
+WAVES = ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.bypass_n)"]
 PHASES = ["pi1", "pi1b", "pi2", "pi2b", "po1", "po1b", "po2", "po2b"]
 SETTLED_VOLTS = 20e-6
 PERIODS = 5
@@ -38,7 +44,7 @@ def bypass_release(time, bypass, supply):
     return float(rises[0])
 
 
-def figures(printed, wave, kelvin, supply):
+def figures(printed, wave, kelvin, supply, started=True):
     """The bench's figures from its printed static points and its recorded chopped waveform."""
     static = {name: (printed[f"{name}_phase0"] + printed[f"{name}_phase1"]) / 2 for name in STATIC}
     time = wave["time"]
@@ -57,7 +63,7 @@ def figures(printed, wave, kelvin, supply):
     timing_figures = {"dead_time_ns": timing["dead_time"] * 1e9, "lag_ns": timing["lag_max"] * 1e9,
                       "lag_min_ns": timing["lag_min"] * 1e9, "skew_ps": timing["skew"] * 1e12,
                       "bypass_us": release * 1e6}
-    if not measure.operating(reference, static["r1"], kelvin):
+    if not started or not measure.operating(reference, static["r1"], kelvin):
         # A reference that never started is flat and quiet, so every figure but its value is made to fail.
         return {"vref_v": reference, "dc_gap_mv": 1e3, "ripple_mvpp": 1e3, "offset_uv": 1e6, "idd_ua": current,
                 **timing_figures}
@@ -69,18 +75,75 @@ def figures(printed, wave, kelvin, supply):
         "offset_uv": measure.residual_offset(static["difference"], tap_means[-1], static["vtap"], gain) * 1e6,
         "idd_ua": current,
         "tap_gain": gain,
+        # where Vref goes when the clock stops and the chopper stands in one static phase
+        "stopped_clock_mv": max(abs(printed[f"vref_phase{phase}"] - reference) for phase in (0, 1)) * 1e3,
         **timing_figures,
     }
 
 
+def inputs():
+    """The centre code and the clock, reset, chop and phase inputs, each through 1 kOhm with 2 ns edges."""
+    lines = [f'.include "{CLOCK}"', "vdd VDD 0 {supply}",
+             "bclock clock_drive 0 v=v(VDD)*v(clock_unit)", "rclock clock_drive CLK 1k",
+             "vreset reset_drive 0 pwl(0 0 {release} 0 {release+2n} {supply})", "rreset reset_drive RST_N 1k",
+             "vchop chop_drive 0 {supply*chop_select}", "rchop chop_drive CHOP_EN 1k",
+             "vphase phase_drive 0 {supply*phase_select}", "rphase phase_drive PHASE 1k",
+             "vhigh high_drive 0 {supply}", "vlow low_drive 0 0", "rtrim4 high_drive TRIM4 1k"]
+    lines += [f"rtrim{bit} low_drive TRIM{bit} 1k" for bit in range(3, -1, -1)]
+    lines += ["xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top", "cload VREF 0 2p",
+              # Small-signal gain from EB - EA to the tap
+              # A current into EAS drops across the balancing resistor, which the loop sees as a change of
+              # EB - EA; the same current into EA shows what it does to Q1 alone. Both sources are 0 A at DC.
+              "ibalanced 0 xtop.xcore.eas dc 0 ac 0", "idirect 0 xtop.ea dc 0 ac 0"]
+    return lines
+
+
+def static_deck(supply):
+    """One static phase with reset held low: its point, then the tap's response to each injection."""
+    def body(phase, raw, start):
+        lines = inputs()
+        lines += start if start is not None else [".nodeset v(vref)=1.2 v(xtop.vtap)=1.2"]
+        lines += [phases.TOLERANCE, f".param supply={supply} phase_select={phase} chop_select=0 release=50n",
+                  ".control", *phases.point_lines(phase, raw),
+                  f"let vtap_phase{phase} = v(xtop.vtap)", f"let difference_phase{phase} = v(xtop.eb) - v(xtop.ea)",
+                  f"let gate_phase{phase} = v(xtop.gate)",
+                  f"print vtap_phase{phase} difference_phase{phase} gate_phase{phase}",
+                  "alter ibalanced acmag=1", "ac lin 1 1 1",
+                  f"let balanced_tap_phase{phase} = real(v(xtop.vtap))",
+                  f"let balanced_drop_phase{phase} = real(v(xtop.xcore.eas) - v(xtop.ea))",
+                  f"print balanced_tap_phase{phase} balanced_drop_phase{phase}",
+                  "alter ibalanced acmag=0", "alter idirect acmag=1", "ac lin 1 1 1",
+                  f"let direct_tap_phase{phase} = real(v(xtop.vtap))", f"print direct_tap_phase{phase}", ".endc"]
+        return lines
+    return body
+
+
+def chopped_deck(supply, gate):
+    """Chopping from the mean of the static points, GATE set there, the filter bypassed until the count ends."""
+    saved = " ".join(WAVES + [f"v(xtop.{name})" for name in PHASES])
+    # res_xhigh_po's body overflows in the first Newton steps from zero, so the filter starts at 1.2 V.
+    # Microvolt figures: reltol 1e-3 would allow 1.2 mV at 1.2 V.
+    return inputs() + [".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", f".ic v(xtop.gate)={gate:.9g}", ".option reltol=1e-4",
+                       f".param supply={supply} phase_select=0 chop_select=1 release=50n",
+                       ".control", f"save {saved}", f"tran 20n {RUN} 0 100n",
+                       # every time point, for the phases' edges
+                       "set wr_singlescale", "set wr_vecnames", f"wrdata chop_wave.txt {saved}", ".endc"]
+
+
 def measured():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    names = [f"{name}_phase{phase}" for phase in (0, 1) for name in STATIC + GAIN]
-    measure.check_converged(folder / "run.log")
-    printed = measure.read_printed(folder / "run.log", names)
-    columns = ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.bypass_n)"] + [f"v(xtop.{name})" for name in PHASES]
-    wave = measure.read_table(folder / "chop_wave.txt", columns)
-    return figures(printed, wave, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"]))
+    _, _, folder = ngspice.environment()
+    try:
+        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    solution = phases.solve("static", static_deck(supply), PRINTED, kelvin)
+    started = phases.judged(solution, kelvin, "chop")
+    printed = solution.printed()
+    gate = (printed["gate_phase0"] + printed["gate_phase1"]) / 2
+    log = ngspice.run("chopped", chopped_deck(supply, gate))
+    measure.check_converged(log)
+    wave = measure.read_table(folder / "chop_wave.txt", WAVES + [f"v(xtop.{name})" for name in PHASES])
+    return figures(printed, wave, kelvin, supply, started)
 
 
 def main():

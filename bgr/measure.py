@@ -261,6 +261,60 @@ def operating(reference, r1_voltage, kelvin, low=1.164, high=1.236, spread=0.3):
     return low <= reference <= high and abs(core_current_ratio(r1_voltage, kelvin) - 1) <= spread
 
 
+# Static operating points
+# The loop holds the drop on R1 off VT ln 8 by the amplifier's raw offset in each static phase, and we
+# allow for a raw offset of 4 mV. The mean of the two phases carries no offset.
+RAW_OFFSET = 4e-3
+CURRENT_TOLERANCE = 0.03
+# The filter carries no DC current, so a closed bypass has only leakage across it.
+BYPASS_VOLTS = 5e-6
+# The two static phases swap the amplifier's sides and draw the same supply current within a few percent.
+SUPPLY_AGREEMENT = 0.1
+
+
+def point_faults(point, kelvin):
+    """What marks one static phase's point as false: a voltage across the closed bypass, or a core current far off.
+
+    point holds vref, r1 (the drop on R1) and bypass (VTAP - VREF), in volts.
+    """
+    wanted = ("vref", "r1", "bypass")
+    if not all(isinstance(point.get(name), (int, float)) and math.isfinite(point[name]) for name in wanted):
+        raise MeasurementError(f"an operating point needs finite {', '.join(wanted)}: {point}")
+    design = core_current_ratio(1.0, kelvin) ** -1
+    faults = []
+    if not abs(point["bypass"]) <= BYPASS_VOLTS:
+        faults.append(f"{point['bypass'] * 1e6:.4g} uV across the closed bypass")
+    if not abs(point["r1"] - design) <= RAW_OFFSET + CURRENT_TOLERANCE * design:
+        faults.append(f"{point['r1'] * 1e3:.4g} mV on R1 against {design * 1e3:.4g} mV")
+    return faults
+
+
+def pair_faults(points, kelvin):
+    """Faults of both static phases' points: each point's own, their mean core current, and their supply currents.
+
+    points is [phase 1, phase 2], each as point_faults takes it, with idd (the supply current, in amperes).
+    """
+    faults = [f"phase {phase + 1}: {fault}" for phase, point in enumerate(points) for fault in point_faults(point, kelvin)]
+    ratio = core_current_ratio((points[0]["r1"] + points[1]["r1"]) / 2, kelvin)
+    if not abs(ratio - 1) <= CURRENT_TOLERANCE:
+        faults.append(f"the mean core current is {ratio:.4f} times its design value")
+    supplies = [point.get("idd") for point in points]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in supplies):
+        raise MeasurementError(f"the phases' supply currents are not both positive numbers: {supplies}")
+    if not abs(supplies[0] - supplies[1]) <= SUPPLY_AGREEMENT * abs(supplies[0] + supplies[1]) / 2:
+        faults.append(f"the phases draw {supplies[0] * 1e6:.4g} and {supplies[1] * 1e6:.4g} uA")
+    return faults
+
+
+def started(points, kelvin, shift=0.0):
+    """Whether the reference started, judged on the mean of its static phases as the DC figures are.
+
+    shift moves the output's window, for a code away from the centre.
+    """
+    return operating(sum(point["vref"] for point in points) / len(points),
+                     sum(point["r1"] for point in points) / len(points), kelvin, low=1.164 + shift, high=1.236 + shift)
+
+
 def box_ppm(temperatures, volts):
     """Box-method tempco: the spread of the curve over its temperature span and its mean, in ppm/C."""
     temperatures, volts = numpy.asarray(temperatures, float), numpy.asarray(volts, float)

@@ -194,27 +194,29 @@ def core_points(parameters, supply):
 def transistor_curve(supply):
     """Vref of the whole circuit at the centre code over temperature, the mean of both static phases."""
     _, _, folder = ngspice.environment()
-    log = ngspice.run("taps", trim.tap_deck())
-    measure.check_converged(log)
-    names = [f"tap{CODE}_phase{phase}" for phase in (0, 1)] + ["r1_phase0", "r1_phase1"]
-    printed = measure.read_printed(log, names)
+    printed, faults, places = trim.solve_taps()
     kelvin = trim.TRIM_TEMPERATURE + 273.15
-    if not all(measure.operating(printed[f"tap{CODE}_phase{phase}"], printed[f"r1_phase{phase}"], kelvin) for phase in (0, 1)):
+    if not measure.started(trim.tap_points(printed), kelvin):
         raise measure.MeasurementError("the reference did not start at 27 C")
+    if faults:
+        raise measure.MeasurementError(f"false operating point at 27 C: {'; '.join(faults)}")
 
     grid = trim.temperatures(supply)
     if not numpy.allclose(grid, TEMPERATURES):
         raise measure.MeasurementError(f"the transistors' grid {grid} is not the model's")
-    volts = []
+    swept = [{}, {}]
     for phase in (0, 1):
-        printed = {}
-        lines, names = trim.hot_deck(CODE, phase, supply, measure.read_solution(folder / "taps.raw"), phase)
-        printed.update(trim.solved_values(f"hot_phase{phase}", lines, names))
+        raw, point = places[phase]
+        lines, names = trim.hot_deck(CODE, phase, supply, measure.read_solution(folder / raw), point)
+        swept[phase].update(trim.solved_values(f"hot_phase{phase}", lines, names))
         for index in range(trim.middle(supply) - 1, -1, -1):
             lines, names = trim.walk_deck(CODE, phase, supply,
                                           measure.read_solution(folder / trim.point_file(supply, index + 1, phase)), index)
-            printed.update(trim.solved_values(f"walk_{index}_phase{phase}", lines, names))
-        volts.append([printed[trim.point_name("vref", supply, index)] for index in range(len(grid))])
+            swept[phase].update(trim.solved_values(f"walk_{index}_phase{phase}", lines, names))
+    faults = trim.mend(CODE, swept, folder, [supply])
+    if faults:
+        raise measure.MeasurementError(f"false operating point in the sweep: {'; '.join(faults)}")
+    volts = [[swept[phase][trim.point_name("vref", supply, index)] for index in range(len(grid))] for phase in (0, 1)]
     return numpy.mean(volts, axis=0)
 
 

@@ -1,6 +1,7 @@
 """Production trim: the code that centres a part's box, from Vref read at 27 C and 1.8 V."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +16,12 @@ PARAMETERS = Path(__file__).resolve().parent / "typical_parameters.json"
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
 FIRST_CODE = model.CENTRE
+# VREF's source resistance with the filter bypassed (RST_N low), from an AC run at 10 mHz: 0.24 MOhm at
+# tt, 0.22 to 0.28 MOhm from fast_hot to slow_cold. Open, the bypass leaves about 1 MOhm.
+OUTPUT_OHMS = 0.24e6
+# A 1 GOhm input reads 0.29 mV low, which the correction below takes back to within about 0.05 mV over
+# process. A lower input resistance leaves more than that after correction, so it is refused.
+LEAST_METER_OHMS = 1e9
 
 
 @dataclass
@@ -95,23 +102,40 @@ def expected(plan, readings, code):
     return float(numpy.interp(TRIM_SUPPLY, plan.supply, rows))
 
 
-def procedure(plan, read):
+def loaded(volts, meter_ohms):
+    """What a meter of this input resistance reads of VREF with the bypass closed."""
+    return volts * meter_ohms / (meter_ohms + OUTPUT_OHMS)
+
+
+def unloaded(reading, meter_ohms):
+    """VREF from a meter's reading, with the bypass closed."""
+    if not meter_ohms >= LEAST_METER_OHMS:
+        raise MeasurementError(f"a meter of {meter_ohms:g} ohm loads VREF too much: at least {LEAST_METER_OHMS:g} ohm")
+    return reading * (1 + OUTPUT_OHMS / meter_ohms)
+
+
+def procedure(plan, read, meter_ohms=math.inf):
     """Read the centre code, predict, then read the predicted code to check it.
 
-    read(code) returns the part's Vref at 27 C and 1.8 V, the mean of both static phases. When the
-    check misses its prediction by more than half a step, the two readings give the part's own step
-    and the code is chosen again and read once more.
+    read(code) returns the meter's reading of VREF at 27 C and 1.8 V, the mean of both static phases,
+    taken with RST_N low so that the filter is bypassed. meter_ohms is the meter's input resistance, and
+    each reading is corrected for it. When the check misses its prediction by more than half a step, the
+    two readings give the part's own step and the code is chosen again and read once more.
     """
     half_step = plan.at_trim(plan.step) / 2
-    readings = {FIRST_CODE: read(FIRST_CODE)}
+
+    def volts(code):
+        return unloaded(read(code), meter_ohms)
+
+    readings = {FIRST_CODE: volts(FIRST_CODE)}
     code, _ = choose(plan, readings)
     anticipated = expected(plan, readings, code)
-    readings.setdefault(code, read(code))
+    readings.setdefault(code, volts(code))
     checked = abs(readings[code] - anticipated) <= half_step
     if not checked:
         code, _ = choose(plan, readings)
         anticipated = expected(plan, readings, code)
-        readings.setdefault(code, read(code))
+        readings.setdefault(code, volts(code))
         checked = abs(readings[code] - anticipated) <= half_step
     curves = predicted(plan, readings)
     error = numpy.abs(curves[code] - model.NOMINAL).max() / model.NOMINAL * 100
@@ -127,16 +151,18 @@ def reading(text):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="The trim code from Vref read at 27 C and 1.8 V, the mean of "
-                                                 "both static phases. Give the reading at code 16, then the "
+    parser = argparse.ArgumentParser(description="The trim code from Vref read at 27 C and 1.8 V with RST_N low, the "
+                                                 "mean of both static phases. Give the reading at code 16, then the "
                                                  "reading at the code that it names.")
     parser.add_argument("readings", nargs="+", type=reading, metavar="CODE=VOLTS")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS, help="the model's parameters at typical")
+    parser.add_argument("--meter-ohms", type=float, required=True,
+                        help=f"the meter's input resistance, at least {LEAST_METER_OHMS:g} ohm")
     options = parser.parse_args(arguments)
-    readings = dict(options.readings)
-    if len(readings) != len(options.readings):
+    if len(dict(options.readings)) != len(options.readings):
         parser.error("a code is read twice")
     try:
+        readings = {code: unloaded(volts, options.meter_ohms) for code, volts in options.readings}
         trim_plan = load_plan(options.parameters)
         code, error = choose(trim_plan, readings)
         anticipated = expected(trim_plan, readings, code)

@@ -12,7 +12,8 @@ import sys
 
 import numpy
 
-from bgr import measure, ngspice
+from bgr import measure, ngspice, phases
+
 
 def probed_top(text):
     """bgr_top with the amplifier's output on GATE_AMP and the probe between it and GATE."""
@@ -24,20 +25,23 @@ def probed_top(text):
     return text.replace(".ends bgr_top", probe + ".ends bgr_top")
 
 
-def deck(phase, supply):
-    lines = ngspice.inputs(code=16)
-    lines += [f".param supply={supply} phase_select={phase} probe_voltage=1 probe_current=0", ".control",
-              "save v(xtop.gate) i(v.xtop.vprobe) v(vref) v(xtop.eb) v(xtop.xcore.e2)", "op",
-              f"let vref_phase{phase} = v(vref)", f"let r1_phase{phase} = v(xtop.eb) - v(xtop.xcore.e2)",
-              f"print vref_phase{phase} r1_phase{phase}",
-              "set wr_singlescale", "set wr_vecnames"]
-    for run, (voltage, current) in enumerate([(1, 0), (0, 1)]):
-        lines += [f"alterparam probe_voltage={voltage}", f"alterparam probe_current={current}", "reset",
-                  "ac dec 20 1 100meg",
-                  "let gate_real = real(v(xtop.gate))", "let gate_imaginary = imag(v(xtop.gate))",
-                  "let probe_real = real(i(v.xtop.vprobe))", "let probe_imaginary = imag(i(v.xtop.vprobe))",
-                  f"wrdata probe_{phase}_{run}.txt gate_real gate_imaginary probe_real probe_imaginary"]
-    return lines + [".endc"]
+def probe_file(raw, run):
+    return raw.replace(".raw", f"_probe{run}.txt")
+
+
+def deck(supply):
+    def body(phase, raw, start):
+        lines = ngspice.inputs(code=16, nodeset=start is None) + (start or [])
+        lines += [phases.TOLERANCE, f".param supply={supply} phase_select={phase} probe_voltage=1 probe_current=0",
+                  ".control", *phases.point_lines(phase, raw), "set wr_singlescale", "set wr_vecnames"]
+        for run, (voltage, current) in enumerate([(1, 0), (0, 1)]):
+            lines += [f"alterparam probe_voltage={voltage}", f"alterparam probe_current={current}", "reset",
+                      "ac dec 20 1 100meg",
+                      "let gate_real = real(v(xtop.gate))", "let gate_imaginary = imag(v(xtop.gate))",
+                      "let probe_real = real(i(v.xtop.vprobe))", "let probe_imaginary = imag(i(v.xtop.vprobe))",
+                      f"wrdata {probe_file(raw, run)} gate_real gate_imaginary probe_real probe_imaginary"]
+        return lines + [".endc"]
+    return body
 
 
 def loop_gain(run_voltage, run_current):
@@ -78,39 +82,37 @@ def worst(found, started):
     return min(found["pm_deg_phase0"], found["pm_deg_phase1"]) if started else 0.0
 
 
-def read_run(folder, phase, run):
+def read_run(path):
     names = ["gate_real", "gate_imaginary", "probe_real", "probe_imaginary"]
-    table = measure.read_table(folder / f"probe_{phase}_{run}.txt", names)
+    table = measure.read_table(path, names)
     gate = table["gate_real"] + 1j * table["gate_imaginary"]
     # ngspice's current runs from + (GATE) to - (GATE_AMP) inside the source, the opposite of ours
     current = -(table["probe_real"] + 1j * table["probe_imaginary"])
     return table["time"], (gate, current)
 
 
-def main():
+def measured():
+    _, _, folder = ngspice.environment()
     try:
-        _, _, folder = ngspice.environment()
-        supply = float(os.environ["SIGNOFF_VDD"])
-        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        top = probed_top(ngspice.TOP.read_text())
-        found, started = {}, True
-        for phase in (0, 1):
-            log = ngspice.run(f"stability_{phase}", deck(phase, supply), top=top)
-            printed = measure.read_printed(log, [f"vref_phase{phase}", f"r1_phase{phase}"])
-            started &= measure.operating(printed[f"vref_phase{phase}"], printed[f"r1_phase{phase}"], kelvin)
-            frequencies, run_voltage = read_run(folder, phase, 0)
-            _, run_current = read_run(folder, phase, 1)
-            gain = loop_gain(run_voltage, run_current)
-            found[f"unity_khz_phase{phase}"], found[f"pm_deg_phase{phase}"] = margin(frequencies, gain)
-            found[f"unity_khz_phase{phase}"] /= 1e3
-            found[f"loop_gain_db_phase{phase}"] = 20 * math.log10(abs(gain[0]))
-    except measure.MeasurementError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
+        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    solution = phases.solve("stability", deck(supply), [], kelvin, top=probed_top(ngspice.TOP.read_text()))
+    started = phases.judged(solution, kelvin, "stability")
+    found = {}
+    for phase, point in solution.points.items():
+        frequencies, run_voltage = read_run(folder / probe_file(point.raw, 0))
+        _, run_current = read_run(folder / probe_file(point.raw, 1))
+        gain = loop_gain(run_voltage, run_current)
+        found[f"unity_khz_phase{phase}"], found[f"pm_deg_phase{phase}"] = margin(frequencies, gain)
+        found[f"unity_khz_phase{phase}"] /= 1e3
+        found[f"loop_gain_db_phase{phase}"] = 20 * math.log10(abs(gain[0]))
     found["pm_deg"] = worst(found, started)
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return found
+
+
+def main():
+    return measure.report("stability", measured)
 
 
 if __name__ == "__main__":

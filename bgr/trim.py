@@ -4,13 +4,12 @@ Prints box_ppm, err_pct, untrimmed_pct and code. Every figure is the mean of the
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy
 
-from bgr import measure, ngspice, production_trim
+from bgr import measure, ngspice, phases, production_trim
 
 NOMINAL = 1.200
 # The typical curve peaks near 35 C, 2.7 mV above the middle of its box, so we trim that far above 1.200 V to
@@ -26,14 +25,11 @@ TEMPERATURE_STEPS = {1.62: 33, 1.8: 15, 1.98: 33}
 # Any other supply, as the model bench runs at its corner's, takes the fine grid
 FINE_STEP = 15
 CENTRE = 16
+# what each grid point of the sweeps prints, as measure's point checks name them
+POINT_KINDS = ("vref", "r1", "bypass", "idd")
 # At the default reltol a point carried from its neighbour stopped up to 60 uV from the converged Vref;
 # at 1e-5 it stays within 2 uV.
 TOLERANCE = ".option reltol=1e-5"
-# Every node of the top level and VREF. Names with '#' are inside a device and take no nodeset.
-NODE = re.compile(r"v\((xtop\.[^#()\s]+|vref)\)$", re.I)
-KEY_NODES = ("vref", "xtop.vtap", "xtop.gate", "xtop.eb", "xtop.xcore.e2")
-
-
 def temperatures(supply):
     return numpy.arange(-40.0, 125.0 + 1e-6, TEMPERATURE_STEPS.get(supply, FINE_STEP))
 
@@ -74,31 +70,60 @@ def tap_node(code):
     return {0: "xtop.obot", CODES - 1: "xtop.otop"}.get(code, f"xtop.xtrim.tap{code}")
 
 
-def tap_deck():
+def tap_deck(first=0):
+    """Every tap at 27 C and 1.8 V in both static phases, the second phase solved from the first one's point."""
     lines = ngspice.inputs(code=CENTRE)
     # Both phases in one sweep of PHASE, so the second point starts from the first one's solution: a fresh
     # operating point can throw res_xhigh_po's body out of range.
-    lines += [TOLERANCE, f".param supply={TRIM_SUPPLY} phase_select=0", ".control",
-              f"option temp={TRIM_TEMPERATURE:g}", f"dc vphase 0 {TRIM_SUPPLY} {TRIM_SUPPLY}"]
+    levels = [TRIM_SUPPLY * first, TRIM_SUPPLY * (1 - first)]
+    lines += [TOLERANCE, f".param supply={TRIM_SUPPLY} phase_select={first}", ".control",
+              f"option temp={TRIM_TEMPERATURE:g}", f"dc vphase {levels[0]:g} {levels[1]:g} {levels[1] - levels[0]:g}"]
     for phase in (0, 1):
-        lines += [f"let tap{code}_phase{phase} = v({tap_node(code)})[{phase}]" for code in range(CODES)]
-        lines += [f"let r1_phase{phase} = v(xtop.eb)[{phase}] - v(xtop.xcore.e2)[{phase}]"]
-        lines += [f"print {' '.join(f'tap{code}_phase{phase}' for code in range(CODES))} r1_phase{phase}"]
-    lines += ["set filetype=ascii", "write taps.raw"]
+        position = phase if first == 0 else 1 - phase
+        lines += [f"let tap{code}_phase{phase} = v({tap_node(code)})[{position}]" for code in range(CODES)]
+        lines += [f"let r1_phase{phase} = v(xtop.eb)[{position}] - v(xtop.xcore.e2)[{position}]",
+                  f"let bypass_phase{phase} = v(xtop.vtap)[{position}] - v(vref)[{position}]",
+                  f"let idd_phase{phase} = -i(vdd)[{position}]"]
+        lines += [f"print {' '.join(f'tap{code}_phase{phase}' for code in range(CODES))} r1_phase{phase} "
+                  f"bypass_phase{phase} idd_phase{phase}"]
+    lines += ["set filetype=ascii", f"write {tap_file(first)}"]
     return lines + [".endc"]
 
 
-def nodesets(solution, point):
-    """.nodeset lines that put every node of the top level where one point of a solution left it."""
-    found = {}
-    for name, values in solution.items():
-        match = NODE.match(name)
-        if match:
-            found[match[1].lower()] = values[point]
-    missing = [node for node in KEY_NODES if node not in found]
-    if missing:
-        raise measure.MeasurementError(f"the solution has no {', '.join(missing)}")
-    return [f".nodeset v({node})={value:.10g}" for node, value in found.items()]
+def tap_file(first):
+    return "taps.raw" if first == 0 else "taps_from_phase1.raw"
+
+
+TAP_NAMES = [f"tap{code}_phase{phase}" for phase in (0, 1) for code in range(CODES)] + \
+    [f"{name}_phase{phase}" for phase in (0, 1) for name in ("r1", "bypass", "idd")]
+
+
+def tap_points(printed):
+    """Each phase's point at the centre code, as the checks of bgr.measure take it."""
+    return [{"vref": printed[f"tap{CENTRE}_phase{phase}"], "r1": printed[f"r1_phase{phase}"],
+             "bypass": printed[f"bypass_phase{phase}"], "idd": printed[f"idd_phase{phase}"]} for phase in (0, 1)]
+
+
+def solve_taps():
+    """The taps in both phases, from phase 1 first, and again from phase 2 first when a point is false.
+
+    Returns the printed values, the faults that remain, and where each phase's solution lies
+    ({phase: (rawfile, point)}) for the nodesets of the sweeps.
+    """
+    kelvin = TRIM_TEMPERATURE + 273.15
+    found = None
+    for first in (0, 1):
+        log = ngspice.run("taps" if first == 0 else "taps_from_phase1", tap_deck(first))
+        printed = measure.read_printed(log, TAP_NAMES)
+        faults = measure.pair_faults(tap_points(printed), kelvin)
+        if phases.TRANSIENT_OP.search(log.read_text(errors="replace")):
+            faults.append("an operating point fell back to a transient op")
+        places = {phase: (tap_file(first), phase if first == 0 else 1 - phase) for phase in (0, 1)}
+        if found is None or not faults:
+            found = (printed, faults, places)
+        if not faults:
+            break
+    return found
 
 
 def inputs_at(code, phase, supply):
@@ -107,14 +132,16 @@ def inputs_at(code, phase, supply):
 
 
 def measures(supply, index, position=None):
-    """let lines for Vref and the drop on R1 at one grid point, and their names."""
+    """let lines for Vref, the drop on R1, the voltage across the closed bypass and the supply current at one
+    grid point, and their names."""
     at = "" if position is None else f"[{position}]"
-    vref, drop = point_name("vref", supply, index), point_name("r1", supply, index)
-    return [f"let {vref} = v(vref){at}", f"let {drop} = v(xtop.eb){at} - v(xtop.xcore.e2){at}"], [vref, drop]
+    names = [point_name(kind, supply, index) for kind in POINT_KINDS]
+    return [f"let {names[0]} = v(vref){at}", f"let {names[1]} = v(xtop.eb){at} - v(xtop.xcore.e2){at}",
+            f"let {names[2]} = v(xtop.vtap){at} - v(vref){at}", f"let {names[3]} = -i(vdd){at}"], names
 
 
-def deck_start(code, phase, supply, start, point):
-    lines = ngspice.inputs(code=code, nodeset=False) + nodesets(start, point)
+def deck_start(code, phase, supply, start, point, skip=None):
+    lines = ngspice.inputs(code=code, nodeset=False) + phases.nodesets(start, point, skip)
     return lines + [TOLERANCE, f".param supply={supply} phase_select={phase}", ".control"]
 
 
@@ -142,9 +169,10 @@ def hot_deck(code, phase, supply, start, point):
     return lines + [".endc"], names
 
 
-def walk_deck(code, phase, supply, start, index):
-    """One grid point below the middle, solved from nodesets on the point one step warmer."""
-    lines = deck_start(code, phase, supply, start, 0)
+def walk_deck(code, phase, supply, start, index, point=0, skip=None):
+    """One grid point, solved from nodesets on a point of another solution (below the middle, the point one
+    step warmer)."""
+    lines = deck_start(code, phase, supply, start, point, skip)
     found, names = measures(supply, index)
     lines += [f"option temp={temperatures(supply)[index]:g}", "op", *found, f"print {' '.join(names)}",
               "set filetype=ascii", f"write {point_file(supply, index, phase)}"]
@@ -220,33 +248,82 @@ def solved_values(name, deck, names):
     return measure.read_printed(solved(name, deck), names)
 
 
+def grid_points(printed, supply, index):
+    """Both phases' values at one grid point of a supply's sweeps, as measure's point checks take them."""
+    return [{kind: printed[phase][point_name(kind, supply, index)] for kind in POINT_KINDS} for phase in (0, 1)]
+
+
+def grid_faults(printed, supply, index):
+    kelvin = temperatures(supply)[index] + 273.15
+    points = grid_points(printed, supply, index)
+    faults = [f"phase {phase + 1}: {fault}" for phase, point in enumerate(points) for fault in measure.point_faults(point, kelvin)]
+    return faults or measure.pair_faults(points, kelvin)
+
+
+def solution_of(folder, supply, index, phase):
+    """Where a sweep left a grid point: the rawfile and the point in it."""
+    if index >= middle(supply):
+        return measure.read_solution(folder / point_file(supply, middle(supply), phase)), index - middle(supply)
+    return measure.read_solution(folder / point_file(supply, index, phase)), 0
+
+
+def mend(code, printed, folder, supplies=SUPPLIES):
+    """Solve a false grid point again from the other phase's point at the same temperature; the faults that remain."""
+    remaining = []
+    for supply in supplies:
+        kelvin = temperatures(supply) + 273.15
+        for index in range(len(kelvin)):
+            if not grid_faults(printed, supply, index):
+                continue
+            points = grid_points(printed, supply, index)
+            false = [phase for phase in (0, 1) if measure.point_faults(points[phase], kelvin[index])]
+            # both false: no point to start from; neither false alone but disagreeing: each from the other in turn
+            for phase in [] if len(false) == 2 else false or [1, 0]:
+                solution, position = solution_of(folder, supply, index, 1 - phase)
+                lines, names = walk_deck(code, phase, supply, solution, index, position, skip=phases.PHASE_NODES)
+                again = solved_values(f"again_{label(supply)}_{index}_phase{phase}", lines, names)
+                trial = [dict(printed[0]), dict(printed[1])]
+                trial[phase].update(again)
+                if not grid_faults(trial, supply, index):
+                    printed[phase].update(again)
+                    break
+            remaining += [f"{supply:g} V, {temperatures(supply)[index]:g} C: {fault}" for fault in grid_faults(printed, supply, index)]
+    return remaining
+
+
 def measured():
     _, _, folder = ngspice.environment()
-    log = solved("taps", tap_deck())
-    names = [f"tap{code}_phase{phase}" for phase in (0, 1) for code in range(CODES)] + ["r1_phase0", "r1_phase1"]
-    printed = measure.read_printed(log, names)
+    printed, faults, places = solve_taps()
     taps = numpy.array([(printed[f"tap{code}_phase0"] + printed[f"tap{code}_phase1"]) / 2 for code in range(CODES)])
     r1_voltage = (printed["r1_phase0"] + printed["r1_phase1"]) / 2
     code = choose(taps)
     production = production_trim.procedure(production_trim.load_plan(), lambda tap: float(taps[tap]))
 
-    # Nodesets from a point that is not the working point would carry it to every temperature.
+    # The started state is judged on the mean of the phases, which a part's raw offset leaves apart by
+    # twice the offset times the gain. Nodesets from a point that is not the working point would carry
+    # it to every temperature, so a false point stops the run.
     kelvin = TRIM_TEMPERATURE + 273.15
-    if not all(measure.operating(printed[f"tap{CENTRE}_phase{phase}"], printed[f"r1_phase{phase}"], kelvin) for phase in (0, 1)):
+    if not measure.started(tap_points(printed), kelvin):
         return failed(taps[CENTRE], code)
+    if faults:
+        raise measure.MeasurementError(f"false operating point at 27 C: {'; '.join(faults)}")
 
     printed = [{}, {}]
     for phase in (0, 1):
         # 1.8 V first: its deck writes the other supplies' starting points
         for supply in sorted(SUPPLIES, key=lambda supply: supply != TRIM_SUPPLY):
             if supply == TRIM_SUPPLY:
-                deck = hot_deck(code, phase, supply, measure.read_solution(folder / "taps.raw"), phase)
+                raw, point = places[phase]
+                deck = hot_deck(code, phase, supply, measure.read_solution(folder / raw), point)
             else:
                 deck = hot_deck(code, phase, supply, measure.read_solution(folder / start_file(supply, phase)), 0)
             printed[phase].update(solved_values(f"hot_{label(supply)}_phase{phase}", *deck))
             for index in range(middle(supply) - 1, -1, -1):
                 deck = walk_deck(code, phase, supply, measure.read_solution(folder / point_file(supply, index + 1, phase)), index)
                 printed[phase].update(solved_values(f"walk_{label(supply)}_{index}_phase{phase}", *deck))
+    remaining = mend(code, printed, folder)
+    if remaining:
+        raise measure.MeasurementError(f"false operating point in the sweeps: {'; '.join(remaining)}")
     swept = curves(printed)
     write_curves(folder, taps, swept)
     return {**figures(taps, r1_voltage, code, swept), "production_code": production["code"],

@@ -9,6 +9,7 @@ from unittest import mock
 import numpy
 
 from bgr import chop, measure, ngspice, noise, psrr, slowramp, startup, stability
+from bgr.phases import Point, Solution, faults_of
 
 KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
@@ -77,6 +78,13 @@ class Chop(unittest.TestCase):
         self.assertAlmostEqual(found["lag_min_ns"], 8.0, delta=0.01)
         self.assertAlmostEqual(found["skew_ps"], 50, delta=1)
         self.assertAlmostEqual(found["bypass_us"], 64.5, delta=1e-3)
+
+    def test_stopped_clock_leaves_the_farther_phase(self):
+        # static phases 20 mV either side of 1.2 V, chopped 2.1 mV above their mean
+        found = chop.figures(static(1.2, 300e-6), chop_wave(1.2021, 1.2021), KELVIN, 1.8)
+        self.assertAlmostEqual(found["stopped_clock_mv"], 22.1, delta=1e-3)
+        found = chop.figures(static(1.2, 300e-6), chop_wave(1.1979, 1.1979), KELVIN, 1.8)
+        self.assertAlmostEqual(found["stopped_clock_mv"], 22.1, delta=1e-3)
 
     def test_offset_uses_the_small_signal_gain(self):
         found = chop.figures(static(1.2, 0.0, gain=10.3), chop_wave(1.2103, 1.2103), KELVIN, 1.8)
@@ -177,33 +185,62 @@ class Startup(unittest.TestCase):
 
 
 class Psrr(unittest.TestCase):
-    def printed(self, gains, reference=1.2, drop=DROP):
-        values = {}
+    def solution(self, gains, reference=1.2, drop=DROP, bypass=0.0):
+        points = {}
         for phase, gain in enumerate(gains):
-            values |= {f"vref_phase{phase}": reference, f"r1_phase{phase}": drop,
-                       f"real_phase{phase}": gain.real, f"imaginary_phase{phase}": gain.imag}
-        return values
+            printed = {f"vref_phase{phase}": reference, f"r1_phase{phase}": drop, f"bypass_phase{phase}": bypass,
+                       f"idd_phase{phase}": 20e-6, f"real_phase{phase}": gain.real, f"imaginary_phase{phase}": gain.imag}
+            points[phase] = Point(phase, None, f"psrr_phase{phase}.raw", printed)
+            points[phase].faults = measure.point_faults(points[phase].values(), KELVIN)
+        return Solution(points, faults_of(points, KELVIN))
 
     def test_mean_of_phases(self):
-        self.assertAlmostEqual(psrr.figures(self.printed([1e-3, 3e-3]), KELVIN)["dc_db"], 53.979, places=3)
-        self.assertAlmostEqual(psrr.figures(self.printed([3e-3, 1e-3]), KELVIN)["dc_db"], 53.979, places=3)
+        self.assertAlmostEqual(psrr.figures(self.solution([1e-3, 3e-3]), KELVIN)["dc_db"], 53.979, places=3)
+        self.assertAlmostEqual(psrr.figures(self.solution([3e-3, 1e-3]), KELVIN)["dc_db"], 53.979, places=3)
 
     def test_dead_reference_reads_zero(self):
-        self.assertEqual(psrr.figures(self.printed([1e-9, 1e-9], drop=0.0), KELVIN)["dc_db"], 0.0)
+        self.assertEqual(psrr.figures(self.solution([1e-9, 1e-9], drop=0.0), KELVIN)["dc_db"], 0.0)
+
+    def test_window_follows_the_code(self):
+        # code 0 sits 16 steps below the centre, where a centre-code window would call the part dead
+        self.assertAlmostEqual(psrr.figures(self.solution([1e-3, 1e-3], reference=1.146), KELVIN, 0)["dc_db"], 60.0, places=6)
+        self.assertEqual(psrr.figures(self.solution([1e-3, 1e-3], reference=1.146), KELVIN, 16)["dc_db"], 0.0)
+        self.assertEqual(psrr.figures(self.solution([1e-3, 1e-3], reference=1.146), KELVIN, 31)["dc_db"], 0.0)
+
+    def test_false_point_fails_the_run(self):
+        with self.assertRaises(measure.MeasurementError):
+            psrr.figures(self.solution([1e-3, 1e-3], bypass=2.35e-3), KELVIN)
+
+    def test_deck_ties_the_inputs_and_drives_the_supply(self):
+        lines = psrr.deck(1.62)(1, "psrr_phase1.raw", None)
+        self.assertIn("vdd VDD 0 dc 1.62 ac 1", lines)
+        self.assertIn("rtrim4 VDD TRIM4 1k", lines)
+        self.assertIn("rtrim0 0 TRIM0 1k", lines)
+        self.assertIn(".param supply=1.62 phase_select=1", lines)
+        self.assertLess(lines.index("op"), lines.index("ac lin 1 1 1"))
+        self.assertIn(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", lines)
+        again = psrr.deck(1.62)(1, "psrr_phase1_again.raw", [".nodeset v(xtop.gate)=1.1"])
+        self.assertIn(".nodeset v(xtop.gate)=1.1", again)
+        self.assertNotIn(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", again)
 
 
 class Slowramp(unittest.TestCase):
     def test_working_core_passes_its_value(self):
-        found = slowramp.figures({"vref_final": 1.1931, "r1_final": DROP}, KELVIN)
+        found = slowramp.figures({"vref_final": 1.1931, "r1_final": DROP, "bypass_final": 1e-8}, KELVIN)
         self.assertEqual(found["vref_v"], 1.1931)
         self.assertAlmostEqual(found["r1_ratio"], 1.0, places=9)
 
     def test_wrong_core_current_fails(self):
         for ratio in (0.5, 2.0):
-            found = slowramp.figures({"vref_final": 1.1931, "r1_final": ratio * DROP}, KELVIN)
+            found = slowramp.figures({"vref_final": 1.1931, "r1_final": ratio * DROP, "bypass_final": 0.0}, KELVIN)
             self.assertEqual(found["vref_v"], 0.0)
             self.assertAlmostEqual(found["r1_ratio"], ratio, places=9)
 
+
+    def test_voltage_across_the_closed_bypass_fails(self):
+        for bypass in (2.35e-3, -10e-6):
+            with self.assertRaises(measure.MeasurementError):
+                slowramp.figures({"vref_final": 1.1931, "r1_final": DROP, "bypass_final": bypass}, KELVIN)
 
     def test_missing_result_fails(self):
         with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_TEMP": "27"}):
@@ -264,16 +301,16 @@ class Noise(unittest.TestCase):
         return found
 
     def test_pair_flicker_taken_out_in_quadrature(self):
-        found = noise.figures({"vref_phase0": 1.2, "r1_phase0": DROP}, self.integrated(), KELVIN)
+        found = noise.figures(self.integrated(), True)
         self.assertAlmostEqual(found["pair_flicker_uvrms"], 5.0, places=9)
         self.assertAlmostEqual(found["uvrms"], 12.0, places=9)
 
     def test_missing_pair_fails(self):
         with self.assertRaises(measure.MeasurementError):
-            noise.figures({"vref_phase0": 1.2, "r1_phase0": DROP}, self.integrated(pair=()), KELVIN)
+            noise.figures(self.integrated(pair=()), True)
 
     def test_dead_reference_fails(self):
-        found = noise.figures({"vref_phase0": 0.0, "r1_phase0": 0.0}, self.integrated(), KELVIN)
+        found = noise.figures(self.integrated(), False)
         self.assertGreater(found["uvrms"], 20)
 
 

@@ -135,6 +135,67 @@ class Operating(unittest.TestCase):
         self.assertFalse(measure.operating(0.6, 0.0537, 300.15))
 
 
+class StaticPoints(unittest.TestCase):
+    """Operating points of the two static phases, with the figures of the design review's cases."""
+
+    # sf, -40 C, 1.62 V, res high: the true point and the one that a plain deck converged to
+    COLD = 233.15
+    TRUE = {"vref": 1.19573, "r1": 42.26e-3, "bypass": 0.0, "idd": 14.09e-6}
+    FALSE = {"vref": 1.19848, "r1": 39.66e-3, "bypass": 2.35e-3, "idd": 8.37e-6}
+
+    def test_true_point_passes(self):
+        self.assertEqual(measure.point_faults(self.TRUE, self.COLD), [])
+        self.assertEqual(measure.pair_faults([self.TRUE, self.TRUE], self.COLD), [])
+
+    def test_voltage_across_the_closed_bypass_fails(self):
+        self.assertEqual(len(measure.point_faults(self.FALSE, self.COLD)), 1)
+        for bypass in (6e-6, -6e-6):
+            self.assertTrue(measure.point_faults({**self.TRUE, "bypass": bypass}, self.COLD))
+        self.assertFalse(measure.point_faults({**self.TRUE, "bypass": -4e-6}, self.COLD))
+
+    def test_false_point_fails_beside_a_true_one_in_either_order(self):
+        # with no voltage across the bypass, the phases' supply currents still disagree
+        quiet = {**self.FALSE, "bypass": 0.0}
+        self.assertFalse(measure.point_faults(quiet, self.COLD))
+        self.assertTrue(measure.pair_faults([self.TRUE, quiet], self.COLD))
+        self.assertTrue(measure.pair_faults([quiet, self.TRUE], self.COLD))
+
+    def test_core_current_off_in_both_phases_fails(self):
+        design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(8)
+        for ratio, fails in ((0.95, True), (1.05, True), (0.98, False), (1.02, False)):
+            point = {**self.TRUE, "r1": ratio * design}
+            self.assertEqual(bool(measure.pair_faults([point, point], self.COLD)), fails, ratio)
+
+    def test_raw_offset_of_4_mv_passes_in_each_phase(self):
+        design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(8)
+        high, low = {**self.TRUE, "r1": design + 4e-3}, {**self.TRUE, "r1": design - 4e-3}
+        self.assertEqual(measure.pair_faults([high, low], self.COLD), [])
+        self.assertEqual(measure.pair_faults([low, high], self.COLD), [])
+        # 8 mV in one phase is no offset that a working amplifier has
+        self.assertTrue(measure.point_faults({**self.TRUE, "r1": design + 8e-3}, self.COLD))
+
+    def test_large_raw_offset_part_started_on_the_mean(self):
+        # a part with a 2.6 mV raw offset at tt: code 16 reads 1.2386 and 1.1852 V, R1 57.0 and 51.9 mV
+        kelvin = 300.15
+        points = [{"vref": 1.2386, "r1": 57.0e-3, "bypass": 0.0, "idd": 20.6e-6},
+                  {"vref": 1.1852, "r1": 51.9e-3, "bypass": 0.0, "idd": 20.4e-6}]
+        self.assertFalse(measure.operating(points[0]["vref"], points[0]["r1"], kelvin))
+        self.assertTrue(measure.started(points, kelvin))
+        self.assertTrue(measure.started(points[::-1], kelvin))
+        self.assertEqual(measure.pair_faults(points, kelvin), [])
+
+    def test_dead_reference_has_not_started(self):
+        dead = {"vref": 0.0, "r1": 0.0, "bypass": 0.0, "idd": 1e-9}
+        self.assertFalse(measure.started([dead, dead], 300.15))
+
+    def test_missing_or_garbled_point_fails(self):
+        for point in ({"vref": 1.2, "r1": 0.054}, {**self.TRUE, "bypass": float("nan")}, {**self.TRUE, "r1": "0.054"}):
+            with self.assertRaises(measure.MeasurementError):
+                measure.point_faults(point, 300.15)
+        with self.assertRaises(measure.MeasurementError):
+            measure.pair_faults([self.TRUE, {**self.TRUE, "idd": None}], self.COLD)
+
+
 class Curves(unittest.TestCase):
     def test_box(self):
         temperatures = numpy.linspace(-40, 125, 34)

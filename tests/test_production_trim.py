@@ -45,6 +45,11 @@ class Choice(unittest.TestCase):
         readings = {16: 1.206, 10: 1.206 - 6 * 3e-3}
         self.assertEqual(production_trim.choose(flat_plan(), readings)[0], 14)
 
+    def test_part_with_a_large_raw_offset_is_trimmed(self):
+        # its static phases read 1.2386 and 1.1852 V at code 16; the procedure reads their mean
+        code, _ = production_trim.choose(flat_plan(), {16: (1.2386 + 1.1852) / 2})
+        self.assertLess(code, 16)
+
     def test_reading_of_a_dead_part_fails(self):
         with self.assertRaises(MeasurementError):
             production_trim.choose(flat_plan(), {16: 0.02})
@@ -64,6 +69,27 @@ class Procedure(unittest.TestCase):
         self.assertEqual(result["code"], 11)
 
 
+class Meter(unittest.TestCase):
+    def test_known_loading(self):
+        # 0.24 MOhm against 1 GOhm reads 0.288 mV low at 1.2 V
+        self.assertAlmostEqual((1.2 - production_trim.loaded(1.2, 1e9)) * 1e3, 0.288, delta=1e-3)
+        self.assertAlmostEqual(production_trim.unloaded(production_trim.loaded(1.2, 1e9), 1e9), 1.2, places=12)
+        self.assertGreater(production_trim.unloaded(1.2, 1e9), 1.2)
+
+    def test_loading_moves_the_code_unless_corrected(self):
+        moved = 0
+        for shift in numpy.arange(-2e-3, 2e-3, 0.05e-3):
+            ideal = production_trim.procedure(flat_plan(), part(shift))["code"]
+            through_meter = lambda code: production_trim.loaded(part(shift)(code), 1e9)
+            moved += production_trim.procedure(flat_plan(), through_meter)["code"] != ideal
+            self.assertEqual(production_trim.procedure(flat_plan(), through_meter, meter_ohms=1e9)["code"], ideal)
+        self.assertGreater(moved, 0)
+
+    def test_low_meter_resistance_fails(self):
+        with self.assertRaises(MeasurementError):
+            production_trim.procedure(flat_plan(), part(), meter_ohms=10e6)
+
+
 class Command(unittest.TestCase):
     def run_main(self, *arguments):
         output = io.StringIO()
@@ -79,18 +105,27 @@ class Command(unittest.TestCase):
                                * production_trim.model.operating_point(ideal_parameters(), 27.0, 1.8)["i3"], delta=1e-9)
 
     def test_missing_parameter_file_fails(self):
-        code, _ = self.run_main("16=1.2", "--parameters", str(Path(tempfile.mkdtemp()) / "none.json"))
+        code, _ = self.run_main("16=1.2", "--meter-ohms", "1e10", "--parameters", str(Path(tempfile.mkdtemp()) / "none.json"))
         self.assertEqual(code, 1)
 
     def test_garbled_parameter_file_fails(self):
         path = Path(tempfile.mkdtemp()) / "parameters.json"
         path.write_text("temperature = -40\n")
-        code, _ = self.run_main("16=1.2", "--parameters", str(path))
+        code, _ = self.run_main("16=1.2", "--meter-ohms", "1e10", "--parameters", str(path))
         self.assertEqual(code, 1)
 
     def test_garbled_reading_fails(self):
         with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
-            production_trim.main(["16=one point two"])
+            production_trim.main(["16=one point two", "--meter-ohms", "1e10"])
+
+    def test_meter_resistance_is_required_and_bounded(self):
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            production_trim.main(["16=1.2"])
+        code, _ = self.run_main("16=1.2", "--meter-ohms", "1e7")
+        self.assertEqual(code, 1)
+        code, output = self.run_main("16=1.2", "--meter-ohms", "1e10")
+        self.assertEqual(code, 0)
+        self.assertIn("code = ", output)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from unittest import mock
 
 import numpy
 
-from bgr import measure, ngspice, trim
+from bgr import measure, ngspice, phases, trim
 
 KELVIN = 300.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
@@ -36,7 +36,7 @@ Values:
 
 
 def solution(**extra):
-    found = {f"v({node})": numpy.array([0.5, 0.6]) for node in trim.KEY_NODES}
+    found = {f"v({node})": numpy.array([0.5, 0.6]) for node in phases.KEY_NODES}
     found.update(extra)
     return found
 
@@ -126,24 +126,56 @@ class Solution(unittest.TestCase):
             measure.read_solution(Path(tempfile.mkdtemp()) / "taps.raw")
 
     def test_nodesets_take_their_point(self):
-        lines = trim.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 1)
+        lines = phases.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 1)
         self.assertIn(".nodeset v(xtop.gate)=0.98", lines)
         self.assertIn(".nodeset v(vref)=0.6", lines)
-        lines = trim.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 0)
+        lines = phases.nodesets(solution(**{"v(xtop.gate)": numpy.array([1.17, 0.98])}), 0)
         self.assertIn(".nodeset v(xtop.gate)=1.17", lines)
 
     def test_nodesets_skip_inputs_and_device_nodes(self):
-        lines = trim.nodesets(solution(**{"v(vdd)": numpy.array([1.8, 1.8]), "v(trim4)": numpy.array([1.8, 1.8]),
+        lines = phases.nodesets(solution(**{"v(vdd)": numpy.array([1.8, 1.8]), "v(trim4)": numpy.array([1.8, 1.8]),
                                           "v(m.xtop.x1.msky130_fd_pr__nfet_01v8#body)": numpy.array([0.0, 0.0]),
                                           "i(vdd)": numpy.array([1e-5, 1e-5])}), 0)
-        self.assertEqual(len(lines), len(trim.KEY_NODES))
+        self.assertEqual(len(lines), len(phases.KEY_NODES))
         self.assertFalse([line for line in lines if "#" in line or "vdd" in line or "trim4" in line])
 
     def test_nodesets_need_the_core(self):
         found = solution()
         del found["v(xtop.gate)"]
         with self.assertRaises(measure.MeasurementError):
-            trim.nodesets(found, 0)
+            phases.nodesets(found, 0)
+
+
+class Started(unittest.TestCase):
+    def taps(self, phase0, phase1, drops, bypass=(0.0, 0.0)):
+        printed = {}
+        for phase, centre in enumerate((phase0, phase1)):
+            printed |= {f"tap{code}_phase{phase}": centre + (code - 16) * 2.4e-3 for code in range(32)}
+            printed |= {f"r1_phase{phase}": drops[phase], f"bypass_phase{phase}": bypass[phase],
+                        f"idd_phase{phase}": 20.5e-6}
+        return trim.tap_points(printed)
+
+    def test_large_raw_offset_part_is_judged_on_the_mean(self):
+        # a 2.6 mV raw offset: 1.2386 and 1.1852 V at code 16, 57.0 and 51.9 mV on R1, mean 1.2119 V
+        for points in (self.taps(1.2386, 1.1852, (57.0e-3, 51.9e-3)), self.taps(1.1852, 1.2386, (51.9e-3, 57.0e-3))):
+            self.assertTrue(measure.started(points, KELVIN))
+            self.assertEqual(measure.pair_faults(points, KELVIN), [])
+
+    def test_false_point_at_27_c_is_found(self):
+        points = self.taps(1.2038, 1.2065, (DROP, DROP - 2e-3), bypass=(0.0, 2.35e-3))
+        self.assertTrue(measure.started(points, KELVIN))
+        self.assertTrue(measure.pair_faults(points, KELVIN))
+
+    def test_tap_deck_carries_the_second_phase_in_either_direction(self):
+        lines = trim.tap_deck(0)
+        self.assertIn("dc vphase 0 1.8 1.8", lines)
+        self.assertIn("let tap16_phase1 = v(xtop.xtrim.tap16)[1]", lines)
+        self.assertIn("write taps.raw", lines)
+        lines = trim.tap_deck(1)
+        self.assertIn("dc vphase 1.8 0 -1.8", lines)
+        self.assertIn("let tap16_phase1 = v(xtop.xtrim.tap16)[0]", lines)
+        self.assertIn("let bypass_phase0 = v(xtop.vtap)[1] - v(vref)[1]", lines)
+        self.assertIn("write taps_from_phase1.raw", lines)
 
 
 class Decks(unittest.TestCase):
@@ -171,7 +203,7 @@ class Decks(unittest.TestCase):
 
     def test_walk_deck_solves_its_own_point(self):
         lines, names = trim.walk_deck(18, 0, 1.62, solution(), 0)
-        self.assertEqual(names, ["vref_1p62_0", "r1_1p62_0"])
+        self.assertEqual(names, ["vref_1p62_0", "r1_1p62_0", "bypass_1p62_0", "idd_1p62_0"])
         self.assertLess(lines.index("option temp=-40"), lines.index("op"))
         self.assertIn("let vref_1p62_0 = v(vref)", lines)
         self.assertIn("write point_1p62_0_phase0.raw", lines)

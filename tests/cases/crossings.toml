@@ -36,3 +36,13 @@ vdd = 1.62
 temp = 125
 res = "low"
 cap = "low"
+
+# Slow NMOS and fast PMOS, cold at the low supply with high passives, where a plain operating point
+# found a false state of the filter
+[[corner]]
+name = "sf_cold_low_supply_rc_high"
+process = "sf"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
