@@ -62,6 +62,18 @@ settle_late_reset_mismatch: all
 	signoff sim tests/cases/settle_late_reset_mismatch.toml startup --corner tt --samples $(LATE_RESET_SAMPLE) \
 		--at release=60u -j 6 --out build/settle_late_reset_mismatch
 
+# 2 fF planted from PI1 to INP, then from PO1 to the folding node fold_p, each over the chop bench's
+# 20 samples at tt (doc/crossings.md)
+COUPLING_CASES := pi1_inp po1_fold
+COUPLING_OUT ?= build/coupling_stress
+
+.PHONY: coupling_stress
+coupling_stress: all
+	@missed=; for case in $(COUPLING_CASES); do \
+		signoff sim tests/cases/coupling_$$case.toml chop --corner tt --samples 20 -j 3 \
+			--out $(COUPLING_OUT)/$$case || missed="$$missed $$case"; \
+	done; test -z "$$missed" || { echo "missed or failed:$$missed"; exit 1; }
+
 # The model's trim yield over 1000 parts, with the spread of 20 transistor samples, recorded in doc/
 .PHONY: yield typical_parameters datasheet_plots
 yield: all

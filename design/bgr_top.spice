@@ -10,8 +10,11 @@ xstart VDD VSS GATE SENSE bgr_startup
 xtrim VDD VSS OTOP OBOT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTAP bgr_trim
 xfilter VDD VSS VTAP BYPASS_N VREF bgr_filter
 
-* Estimated wire loads, about 0.15 fF/um of metal 2 over the routes that the floorplan
-* implies. They come out once a block is drawn and extracted, so the core's nets have none.
+* Estimated wire loads
+* About 0.15 fF/um of metal 2 over the routes of the floorplan below. The core's own wiring is
+* extracted, but its routes to the blocks that are not drawn yet keep an estimate here.
+* Floorplan, under the core's bus: the amplifier below the input chopper, the generator to its left,
+* the mirror to its right with the trim below it, then the filter and C_GATE.
 cw_gate GATE VSS 30f
 cw_ibias IBIAS VSS 10f
 cw_sense SENSE VSS 10f
@@ -22,5 +25,23 @@ cw_po1b PO1B VSS 20f
 cw_po2 PO2 VSS 20f
 cw_po2b PO2B VSS 20f
 cw_bypass BYPASS_N VSS 10f
+
+* core to amplifier, 50 um each
+* INP and INN are matched in length and shielded, so they load VSS and not each other.
+cw_inp INP VSS 7.5f
+cw_inn INN VSS 7.5f
+
+* core to mirror, 80 um each
+cw_ea EA VSS 12f
+cw_eb EB VSS 12f
+
+* core to trim, 140 um down between the amplifier and the mirror
+cw_obot OBOT VSS 21f
+
+* generator to input chopper, 60 um each
+cw_pi1 PI1 VSS 9f
+cw_pi1b PI1B VSS 9f
+cw_pi2 PI2 VSS 9f
+cw_pi2b PI2B VSS 9f
 
 .ends bgr_top

@@ -1,0 +1,13 @@
+# The chop bench with 2 fF planted from the input phase PI1 to INP, run by `make coupling_stress`.
+include = "signoff/bandgap.toml"
+
+[spice]
+include = ["tests/cases/coupling_pi1_inp.sp"]
+
+[[spec]]
+name = "chopped_matches_dc_mismatch"
+about = "Chopped Vref against the mean of the two static phases, 27 C, mismatch samples"
+figure = "chop.dc_gap_mv"
+max = 1.2
+unit = "mV"
+samples = 20
