@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed twice before design work, by reading it against the specification and the kit's
 models; no simulation was part of either review. The first cut was then reviewed by rerunning its benches
-(rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). Each finding
+(rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). The signed-off
+design was reviewed once more with short decks at corners, crossings and mismatch draws outside CI (R13 to
+R18). Each finding
 below gives the case that fails, its severity, the fix taken into the design, and the bench or run that
 covers it. "Status" is what the circuit shows today, from the runs named in the README's results table,
 with the core extracted from its layout.
@@ -220,7 +222,7 @@ with the core extracted from its layout.
        and EAS. The four phase couplings to INP and INN are now 1.5 to 1.7 fF each.
      - chop on the extracted core (models configuration)
      - Fixed. dc_gap_mv 0.13, offset_uv 27.8 and 6.8 uVpp at tt without mismatch.
-   * - R13
+   * - R12a
      - RST_N releases the generator's flops with no synchroniser. A release near a CLK edge can leave one
        divider flop a cycle late, and the ripple stages see the release with the clock latency that builds
        up along the counter.
@@ -230,3 +232,44 @@ with the core extracted from its layout.
        SDC leaves removal from RST_N out of hold timing and keeps recovery.
      - logic bench (releases in both halves of CLK); flow slacks at slow and fast
      - Met in the logic and flow benches.
+   * - R15
+     - At sf, -40 C, 1.62 V with res and cap high, a plain deck at ngspice's defaults converged in static
+       phase 2 to Vref 1.19848 V with 2.35 mV across the closed bypass, 39.66 mV on R1 and 8.37 uA, against
+       the true 1.19573 V, 0 mV, 42.26 mV and 14.09 uA. The checks of the time (Vref in range, R1 within
+       30%) passed it. The psrr bench there found no point in phase 2 at all.
+     - Every figure from an operating point in doubt
+     - Every bench that reads an operating point judges each static phase: at most 5 uV across the closed
+       bypass, the drop on R1 within 4 mV plus 3% of VT ln 8, no transient fallback, and for the pair the
+       mean drop within 3% and supply currents within 10%. A false phase is solved again from the other
+       phase's point, and a false point that stays fails the run. Static points are solved at reltol 1e-5.
+     - ``tests/test_measure.py`` and ``tests/test_phases.py`` (both false points of the finding, in either
+       order); psrr at the crossing sf_cold_low_supply_rc_high
+     - Fixed. psrr there reads 59.6 dB with both phases at 1.19573 V and 42.26 mV, each solved fresh.
+   * - R16
+     - With CLK stopped after RST_N rises, or RST_N held low, the chopper stands in one static phase and
+       Vref moves by the raw offset times the gain to the tap, 18.5 mV (1.54%) for the sample of largest
+       raw offset.
+     - Functional safety
+     - The datasheet's operation section states it with that figure, so that the system supervises CLK.
+       The chop bench prints the shift of every run as ``stopped_clock_mv``.
+     - chop ``stopped_clock_mv`` over the 20 samples
+     - Stated. A clock monitor is later work.
+   * - R17
+     - VREF's source resistance is 1.02 MOhm with the bypass open and 0.24 MOhm closed, so a 1 GOhm tester
+       input reads 1.2 mV low with the bypass open, half a trim step.
+     - Wrong trim code in production
+     - The procedure reads with RST_N low (bypass closed), needs a meter of at least 1 GOhm, takes its input
+       resistance as a parameter and corrects each reading for it.
+     - ``tests/test_production_trim.py`` (uncorrected 1 GOhm readings move the code, corrected ones do not;
+       a 10 MOhm meter is refused)
+     - Fixed.
+   * - R18
+     - A mismatch draw with a raw offset of about 2.6 mV read 1.2386 and 1.1852 V at code 16 in its static
+       phases (mean 1.2119 V) and 57.0 and 51.9 mV on R1. The trim bench held each phase alone to 1.164 to
+       1.236 V and printed err_pct 100 for a part that chops to its mean.
+     - A binding row fails on a good part, about one draw in a hundred
+     - The started state is judged on the mean of the phases; each phase's drop on R1 may be off by 4 mV
+       plus 3%. The production trim reads the mean and accepts the part.
+     - ``tests/test_trim.py``, ``tests/test_measure.py`` and ``tests/test_production_trim.py`` with the
+       draw's numbers; trim over the 20 samples in CI
+     - Fixed.

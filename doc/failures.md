@@ -188,6 +188,26 @@ Each entry is a failure met while building the circuit and its benches, with its
   and ngspice warned of non-increasing time points. In 3 of 16 mismatch samples of the startup bench the
   generator then skipped a state and PI1 rose every 1.5 us. The times are now written to 0.1 ns; the
   chop bench (78 us) never reached that part of the clock, but every startup run (210 us) did.
+- **A false operating point passed the posts' checks.** At sf, -40 C, 1.62 V with high passives, a deck at
+  ngspice's defaults converged in static phase 2 with 2.35 mV across the closed bypass and 8.37 uA from the
+  supply, against 0 mV and 14.09 uA in the true point; Vref (1.19848 V) and the drop on R1 (39.66 mV)
+  passed the window of the time. Every bench that reads an operating point now also refuses microvolts
+  across the closed bypass, a drop on R1 off by more than 4 mV plus 3%, and a pair of phases whose mean
+  drop or supply currents disagree, and solves a false phase again from the other's point (README,
+  Benches).
+- **Solving a phase from the other phase's point did not converge.** In the psrr bench at that crossing,
+  with dynamic gmin steps of 3 at the default reltol, phase 2 fell back to the transient op (0.587 V).
+  Nodesets on every node of phase 1's point failed the same way, because the generator's nodes and the
+  phases sat at the other rail; without them, and without the amplifier's nodes, which the phases swap,
+  it still failed. A sweep of PHASE from phase 1 carried it to another false point (1.2786 V, 50.2 mV on
+  R1). At reltol 1e-5 both phases converge from scratch to the true point, so every static point is now
+  solved at reltol 1e-5, and the nodesets from the other phase leave those nodes out.
+- **The noise analysis fell back to a transient op at reltol 1e-5.** Its own operating point lost gmin
+  stepping at tt and took 2 minutes, although the `op` before it converged. The noise bench keeps
+  ngspice's default tolerance, at which the same point converges in 17 s.
+- **The trim bench refused a part with a large raw offset.** It held each static phase alone to the
+  window of 1.164 to 1.236 V, so a part whose phases read 1.2386 and 1.1852 V (mean 1.2119 V, a raw offset
+  of 2.6 mV) printed err_pct 100. The started state is now judged on the mean of the phases.
 - **A repeated time refused a startup run.** At a clock edge ngspice took steps shorter than wrdata's
   eleven digits resolve at 109.5 us, so the waveform repeated a time and the post refused 2 of 12 late-reset
   samples. The posts now keep the last row of a repeated time, and still refuse a time that goes back.
