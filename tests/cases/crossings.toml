@@ -36,3 +36,18 @@ vdd = 1.62
 temp = 125
 res = "low"
 cap = "low"
+
+# Fast and cold at the high supply with high passives: the strongest start-up pull-up against the
+# smallest sensed core current
+[[corner]]
+name = "fast_cold_high_supply_rc_high"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "high"
+cap = "high"
+
+[[bench]]
+name = "startup_margin"
+deck = "tests/cases/startup_margin.sp"
+post = "python3 -m bgr.startup_margin"

@@ -1,0 +1,70 @@
+import math
+import os
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+from bgr import measure, startup_margin
+
+KELVIN = 233.15
+DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
+
+
+def printed(sense=(540e-9, 520e-9), pull_up=(135e-9, 104e-9), pull_down=(2e-15, 3e-12), decide=(0.017, 0.021),
+            reference=(1.190, 1.206), drop=DROP):
+    values = {}
+    for index, phase in enumerate((1, 2)):
+        values |= {f"vref_phase{phase}": reference[index], f"r1_phase{phase}": drop,
+                   f"decide_phase{phase}": decide[index], f"pull_down_phase{phase}": pull_down[index],
+                   f"sense_phase{phase}": sense[index], f"pull_up_phase{phase}": pull_up[index]}
+    return values
+
+
+class StartupMargin(unittest.TestCase):
+    def test_known_figures(self):
+        found = startup_margin.figures(printed(), KELVIN)
+        self.assertAlmostEqual(found["margin_ratio"], 4.0, places=9)
+        self.assertAlmostEqual(found["pull_down_pa"], 3.0, places=9)
+        self.assertAlmostEqual(found["decide_mv"], 21.0, places=9)
+        self.assertEqual((found["vref_phase1_v"], found["vref_phase2_v"]), (1.190, 1.206))
+
+    def test_worse_phase_either_order(self):
+        found = startup_margin.figures(printed(sense=(520e-9, 540e-9), pull_up=(104e-9, 135e-9),
+                                               pull_down=(3e-12, 2e-15), decide=(0.021, 0.017)), KELVIN)
+        self.assertAlmostEqual(found["margin_ratio"], 4.0, places=9)
+        self.assertAlmostEqual(found["pull_down_pa"], 3.0, places=9)
+        self.assertAlmostEqual(found["decide_mv"], 21.0, places=9)
+
+    def test_ratio_is_sense_over_pull_up(self):
+        found = startup_margin.figures(printed(sense=(135e-9, 104e-9), pull_up=(540e-9, 520e-9)), KELVIN)
+        self.assertAlmostEqual(found["margin_ratio"], 0.2, places=9)
+
+    def test_swapped_sign_fails(self):
+        for name in ("sense", "pull_up"):
+            with self.assertRaises(measure.MeasurementError):
+                startup_margin.figures(printed(**{name: (540e-9, -520e-9)}), KELVIN)
+
+    def test_dead_reference_has_no_margin(self):
+        found = startup_margin.figures(printed(reference=(0.0, 0.0), drop=0.0), KELVIN)
+        self.assertEqual(found["margin_ratio"], 0.0)
+
+    def test_missing_or_garbled_result_fails(self):
+        complete = "\n".join(f"{name} = {value!r}" for name, value in printed().items())
+        for text in (complete.replace("pull_up_phase2", "pull_up"), complete.replace("= 1.206", "= nan")):
+            with tempfile.TemporaryDirectory() as folder, \
+                    mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_TEMP": "-40"}):
+                Path(folder, "run.log").write_text(text + "\n")
+                with self.assertRaises(measure.MeasurementError):
+                    startup_margin.measured()
+
+    def test_complete_result_reads(self):
+        complete = "\n".join(f"{name} = {value!r}" for name, value in printed().items())
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_TEMP": "-40"}):
+            Path(folder, "run.log").write_text(complete + "\n")
+            self.assertAlmostEqual(startup_margin.measured()["margin_ratio"], 4.0, places=9)
+
+
+if __name__ == "__main__":
+    unittest.main()
