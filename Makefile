@@ -43,16 +43,21 @@ ramp_phase2: all
 	signoff sim tests/cases/ramp_phase2.toml ramp_phase2 --corner fast_hot --at ramp=1u,10u,100u,1m
 
 # each block's shortest bench at the crossings of process, temperature, supply and passives
-CROSSINGS := slow_cold_rc_low fast_hot_low_supply fast_hot_rc_high slow_hot_rc_low
-CROSSING_BENCHES := psrr stability slowramp trim chop
+CROSSINGS := slow_cold_rc_low fast_hot_low_supply fast_hot_rc_high slow_hot_rc_low fast_cold_high_supply_rc_high
+CROSSING_BENCHES := psrr stability slowramp trim chop startup_margin
 
 # A missed row or a failed run does not stop the others, and fails the target at the end.
-.PHONY: crossings settle_late_reset_mismatch
+.PHONY: crossings settle_late_reset_mismatch startup_margin
 crossings: all
 	@missed=; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
 			--out build/crossings/$$corner/$$bench || missed="$$missed $$corner/$$bench"; \
 	done; done; test -z "$$missed" || { echo "missed or failed:$$missed"; exit 1; }
+
+# the start-up's margin over 20 samples at its worst point, ff, -40 C, 1.98 V with high passives
+startup_margin: all
+	signoff sim tests/cases/startup_margin.toml startup_margin --corner fast_cold_high_supply_rc_high --samples 20 \
+		-j 2 --out build/startup_margin
 
 # Sample 12 has the largest raw amplifier offset of the 20 mismatch samples (doc/crossings.md).
 # signoff gives sample k the seed k and has no option for one sample alone, so samples 1 to 12 run.
