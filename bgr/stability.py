@@ -26,6 +26,9 @@ def probed_top(text):
 
 def deck(phase, supply):
     lines = ngspice.inputs(code=16)
+    # Dynamic gmin stepping in steps of 3, as in the psrr bench. With the default steps the slow_cold point
+    # fell back to a transient op that had not settled.
+    lines += [".option gminfactor=3"]
     lines += [f".param supply={supply} phase_select={phase} probe_voltage=1 probe_current=0", ".control",
               "save v(xtop.gate) i(v.xtop.vprobe) v(vref) v(xtop.eb) v(xtop.xcore.e2)", "op",
               f"let vref_phase{phase} = v(vref)", f"let r1_phase{phase} = v(xtop.eb) - v(xtop.xcore.e2)",
@@ -96,6 +99,7 @@ def main():
         found, started = {}, True
         for phase in (0, 1):
             log = ngspice.run(f"stability_{phase}", deck(phase, supply), top=top)
+            measure.check_converged(log)
             printed = measure.read_printed(log, [f"vref_phase{phase}", f"r1_phase{phase}"])
             started &= measure.operating(printed[f"vref_phase{phase}"], printed[f"r1_phase{phase}"], kelvin)
             frequencies, run_voltage = read_run(folder, phase, 0)
