@@ -8,16 +8,20 @@ from bgr import measure
 
 PHASES = (1, 2)
 QUANTITIES = ("vref", "r1", "decide", "pull_down", "sense", "pull_up")
-NAMES = [f"{quantity}_phase{phase}" for phase in PHASES for quantity in QUANTITIES]
+NAMES = ["decide_mirror"] + [f"{quantity}_phase{phase}" for phase in PHASES for quantity in QUANTITIES]
 
 
 def figures(printed, kelvin):
+    """The sensed current as the decision side mirrors it, over the pull-up's, in the worse phase, and the rest."""
+    mirror = printed["decide_mirror"]
+    if not mirror > 0:
+        raise measure.MeasurementError(f"the decision side's mirror ratio is {mirror:g}")
     for phase in PHASES:
         for quantity in ("sense", "pull_up"):
             if not printed[f"{quantity}_phase{phase}"] > 0:
                 raise measure.MeasurementError(f"{quantity}_phase{phase} is {printed[f'{quantity}_phase{phase}']:g} A, "
                                                "not a current into the start-up")
-    ratios = [printed[f"sense_phase{phase}"] / printed[f"pull_up_phase{phase}"] for phase in PHASES]
+    ratios = [mirror * printed[f"sense_phase{phase}"] / printed[f"pull_up_phase{phase}"] for phase in PHASES]
     found = {"margin_ratio": min(ratios),
              "pull_down_pa": max(printed[f"pull_down_phase{phase}"] for phase in PHASES) * 1e12,
              "decide_mv": max(printed[f"decide_phase{phase}"] for phase in PHASES) * 1e3}

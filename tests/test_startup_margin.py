@@ -11,9 +11,9 @@ KELVIN = 233.15
 DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
 
 
-def printed(sense=(540e-9, 520e-9), pull_up=(135e-9, 104e-9), pull_down=(2e-15, 3e-12), decide=(0.017, 0.021),
-            reference=(1.190, 1.206), drop=DROP):
-    values = {}
+def printed(sense=(540e-9, 520e-9), pull_up=(540e-9, 416e-9), pull_down=(2e-15, 3e-12), decide=(0.017, 0.021),
+            reference=(1.190, 1.206), drop=DROP, mirror=4):
+    values = {"decide_mirror": mirror}
     for index, phase in enumerate((1, 2)):
         values |= {f"vref_phase{phase}": reference[index], f"r1_phase{phase}": drop,
                    f"decide_phase{phase}": decide[index], f"pull_down_phase{phase}": pull_down[index],
@@ -30,15 +30,22 @@ class StartupMargin(unittest.TestCase):
         self.assertEqual((found["vref_phase1_v"], found["vref_phase2_v"]), (1.190, 1.206))
 
     def test_worse_phase_either_order(self):
-        found = startup_margin.figures(printed(sense=(520e-9, 540e-9), pull_up=(104e-9, 135e-9),
+        found = startup_margin.figures(printed(sense=(520e-9, 540e-9), pull_up=(416e-9, 540e-9),
                                                pull_down=(3e-12, 2e-15), decide=(0.021, 0.017)), KELVIN)
         self.assertAlmostEqual(found["margin_ratio"], 4.0, places=9)
         self.assertAlmostEqual(found["pull_down_pa"], 3.0, places=9)
         self.assertAlmostEqual(found["decide_mv"], 21.0, places=9)
 
-    def test_ratio_is_sense_over_pull_up(self):
-        found = startup_margin.figures(printed(sense=(135e-9, 104e-9), pull_up=(540e-9, 520e-9)), KELVIN)
+    def test_ratio_is_mirrored_sense_over_pull_up(self):
+        found = startup_margin.figures(printed(sense=(135e-9, 104e-9), pull_up=(540e-9, 520e-9), mirror=1), KELVIN)
         self.assertAlmostEqual(found["margin_ratio"], 0.2, places=9)
+        found = startup_margin.figures(printed(mirror=2), KELVIN)
+        self.assertAlmostEqual(found["margin_ratio"], 2.0, places=9)
+
+    def test_no_mirror_fails(self):
+        for mirror in (0, -4):
+            with self.assertRaises(measure.MeasurementError):
+                startup_margin.figures(printed(mirror=mirror), KELVIN)
 
     def test_swapped_sign_fails(self):
         for name in ("sense", "pull_up"):
@@ -51,7 +58,8 @@ class StartupMargin(unittest.TestCase):
 
     def test_missing_or_garbled_result_fails(self):
         complete = "\n".join(f"{name} = {value!r}" for name, value in printed().items())
-        for text in (complete.replace("pull_up_phase2", "pull_up"), complete.replace("= 1.206", "= nan")):
+        for text in (complete.replace("pull_up_phase2", "pull_up"), complete.replace("decide_mirror", "mirror"),
+                     complete.replace("= 1.206", "= nan")):
             with tempfile.TemporaryDirectory() as folder, \
                     mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_TEMP": "-40"}):
                 Path(folder, "run.log").write_text(text + "\n")

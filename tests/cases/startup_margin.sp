@@ -29,13 +29,17 @@ cload VREF 0 2p
 .option abstol=1e-15
 
 .control
+* xmsm1 to xmsm4 sink four times xmsd's current from DECIDE
+let decide_mirror = 4
+print decide_mirror
+
 op
 let vref_phase1 = v(vref)
 let r1_phase1 = v(xtop.eb) - v(xtop.xcore.e2)
 let decide_phase1 = v(xtop.xstart.decide)
 let pull_down_phase1 = @m.xtop.xstart.xmpd.msky130_fd_pr__nfet_01v8[id]
 let sense_phase1 = @m.xtop.xstart.xmsd.msky130_fd_pr__nfet_01v8[id]
-let pull_up_phase1 = @m.xtop.xstart.xmup1.msky130_fd_pr__pfet_01v8[id]
+let pull_up_phase1 = @r.xtop.xstart.xrup.rend1[i]
 print vref_phase1 r1_phase1 decide_phase1 pull_down_phase1 sense_phase1 pull_up_phase1
 
 alterparam phase_select=1
@@ -46,7 +50,7 @@ let r1_phase2 = v(xtop.eb) - v(xtop.xcore.e2)
 let decide_phase2 = v(xtop.xstart.decide)
 let pull_down_phase2 = @m.xtop.xstart.xmpd.msky130_fd_pr__nfet_01v8[id]
 let sense_phase2 = @m.xtop.xstart.xmsd.msky130_fd_pr__nfet_01v8[id]
-let pull_up_phase2 = @m.xtop.xstart.xmup1.msky130_fd_pr__pfet_01v8[id]
+let pull_up_phase2 = @r.xtop.xstart.xrup.rend1[i]
 print vref_phase2 r1_phase2 decide_phase2 pull_down_phase2 sense_phase2 pull_up_phase2
 .endc
 .end
