@@ -37,8 +37,8 @@ temp = 125
 res = "low"
 cap = "low"
 
-# Fast and cold at the high supply with high passives: the strongest start-up pull-up against the
-# smallest sensed core current
+# Fast and cold at the high supply with high passives: the least sensed core current against the
+# start-up's pull-up at its highest supply
 [[corner]]
 name = "fast_cold_high_supply_rc_high"
 process = "ff"

@@ -4,9 +4,9 @@ include = "tests/cases/crossings.toml"
 
 [[spec]]
 name = "startup_margin"
-about = "Sensed core current over the start-up pull-up's current at the working point, worse static phase, mismatch samples"
+about = "Sensed core current as the decision side mirrors it, over the start-up pull-up's current at the working point, worse static phase, mismatch samples"
 figure = "startup_margin.margin_ratio"
 min = 3
 samples = 20
 corners = ["fast_cold_high_supply_rc_high"]
-reason = "the pull-up is strongest against the sensed current at ff, -40 C, 1.98 V with high passives"
+reason = "the start-up's least margin over the corners and crossings, ff, -40 C, 1.98 V with high passives"
