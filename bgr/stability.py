@@ -32,7 +32,10 @@ def probe_file(raw, run):
 def deck(supply):
     def body(phase, raw, start):
         lines = ngspice.inputs(code=16, nodeset=start is None) + (start or [])
-        lines += [phases.TOLERANCE, f".param supply={supply} phase_select={phase} probe_voltage=1 probe_current=0",
+        # Dynamic gmin stepping in steps of 3, as in the psrr bench. With the default steps the slow_cold
+        # point fell back to a transient op that had not settled.
+        lines += [".option gminfactor=3", phases.TOLERANCE,
+                  f".param supply={supply} phase_select={phase} probe_voltage=1 probe_current=0",
                   ".control", *phases.point_lines(phase, raw), "set wr_singlescale", "set wr_vecnames"]
         for run, (voltage, current) in enumerate([(1, 0), (0, 1)]):
             lines += [f"alterparam probe_voltage={voltage}", f"alterparam probe_current={current}", "reset",

@@ -46,3 +46,26 @@ vdd = 1.62
 temp = -40
 res = "high"
 cap = "high"
+
+# Fast and cold at the high supply with high passives: the least sensed core current against the
+# start-up's pull-up at its highest supply
+[[corner]]
+name = "fast_cold_high_supply_rc_high"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "high"
+cap = "high"
+
+[[bench]]
+name = "startup_margin"
+command = "python3 -m bgr.startup_margin"
+cell = ["bgr_core", "bgr_mirror", "bgr_amp", "bgr_startup", "bgr_trim", "bgr_filter", "chopgen"]
+
+# The start-up's decision at the working point of every crossing; the 20 samples at the worst one
+# are tests/cases/startup_margin.toml
+[[spec]]
+name = "startup_threshold_margin"
+about = "Sensed core current as the decision side mirrors it, over the start-up pull-up's current, worse static phase"
+figure = "startup_margin.margin_ratio"
+min = 3

@@ -174,26 +174,36 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
-| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V, every point started from nodesets of the 27 C solution | box_ppm, err_pct, untrimmed_pct, code |
-| chop | deck and post | static operating points and the small-signal gain from EB - EA to VTAP in both phases, then 78 us of chopping from their mean at reltol 1e-4; figures from the last five chop periods, which start 4 us after the bypass opens | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua, dead_time_ns, lag_ns, skew_ps |
+| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V, every point started from nodesets of the 27 C solution | box_ppm, err_pct, untrimmed_pct, code, production_code |
+| chop | command (bgr/chop.py) | static operating points and the small-signal gain from EB - EA to VTAP in both phases, then 78 us of chopping from their mean at reltol 1e-4; figures from the last five chop periods, which start 4 us after the bypass opens | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua, dead_time_ns, lag_ns, skew_ps, stopped_clock_mv |
 | startup | deck and post | 10 us ramp from 0 V at reltol 1e-4, clock running, RST_N released 50 us after the ramp, 210 us in all | settle_us |
 | slowramp | deck and post | 1 ms ramp, clock held and RST_N low, so the figure is static phase 1 seen through the bypass | vref_v |
-| psrr | deck and post | gain from VDD to VREF at 1 Hz in both static phases, averaged | dc_db |
+| psrr | command (bgr/psrr.py) | gain from VDD to VREF at 1 Hz in both static phases, averaged, at code 16 (other codes with `--at code=N`) | dc_db |
 | stability | command (bgr/stability.py) | loop gain broken at GATE (two-injection probe) in both static phases | pm_deg, unity-gain frequency |
-| noise | deck and post | .noise in static phase 1, 0.1 to 10 Hz, the input pair's flicker taken out | uvrms |
+| noise | command (bgr/noise.py) | .noise in static phase 1, 0.1 to 10 Hz, the input pair's flicker taken out | uvrms |
 | model | command (bgr/model_bench.py) | block runs give the model's parameters (doc/datasheet.md, Model), then the whole circuit's Vref at code 16 from -40 to 125 C in both static phases is held against the model's | vref_err_mv |
 | logic | command (bgr/logic.py), no corners | Icarus runs benches/chopgen_tb.sv, a self-checking bench around a reference model of the phases, and benches/chopgen_reset_tb.sv, the reset test; the kit cells' delays come from SDF that the bench writes from the typical Liberty | failures, reset_unknown |
 | flow | command (bgr/flow.py), no corners | the stock OpenROAD flow on sky130hd (flow/chopgen/) to a finished layout, then OpenSTA on the routed design at each corner alone with 5% derate | route_violations, setup and hold slack at slow and fast |
 
-Every bench first checks that the reference started (Vref within 1.164 to 1.236 V and the drop on R1 within
-30% of VT ln 8) and prints a failing value for its figure otherwise. DC figures are the mean of the two static
-phases. The residual offset `offset_uv` is the magnitude of the static-phase mean of V(EB) - V(EA) plus the
+Every bench first checks that the reference started, on the mean of the two static phases (Vref within
+1.164 to 1.236 V and the drop on R1 within 30% of VT ln 8), and prints a failing value for its figure
+otherwise. DC figures are the mean of the two static phases. The residual offset `offset_uv` is the magnitude of the static-phase mean of V(EB) - V(EA) plus the
 shift of the chopped tap voltage from its static mean, referred back through the gain from EB - EA to the
 tap, so that an offset which sits in both static phases and one that only chopping adds both count. The
 gain is the small-signal one, from two AC current injections: one into EAS, which drops across the
 balancing resistor as a change of EB - EA, and one into EA, which shows what the same current does to Q1
-alone. A post fails its run when an operating point fell back to ngspice's transient op, and a clocked
-bench fails unless PI1 rose every 2 us over its record.
+alone. A clocked bench fails unless PI1 rose every 2 us over its record.
+
+A started reference can still sit at a false operating point, so every bench that reads one also judges
+each static phase's point (bgr/phases.py, bgr/measure.py). A point is false when more than 5 uV lie across
+the closed filter bypass, which carries no DC current, when the drop on R1 is off VT ln 8 by more than
+4 mV plus 3% (4 mV is the largest raw offset we allow for, which the loop adds to the drop in one phase),
+or when ngspice reached it only by its transient fallback. A pair of points is false when the mean of
+their drops on R1 is off VT ln 8 by more than 3%, or when their supply currents differ by more than 10%.
+A phase with a false point is solved again from nodesets on the other phase's point, leaving out the
+generator, the phases and the amplifier's nodes, which the phase sets. What no second solve mends fails
+the run. The static points are solved at reltol 1e-5, except in the noise bench, whose own operating point
+fell back to the transient op at that tolerance.
 
 The clocked benches take CLK from build/clock.inc, which `make` writes with bgr/clock.py: a PWL with every
 point written out, 0.5 ns apart on each rising edge. ngspice loses the breakpoints of `pulse()` and of a
