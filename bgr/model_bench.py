@@ -86,7 +86,7 @@ def amplifier_deck(supply, phase, points):
     """
     sign = 1 if phase == 0 else -1
     lines = [f"vdd VDD 0 {supply}",
-             "xmirror VDD GATE EA EB OTOP IBIAS SENSE bgr_mirror",
+             "xmirror VDD 0 GATE EA EB OTOP IBIAS SENSE bgr_mirror",
              "xamp VDD 0 INP INN GATE IBIAS PO1 PO1B PO2 PO2B bgr_amp",
              "xstart VDD 0 GATE SENSE bgr_startup",
              f"bea ea_drive 0 V = pwl(temper, {table_text(points['ea'])})",
@@ -153,7 +153,7 @@ def chopped_deck(supply, points):
 
     high = f"{supply:g}"
     lines = [f"vdd VDD 0 {supply}",
-             "xmirror VDD GATE EA EB OTOP IBIAS SENSE bgr_mirror",
+             "xmirror VDD 0 GATE EA EB OTOP IBIAS SENSE bgr_mirror",
              "xamp VDD 0 INP INN GATE IBIAS PO1 PO1B PO2 PO2B bgr_amp",
              "xstart VDD 0 GATE SENSE bgr_startup",
              f"vea EA 0 dc {at_trim('ea'):.9g}",

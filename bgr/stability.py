@@ -1,8 +1,10 @@
-"""Stability bench: loop gain broken at GATE in both static phases; prints pm_deg and the unity-gain frequency.
+"""Stability bench: the reference loop broken at GATE and the mirror's cascode loop broken at the upper gate of
+P3, both static phases; prints pm_deg, cascode_pm_deg and their unity-gain frequencies.
 
-The loop is opened in a copy of the top level, where the amplifier's output is renamed GATE_AMP and joined to
-GATE through a probe: a series voltage source and a current source into GATE_AMP. Two AC runs, one with each
-source, give the loop gain with both sides of the break loaded as in the circuit.
+Each loop is opened in a copy of its block, where the amplifier's output is renamed and joined to the node it
+drove through a probe: a series voltage source and a current source into the amplifier's side. Two AC runs,
+one with each source, give the loop gain with both sides of the break loaded as in the circuit. The copy of
+the mirror is its schematic.
 """
 
 import math
@@ -25,8 +27,30 @@ def probed_top(text):
     return text.replace(".ends bgr_top", probe + ".ends bgr_top")
 
 
-def probe_file(raw, run):
-    return raw.replace(".raw", f"_probe{run}.txt")
+MIRROR = ngspice.ROOT / "design" / "bgr_mirror.spice"
+# loop: (the node the amplifier drives, the probe's voltage source, the parameters that set its two sources)
+LOOPS = {"": ("xtop.gate", "v.xtop.vprobe", "probe"),
+         "cascode_": ("xtop.xmirror.boost_gate", "v.xtop.xmirror.vcascode", "cascode")}
+# The reference loop's load at GATE is the mirror's gates and C_GATE, which the amplifier's model below
+# assumes. The cascode's load, P3's upper gate, couples back to the cascode amplifier's input, so that loop
+# takes Middlebrook's rule.
+GAIN = {"": lambda voltage, current: loop_gain(voltage, current),
+        "cascode_": lambda voltage, current: middlebrook(voltage, current)}
+
+
+def probed_mirror(text):
+    """bgr_mirror as bgr_mirror_probed, with the cascode amplifier's output on BOOST and the probe between it and
+    the upper gate of P3."""
+    cascode = re.compile(r"(?m)^(xp3_cascode\s+\S+\s+)boost(\s)")
+    if len(cascode.findall(text)) != 1 or ".ends bgr_mirror" not in text:
+        raise measure.MeasurementError("bgr_mirror has no single upper device of P3 on the cascode amplifier")
+    text = cascode.sub(r"\1boost_gate\2", text).replace(".subckt bgr_mirror ", ".subckt bgr_mirror_probed ")
+    probe = "vcascode boost_gate boost dc 0 ac {cascode_voltage}\nicascode 0 boost dc 0 ac {cascode_current}\n"
+    return text.replace(".ends bgr_mirror", probe + ".ends bgr_mirror_probed")
+
+
+def probe_file(raw, loop, run):
+    return raw.replace(".raw", f"_{loop or 'reference_'}probe{run}.txt")
 
 
 def deck(supply):
@@ -35,14 +59,16 @@ def deck(supply):
         # Dynamic gmin stepping in steps of 3, as in the psrr bench. With the default steps the slow_cold
         # point fell back to a transient op that had not settled.
         lines += [".option gminfactor=3", phases.TOLERANCE,
-                  f".param supply={supply} phase_select={phase} probe_voltage=1 probe_current=0",
-                  ".control", *phases.point_lines(phase, raw), "set wr_singlescale", "set wr_vecnames"]
-        for run, (voltage, current) in enumerate([(1, 0), (0, 1)]):
-            lines += [f"alterparam probe_voltage={voltage}", f"alterparam probe_current={current}", "reset",
-                      "ac dec 20 1 100meg",
-                      "let gate_real = real(v(xtop.gate))", "let gate_imaginary = imag(v(xtop.gate))",
-                      "let probe_real = real(i(v.xtop.vprobe))", "let probe_imaginary = imag(i(v.xtop.vprobe))",
-                      f"wrdata {probe_file(raw, run)} gate_real gate_imaginary probe_real probe_imaginary"]
+                  f".param supply={supply} phase_select={phase} probe_voltage=0 probe_current=0 cascode_voltage=0 "
+                  "cascode_current=0", ".control", *phases.point_lines(phase, raw), "set wr_singlescale", "set wr_vecnames"]
+        for loop, (node, source, name) in LOOPS.items():
+            for run, (voltage, current) in enumerate([(1, 0), (0, 1)]):
+                lines += [f"alterparam {name}_voltage={voltage}", f"alterparam {name}_current={current}", "reset",
+                          "ac dec 20 1 100meg",
+                          f"let gate_real = real(v({node}))", f"let gate_imaginary = imag(v({node}))",
+                          f"let probe_real = real(i({source}))", f"let probe_imaginary = imag(i({source}))",
+                          f"wrdata {probe_file(raw, loop, run)} gate_real gate_imaginary probe_real probe_imaginary"]
+            lines += [f"alterparam {name}_voltage=0", f"alterparam {name}_current=0"]
         return lines + [".endc"]
     return body
 
@@ -64,6 +90,19 @@ def loop_gain(run_voltage, run_current):
     return gain * load / (source + load)
 
 
+def middlebrook(run_voltage, run_current):
+    """Loop gain T from the two injections by Middlebrook's rule, which assumes nothing of either side.
+
+    Each run is (V of the driven side, current into it); the driving side sits 1 V lower in the voltage run
+    and gets the injected 1 A in the current run. T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    gate1, _ = run_voltage
+    _, current2 = run_current
+    voltage_ratio = -(gate1 - 1) / gate1
+    current_ratio = -(current2 - 1) / current2
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def margin(frequencies, gain):
     """Unity-gain frequency and phase margin of the loop gain T, positive at low frequency for negative feedback."""
     magnitude = numpy.abs(gain)
@@ -80,9 +119,9 @@ def margin(frequencies, gain):
     return crossing, 180 + math.degrees(angle)
 
 
-def worst(found, started):
+def worst(found, started, loop=""):
     """The smaller margin of the two static phases; a loop that never started has none to show."""
-    return min(found["pm_deg_phase0"], found["pm_deg_phase1"]) if started else 0.0
+    return min(found[f"{loop}pm_deg_phase0"], found[f"{loop}pm_deg_phase1"]) if started else 0.0
 
 
 def read_run(path):
@@ -100,17 +139,19 @@ def measured():
         supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError):
         raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
-    solution = phases.solve("stability", deck(supply), [], kelvin, top=probed_top(ngspice.TOP.read_text()))
+    top = probed_mirror(MIRROR.read_text()) + "\n" + probed_top(ngspice.TOP.read_text()).replace(" bgr_mirror\n", " bgr_mirror_probed\n")
+    solution = phases.solve("stability", deck(supply), [], kelvin, top=top)
     started = phases.judged(solution, kelvin, "stability")
     found = {}
-    for phase, point in solution.points.items():
-        frequencies, run_voltage = read_run(folder / probe_file(point.raw, 0))
-        _, run_current = read_run(folder / probe_file(point.raw, 1))
-        gain = loop_gain(run_voltage, run_current)
-        found[f"unity_khz_phase{phase}"], found[f"pm_deg_phase{phase}"] = margin(frequencies, gain)
-        found[f"unity_khz_phase{phase}"] /= 1e3
-        found[f"loop_gain_db_phase{phase}"] = 20 * math.log10(abs(gain[0]))
-    found["pm_deg"] = worst(found, started)
+    for loop in LOOPS:
+        for phase, point in solution.points.items():
+            frequencies, run_voltage = read_run(folder / probe_file(point.raw, loop, 0))
+            _, run_current = read_run(folder / probe_file(point.raw, loop, 1))
+            gain = GAIN[loop](run_voltage, run_current)
+            unity, found[f"{loop}pm_deg_phase{phase}"] = margin(frequencies, gain)
+            found[f"{loop}unity_khz_phase{phase}"] = unity / 1e3
+            found[f"{loop}loop_gain_db_phase{phase}"] = 20 * math.log10(abs(gain[0]))
+        found[f"{loop}pm_deg"] = worst(found, started, loop)
     return found
 
 

@@ -1,23 +1,44 @@
 * PMOS mirror bank on the GATE line
 
-.subckt bgr_mirror VDD GATE EA EB OTOP IBIAS SENSE
+.subckt bgr_mirror VDD VSS GATE EA EB OTOP IBIAS SENSE
 
 * P1, P2, P3: lvt, because a regular pfet needs VSG of 1.26 V at slow_cold and leaves the
 * amplifier no room below GATE. 320 um2 each keeps the ratio sigma near 1%.
-* Every leg is a self-cascode. The wide upper device shares GATE and holds the lower one's drain
-* about 0.13 V below VDD, so P1, P2 and P3 see the same VSD although EA, EB and OTOP sit far apart.
-* As single devices their gds/I was 3.6%/V at P3's 0.40 V and 2.5%/V at P2's 0.81 V (slow_cold),
-* at any L from 8 to 20 um, and the difference moved VREF by 5 mV per volt of supply.
+* P1, P2 and the bias copy are self-cascodes. The wide upper device shares GATE and holds the
+* lower one's drain about 0.13 to 0.21 V below VDD whatever EA and EB do. As single devices their
+* gds/I was 3.6%/V at P3's 0.40 V and 2.5%/V at P2's 0.81 V (slow_cold), at any L from 8 to 20 um,
+* and the difference moved VREF by 5 mV per volt of supply.
 xp1 p1_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp1_cascode EA GATE p1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ W/L 16 times P1's, leaves 0.27 V on P3's upper device at slow_cold
+xp1_cascode EA GATE p1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ W/L 16 times P1's
 xp2 p2_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xp2_cascode EB GATE p2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xp3 p3_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp3_cascode OTOP GATE p3_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
+
+* P3, regulated cascode
+* OTOP leaves P3 only 0.375 V at 1.62 V and 125 C. On GATE its upper device kept 0.17 V with a
+* gds/I of 0.57/V, and PSRR fell to 34 dB there. The aux amplifier below drives the upper gate so
+* that p3_drain sits on p2_drain, so P3's lower device sees P2's VSD at every corner and supply.
+* P3 is 0.3% narrower than P2, because the self-cascode's lower VSD gave that much less current and
+* the untrimmed Vref at code 16 was centred with it.
+xp3 p3_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=39.88 l=8 ad=11.57 as=11.57 pd=80.34 ps=80.34
+xp3_cascode OTOP boost p3_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * amplifier bias, 1 x I_u
 xpb pb_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpb_cascode IBIAS GATE pb_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
+
+* aux amplifier tail
+* The tail mirrors the amplifier's IBIAS diode (eight 4/8 units for I_u), so it takes I_u / 4 and
+* starts with the legs. A bias branch of its own here made ngspice fall back to a transient op at
+* slow_cold.
+xaux_tail aux_common IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* aux pair and load
+* Its inputs sit near VDD - 0.2 V, so the pair is NMOS, at W/L 0.25 for a VGS large enough to keep
+* it saturated with boost near GATE at slow_cold.
+xaux_ref aux_mirror p2_drain aux_common VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux_sense boost p3_drain aux_common VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux_diode aux_mirror aux_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2's density, so aux_mirror sits at GATE like boost and the pair is balanced
+xaux_load boost aux_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up sense, I_u / 4
 * A single device, because a self-cascode here made ngspice's dynamic gmin stepping fail in most

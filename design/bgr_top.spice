@@ -4,7 +4,7 @@
 
 xgen VDD VSS CLK RST_N CHOP_EN PHASE PI1 PI1B PI2 PI2B PO1 PO1B PO2 PO2B BYPASS_N chopgen
 xcore VDD VSS EA EB OBOT INP INN PI1 PI1B PI2 PI2B bgr_core
-xmirror VDD GATE EA EB OTOP IBIAS SENSE bgr_mirror
+xmirror VDD VSS GATE EA EB OTOP IBIAS SENSE bgr_mirror
 xamp VDD VSS INP INN GATE IBIAS PO1 PO1B PO2 PO2B bgr_amp
 xstart VDD VSS GATE SENSE bgr_startup
 xtrim VDD VSS OTOP OBOT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTAP bgr_trim

@@ -272,6 +272,27 @@ class Stability(unittest.TestCase):
         self.assertAlmostEqual(unity / fu, 1, delta=0.02)
         self.assertAlmostEqual(margin, 90 - math.degrees(math.atan(fu / 5e6)), delta=0.5)
 
+    def test_middlebrook_agrees_with_the_model_of_the_reference_loop(self):
+        frequencies = numpy.logspace(0, 8, 161)
+        s = 2j * math.pi * frequencies
+        amplifier = 3e4 / (1 + s / (2 * math.pi * 5e6))
+        source, load = 1e9 * numpy.ones_like(s), 1 / (s * 100e-12)
+        runs = self.runs(frequencies, amplifier, source, load)
+        self.assertTrue(numpy.allclose(stability.middlebrook(*runs), stability.loop_gain(*runs), rtol=1e-9))
+        # a load that also feeds the amplifier's input defeats the model but not the rule
+        self.assertTrue(numpy.allclose(stability.middlebrook(*runs), amplifier * load / (source + load), rtol=1e-9))
+
+    def test_cascode_probe_goes_between_its_amplifier_and_the_upper_gate(self):
+        text = ".subckt bgr_mirror VDD VSS\nxp3_cascode OTOP boost p3_drain VDD pfet w=1\nxaux_sense boost p3_drain c VSS nfet\n.ends bgr_mirror\n"
+        probed = stability.probed_mirror(text)
+        self.assertIn(".subckt bgr_mirror_probed VDD VSS", probed)
+        self.assertIn("xp3_cascode OTOP boost_gate p3_drain", probed)
+        self.assertIn("xaux_sense boost p3_drain", probed)
+        self.assertIn("vcascode boost_gate boost", probed)
+        self.assertIn(".ends bgr_mirror_probed", probed)
+        with self.assertRaises(measure.MeasurementError):
+            stability.probed_mirror(text.replace("xp3_cascode OTOP boost", "xp3_cascode OTOP gate"))
+
     def test_positive_feedback_fails(self):
         frequencies = numpy.logspace(0, 6, 61)
         with self.assertRaises(measure.MeasurementError):
