@@ -3,7 +3,6 @@
 Prints vref_v, dc_gap_mv, ripple_mvpp, offset_uv and idd_ua, with the phases' timing.
 """
 
-import os
 import sys
 
 import numpy
@@ -132,10 +131,7 @@ def chopped_deck(supply, gate):
 
 def measured():
     _, _, folder = ngspice.environment()
-    try:
-        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    supply, kelvin = phases.corner()
     solution = phases.solve("static", static_deck(supply), PRINTED, kelvin)
     started = phases.judged(solution, kelvin, "chop")
     printed = solution.printed()

@@ -1,7 +1,6 @@
 """noise bench: .noise in static phase 1 from 0.1 to 10 Hz; prints uvrms, the noise with the input pair's flicker taken out."""
 
 import math
-import os
 import re
 import sys
 
@@ -48,10 +47,7 @@ def figures(integrated, started):
 
 def measured():
     _, _, folder = ngspice.environment()
-    try:
-        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    supply, kelvin = phases.corner()
     solution = phases.solve("noise", deck(supply), [], kelvin, wanted=(0,))
     started = phases.judged(solution, kelvin, "noise")
     integrated = measure.read_raw(folder / integrated_file(solution.points[0].raw))

@@ -1,5 +1,6 @@
 """Static operating points of the two chopper phases, each checked, and solved again from the other's point."""
 
+import os
 import re
 from dataclasses import dataclass, field
 
@@ -15,6 +16,14 @@ PHASE_NODES = re.compile(r"xtop\.(xgen\.|xamp\.|p[io][12]b?$)", re.I)
 # Points are solved to 12 uV at 1.2 V, so that a microvolt check on the bypass means something.
 TOLERANCE = ".option reltol=1e-5"
 TRANSIENT_OP = re.compile(r"transient op started", re.I)
+
+
+def corner():
+    """The run's supply in volts and temperature in kelvin, as signoff sets them."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
 
 
 def nodesets(solution, point, skip=None):

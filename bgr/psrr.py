@@ -51,10 +51,7 @@ def figures(solution, kelvin, code=CODE):
 
 def measured():
     ngspice.environment()
-    try:
-        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    supply, kelvin = phases.corner()
     # the sign-off row is at the centre code; the crossings also run codes 0 and 31 (--at code=...)
     try:
         code = int(float(os.environ.get("SIGNOFF_CODE", CODE)))

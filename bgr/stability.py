@@ -8,7 +8,6 @@ the mirror is its schematic.
 """
 
 import math
-import os
 import re
 import sys
 
@@ -135,10 +134,7 @@ def read_run(path):
 
 def measured():
     _, _, folder = ngspice.environment()
-    try:
-        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    supply, kelvin = phases.corner()
     top = probed_mirror(MIRROR.read_text()) + "\n" + probed_top(ngspice.TOP.read_text()).replace(" bgr_mirror\n", " bgr_mirror_probed\n")
     solution = phases.solve("stability", deck(supply), [], kelvin, top=top)
     started = phases.judged(solution, kelvin, "stability")

@@ -1,6 +1,5 @@
 """Post-processing of the startup_margin case: how far the start-up's decision sits from its threshold."""
 
-import os
 import sys
 
 from bgr import measure, ngspice, phases, psrr
@@ -68,10 +67,7 @@ def from_solution(solution, kelvin):
 
 def measured():
     ngspice.environment()
-    try:
-        supply, kelvin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise measure.MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers: run this bench through signoff") from None
+    supply, kelvin = phases.corner()
     names = ["decide_mirror"] + [f"{quantity}_phase{{phase}}" for quantity in ("decide", "pull_down", "sense", "pull_up")]
     return from_solution(phases.solve("margin", deck(supply), names, kelvin), kelvin)
 

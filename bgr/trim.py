@@ -5,7 +5,6 @@ Prints box_ppm, err_pct, untrimmed_pct and code. Every figure is the mean of the
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy
 

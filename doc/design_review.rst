@@ -210,9 +210,9 @@ with the core extracted from its layout.
        gds/I does not fall with L from 8 to 20 um. C_GATE went from 25 to 21 units to hold the unity-gain
        frequency.
      - psrr at the three corners; stability at the three corners
-     - Fixed. 57.8 dB at slow_cold in the CI run of 3d098cd; 62.5 dB at tt and 63.2 dB at fast_hot in
-       single psrr runs. At 125 C and 1.62 V, outside the row's condition, the crossings read 34 dB
-       (doc/crossings.md).
+     - Fixed. 57.8 dB at slow_cold in the CI run of 3d098cd. At 125 C and 1.62 V, outside the row's
+       condition, the crossings then read 34 dB; P3 is now a regulated cascode, and every crossing reads
+       50.6 dB or more at codes 0, 16 and 31 (doc/crossings.md).
    * - R12
      - In the first drawing of the core every bus track ran the core's whole width, with PI1 beside INN.
        The extracted netlist gave 11 fF from PI1 to INN, and the chop bench at tt read 1.2057 V against
@@ -232,6 +232,31 @@ with the core extracted from its layout.
        SDC leaves removal from RST_N out of hold timing and keeps recovery.
      - logic bench (releases in both halves of CLK); flow slacks at slow and fast
      - Met in the logic and flow benches.
+   * - R13
+     - At ff, -40 C, 1.98 V with high passives the start-up's pfet pull-up sourced 478 nA against the
+       sensed 540 nA (ratio 1.13). In mismatch draws DECIDE rose and the pull-down leaked into GATE after
+       the output chopper (1.03 nA and 449 mV in the worst of our 20 samples, 21.7 nA and +9.4 mV in a
+       draw of the review).
+     - Untrimmable error at a legal corner
+     - Four decision copies of the sensed current against a 3.2 MOhm res_xhigh_po pull-up, whose current
+       follows the core's R and moves only linearly with the supply. The over-current guard is unchanged.
+     - ``make startup_margin`` (20 samples at that point); startup_margin in ``make crossings``;
+       ``tests/test_startup_margin.py``; startup and slowramp at every corner in CI
+     - Fixed. Margin 3.80 at worst over the samples and 4.0 to 7.6 over the corners and crossings, DECIDE
+       18 mV, pull-down 2 fA (doc/crossings.md).
+   * - R14
+     - The routes between the drawn core and the blocks not yet drawn had no load. bgr_top estimated
+       GATE, IBIAS, SENSE, OTOP, VTAP, the output phases and BYPASS_N, but not INP, INN, EA, EB, OBOT or
+       PI1 to PI2B, and a few fF of unbalanced phase coupling use up the offset and gap limits.
+     - Offset and gap figures optimistic
+     - Loads to VSS from a floorplan (INP and INN 7.5 fF, the input phases 9 fF, EA and EB 12 fF, OBOT
+       21 fF), and a routing rule for the level in the README: inputs shielded and matched, phases
+       crossing them only at right angles on another layer, at most 0.5 fF of unbalance a phase.
+     - every bench in CI with the loads; ``make coupling_stress`` (2 fF from PI1 to INP and from PO1 to
+       fold_p, 20 samples at tt), outside CI
+     - Loads in. Under 2 fF of planted coupling offset_residual holds (152.2 and 182.9 uV in the worst
+       sample) and chopped_matches_dc misses (1.560 and 1.565 mV), so the drawing of the level must keep
+       each phase's unbalance under about 1.4 fF (doc/crossings.md).
    * - R15
      - At sf, -40 C, 1.62 V with res and cap high, a plain deck at ngspice's defaults converged in static
        phase 2 to Vref 1.19848 V with 2.35 mV across the closed bypass, 39.66 mV on R1 and 8.37 uA, against

@@ -72,7 +72,7 @@ class Solve(unittest.TestCase):
             name, body = simulator.decks[-1]
             self.assertEqual(name, f"static_phase{false}_again")
             # nodesets from the other phase's point, but none on the nodes that the phase sets
-            self.assertIn(f".nodeset v(xtop.gate)=1.17", body)
+            self.assertIn(".nodeset v(xtop.gate)=1.17", body)
             self.assertIn(f".nodeset v(xtop.xcore.e2)={0.66 - DROP:.10g}", body)
             self.assertFalse([line for line in body if "xamp" in line or "xgen" in line or "pi1" in line])
 

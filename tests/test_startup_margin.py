@@ -1,9 +1,5 @@
 import math
-import os
-import tempfile
 import unittest
-from pathlib import Path
-from unittest import mock
 
 from bgr import measure, startup_margin
 from bgr.phases import Point, Solution

@@ -36,9 +36,9 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 | Block | File | Contents |
 |---|---|---|
 | bgr_core | design/bgr_core.spice, drawn by scripts/draw_core.py | Q1 (2 units) and Q2 (16 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (4) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
-| bgr_mirror | design/bgr_mirror.spice | P1, P2, P3 and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3, the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
+| bgr_mirror | design/bgr_mirror.spice | P1, P2 and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3; P3 as a regulated cascode, whose NMOS-input amplifier holds P3's lower drain on P2's; the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
 | bgr_amp | design/bgr_amp.spice | folded cascode, lvt pair with its n-well on the common source, output chopper at the folding nodes, load chopper at the PMOS cascode sources |
-| bgr_startup | design/bgr_startup.spice | start-up pull-down and over-current guard |
+| bgr_startup | design/bgr_startup.spice | start-up pull-down, released once four copies of the sensed I_u / 4 outweigh a 3.2 MOhm res_xhigh_po pull-up (13 to 25% of the working current over the corners), and the over-current guard |
 | bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 8.71, l 19.655) with the head and body of 3/17 of R_U (2.38 mV at 27 C), 62 lvt switches, well on OTOP |
 | bgr_filter | design/bgr_filter.spice | one 0.8 MOhm res_xhigh_po unit (l 253.6), four 5 pF MIM units, lvt bypass switch |
 | chopgen | rtl/chopgen.sv | Johnson divide-by-4, a NOR and a NAND for each phase behind equal drivers, output phases one inverter behind, ripple counter for the bypass; 37 cells, synthesised by `make` to build/chopgen.spice |
@@ -96,8 +96,19 @@ The phases run on the lowest tracks of the bus, below VDD and away from INP, INN
 track ends at its last drop (doc/failures.md gives the case that set this). signoff/core.toml judges the
 drawing alone: DRC in KLayout's and Magic's decks, LVS by netgen, and tempco_box with the extracted core
 and the other blocks as schematic. The models configuration simulates the same extracted core in every
-bench, so bgr_top has no estimated wire loads on the core's nets. The picture is written by
+bench. The core's routes to the blocks not yet drawn carry estimated loads in bgr_top until the level is
+drawn (doc/crossings.md, Routes between the core and the other blocks). The picture is written by
 `make doc/bgr_core_layout.png` (scripts/layout_png.py) and committed.
+
+The drawing of the level will follow one rule for the routes between blocks. INP, INN, EA, EB and EAS are
+shielded by VSS on both sides and below, and INP and INN run side by side with the same length and the same
+vias, so that what they pick up is common mode. No phase (PI1 to PI2B, PO1 to PO2B, BYPASS_N) runs beside
+an input on the same or the next layer. A phase crosses an input only at a right angle on another layer,
+and it crosses INP and INN, or EB and EAS, the same number of times. The same holds for the output phases
+against the amplifier's folding nodes. Each phase's coupling to one input of a pair must stay within 0.5 fF
+of its coupling to the other, because one femtofarad of unbalance moves the chopped Vref by about 0.6 mV and
+2 fF failed chopped_matches_dc in 13 of 20 samples (`make coupling_stress`). The drawn core balances its
+own couplings within 0.1 fF (PI1 couples 1.61 fF to INP and 1.70 fF to INN).
 
 ## Results
 
@@ -155,7 +166,9 @@ doc/trim_yield.md the yield.
 | Target | What it does |
 |---|---|
 | `make ramp_phase2` | ramps the supply at fast_hot in static phase 2 over 1 us, 10 us, 100 us and 1 ms, to look for a second operating state; every ramp ends at the working point |
-| `make crossings` | each block's shortest bench at four crossings of process, temperature, supply and passives outside the sign-off corners (tests/cases/crossings.toml) |
+| `make crossings` | each block's shortest bench at six crossings of process, temperature, supply and passives outside the sign-off corners (tests/cases/crossings.toml), psrr at codes 0, 16 and 31 |
+| `make startup_margin` | the start-up's decision at ff, -40 C, 1.98 V with high passives over 20 mismatch samples: the sensed current against the pull-up's, DECIDE and the pull-down's current |
+| `make coupling_stress` | the chop bench at tt over 20 samples with 2 fF planted from PI1 to INP, then from PO1 to the folding node fold_p (tests/cases/coupling_*.toml) |
 | `make settle_late_reset_mismatch` | the startup bench with RST_N at its latest release on the mismatch sample of largest raw offset, with the samples before it |
 | `make yield` | the model bench over 20 mismatch samples, then 1000 model parts drawn with their spread and trimmed by the production procedure (bgr/trim_yield.py) |
 | `make typical_parameters` | the model bench at tt, whose parameters the production trim uses (bgr/typical_parameters.json, generated) |

@@ -1,31 +1,30 @@
-# Crossings and the late reset
+# Crossings, margins and the late reset
 
 The three sign-off corners move process, temperature, supply and the passives together: slow_cold is ss,
 -40 C, 1.62 V with res and cap high, and fast_hot is ff, 125 C, 1.98 V with res and cap low. The
-specification's ranges allow other combinations, so we ran each block's shortest bench once at four of
-them, outside CI, and we ran the start-up with RST_N released as late as it may be on the mismatch sample
-with the largest raw amplifier offset.
+specification's ranges allow other combinations, so we run each block's shortest bench at six of them,
+outside CI. This page also records the start-up's margin, the routes between the core and the other
+blocks, and the start-up with RST_N released as late as it may be.
 
-Every figure here comes from the design of commit 5167fa6 (self-cascoded mirror, trim step of 3/17 R_U)
-with the core extracted from its layout and the other blocks as schematic, as the models configuration
-simulates them. The late-reset runs also have the clock of bgr/clock.py with its times written to 0.1 ns.
+Unless a section names another run, every figure here comes from `make crossings` on commit 28d899a, with
+the core extracted from its layout and the other blocks as schematic, as the models configuration
+simulates them.
 
 ## Crossings
 
 `make crossings` runs every bench below at every crossing, one run at a time on one core, with the case
-configuration tests/cases/crossings.toml. Each run leaves its deck, log and table in
-build/crossings/CROSSING/BENCH. The whole target takes about 19 minutes on one core; we ran the four
-crossings side by side.
+configuration tests/cases/crossings.toml, and the psrr bench at codes 0, 16 and 31. Each run leaves its deck,
+log and table in build/crossings/CROSSING/BENCH. One crossing takes about 25 minutes on one core while other
+simulations share the machine; we ran the six side by side (`make crossings CROSSINGS=NAME`).
 
 | Crossing | Process | Temperature | Supply | Res and cap | What it stresses |
 |---|---|---|---|---|---|
 | slow_cold_rc_low | ss | -40 C | 1.62 V | low | the amplifier's input common mode and tail at their tightest, with the most core current and the least C_GATE |
-| fast_hot_low_supply | ff | 125 C | 1.62 V | typical | fast and hot devices at the low supply |
+| fast_hot_low_supply | ff | 125 C | 1.62 V | typical | fast and hot devices at the low supply, which leave P3 0.375 V of headroom |
 | fast_hot_rc_high | ff | 125 C | 1.98 V | high | the most leakage against the smallest core current and the largest filter resistor |
 | slow_hot_rc_low | ss | 125 C | 1.62 V | low | the largest PTAT current at the lowest mobility, which leaves P3 and the output branch the least headroom |
-
-Slow transistors with low passives at -40 C and 1.62 V is the first crossing itself, so the fourth one
-takes the hot end.
+| fast_cold_high_supply_rc_high | ff | -40 C | 1.98 V | high | the least sensed core current against the start-up's pull-up at its highest supply |
+| sf_cold_low_supply_rc_high | sf | -40 C | 1.62 V | high | slow NMOS and fast PMOS, cold at the low supply, where a plain operating point found a false state of the filter |
 
 The whole circuit is the testbench for every block, so each block is covered by the shortest bench that
 depends on it.
@@ -33,57 +32,135 @@ depends on it.
 | Block | Bench | What shows the block working |
 |---|---|---|
 | bgr_core | psrr | Vref and the drop on R1 in both static phases |
-| bgr_mirror | psrr | DC PSRR, which falls as soon as P1, P2 or P3 leaves saturation |
+| bgr_mirror | psrr, stability | DC PSRR, which falls as soon as a leg loses its output resistance; the cascode loop's phase margin |
 | bgr_amp | stability | loop gain, unity-gain frequency and phase margin in both static phases |
-| bgr_startup | slowramp | the core's current (r1_ratio) and Vref after a 1 ms ramp from 0 V |
+| bgr_startup | slowramp, startup_margin | the core's current (r1_ratio) and Vref after a 1 ms ramp from 0 V; the decision's margin at the working point |
 | bgr_trim | trim | code, step and range at 27 C and 1.8 V, box and error over -40 to 125 C and 1.62 to 1.98 V |
 | bgr_filter | chop | ripple at VREF with the bypass open, chopped Vref against the static one |
 | chopgen | chop | PI1 every 2 us, dead time, output lag and the bypass release |
 
 The trim bench sets its own temperatures and supplies, so only a crossing's process and passives reach
-it, and slow_cold_rc_low and slow_hot_rc_low gave the same trim run.
+it, and crossings with the same process and passives give the same trim run.
 
-| Block (bench) | Figure | Limit | slow_cold_rc_low | fast_hot_low_supply | fast_hot_rc_high | slow_hot_rc_low |
-|---|---|---|---|---|---|---|
-| core (psrr) | Vref, static phase 1 | 1.164 to 1.236 V | **1.1456 V in phase 1, from a transient op** | 1.1962 V | 1.1981 V | 1.1978 V |
-| mirror (psrr) | dc_db | at least 45 dB | **no value** | **34.0 dB** | 63.4 dB | **34.5 dB** |
-| amp (stability) | pm_deg (unity gain) | at least 45 deg | 87.5 (55.9 kHz) | 87.2 (58.0 kHz) | 87.1 (51.4 kHz) | 86.9 (74.4 kHz) |
-| startup (slowramp) | vref_v (r1_ratio) | 1.164 to 1.236 V | 1.1980 V (1.012) | 1.1962 V (1.014) | 1.1981 V (1.014) | 1.1978 V (1.015) |
-| trim (trim) | box_ppm | at most 50 ppm/C | 31.1 | 30.1 | 30.0 | 31.1 |
-| trim (trim) | err_pct (code, step) | at most 1.0% | 0.45% (15, 2.41 mV) | 0.32% (16, 2.38 mV) | 0.30% (16, 2.38 mV) | 0.45% (15, 2.41 mV) |
-| filter (chop) | ripple_mvpp | at most 1 mV | 6.2 uV | 10.0 uV | 6.8 uV | 9.5 uV |
-| filter (chop) | vref_v | 1.164 to 1.236 V | 1.1982 V | 1.1962 V | 1.1980 V | 1.1978 V |
-| filter (chop) | dc_gap_mv | at most 1.2 mV | 0.15 | 0.03 | 0.002 | 0.013 |
-| amp (chop) | offset_uv | at most 200 uV | 33.2 | 22.5 | 20.3 | 9.8 |
-| all (chop) | idd_ua | at most 60 uA | 19.2 | 25.6 | 23.1 | 30.2 |
-| chopgen (chop) | dead time, output lag | | 2.26 ns, 0.25 ns | 1.50 ns, 0.15 ns | 1.08 ns, 0.12 ns | 2.05 ns, 0.23 ns |
-| chopgen (chop) | bypass release | 128 clocks after RST_N, 64 us | 64.004 us | 64.003 us | 64.002 us | 64.004 us |
+| Figure | Limit | slow_cold_rc_low | fast_hot_low_supply | fast_hot_rc_high | slow_hot_rc_low | fast_cold_high_supply_rc_high | sf_cold_low_supply_rc_high |
+|---|---|---|---|---|---|---|---|
+| Vref, static phase 1 (psrr) | 1.164 to 1.236 V | 1.1980 V | 1.1977 V | 1.1982 V | 1.1993 V | 1.1975 V | 1.1952 V |
+| dc_db at codes 0, 16, 31 (psrr) | at least 45 dB | 84.5, 84.0, 83.4 | 80.6, 73.9, 64.2 | 103.1, 102.4, 101.5 | 76.3, 75.7, 74.9 | 82.2, 81.6, 81.1 | 51.7, 51.1, 50.6 |
+| pm_deg, unity gain (stability) | at least 45 deg | 87.2, 57.7 kHz | 86.9, 59.8 kHz | 86.8, 52.7 kHz | 86.6, 76.9 kHz | 87.9, 40.2 kHz | 88.0, 40.7 kHz |
+| cascode_pm_deg, unity gain (stability) | at least 45 deg | 76.8, 654 kHz | 76.4, 541 kHz | 75.7, 531 kHz | 76.8, 604 kHz | 76.3, 579 kHz | 103.0, 348 kHz |
+| vref_v, r1_ratio (slowramp) | 1.164 to 1.236 V | 1.1980 V, 1.012 | 1.1977 V, 1.014 | 1.1982 V, 1.014 | 1.1993 V, 1.015 | 1.1975 V, 1.012 | 1.1952 V, 1.012 |
+| margin_ratio (startup_margin) | at least 3 | 4.80 | 7.60 | 6.29 | 7.60 | 4.01 | 4.81 |
+| box_ppm (trim) | at most 50 ppm/C | 28.9 | 30.5 | 30.4 | 28.9 | 30.4 | 33.0 |
+| err_pct, code (trim) | at most 1.0% | 0.32%, 15 | 0.26%, 16 | 0.29%, 16 | 0.32%, 15 | 0.29%, 16 | 0.40%, 16 |
+| ripple_mvpp (chop) | at most 1 mV | 6.2 uV | 10.0 uV | 6.8 uV | 9.5 uV | 4.9 uV | 2.8 uV |
+| vref_v (chop) | 1.164 to 1.236 V | 1.1982 V | 1.1977 V | 1.1982 V | 1.1993 V | 1.1975 V | 1.1954 V |
+| dc_gap_mv (chop) | at most 1.2 mV | 0.18 | 0.011 | 0.041 | 0.003 | 0.059 | 0.18 |
+| offset_uv (chop) | at most 200 uV | 36.2 | 20.3 | 15.4 | 8.8 | 31.6 | 40.4 |
+| idd_ua (chop) | at most 60 uA | 20.5 | 27.0 | 24.1 | 31.9 | 15.6 | 15.3 |
+| dead time, output lag (chop) | | 2.26 ns, 0.27 ns | 1.50 ns, 0.17 ns | 1.09 ns, 0.13 ns | 2.07 ns, 0.24 ns | 0.95 ns, 0.12 ns | 2.09 ns, 0.23 ns |
+| bypass release (chop) | 64 us | 64.004 us | 64.003 us | 64.002 us | 64.004 us | 64.002 us | 64.004 us |
 
 The specification binds DC PSRR at the slow corner, 1.62 V and -40 C only. The other rows bind at every
 corner or at typical alone (supply current, the chopped-to-static gap and the box), and we hold them to
-the same limits here. Every block chops, trims and starts at every crossing. Two cases were found; the
-bench case below is mended, and the PSRR case is an open item in signoff/pending.
+the same limits here. Every row is met at every crossing, and every static point of these runs was found
+from scratch, none solved again from the other phase.
 
-**Mended since.** With dynamic gmin stepping in steps of 3 rather than 10 (`.option gminfactor=3` in
-benches/psrr.sp), the psrr bench at slow_cold_rc_low converges in both phases at 1.198 V, the chop and
-slowramp runs' value, and reads 56.9 dB. The other crossings and the sign-off corners give the same
-figures as before (57.8 dB at slow_cold, 62.5 dB at tt, 63.2 dB at fast_hot), in single psrr runs of
-commit 392e1ce with that option.
+## Supply rejection at 125 C and 1.62 V
 
-At slow_cold_rc_low the psrr bench's operating point in static phase 1 did not converge. Dynamic and
-true gmin stepping and source stepping failed, and ngspice's transient op ended at 1.1456 V, which the
-post refuses. Phase 2 converged, and the chop and slowramp runs at the same crossing reach 1.198 V, so
-the circuit works there and the bench's operating point does not. With the schematic core and the
-mirror before its self-cascodes the same bench read 45.5 dB.
+Before the change below, psrr_dc read 34.0 dB at fast_hot_low_supply and 34.5 dB at slow_hot_rc_low, against
+57.8 dB at slow_cold. OTOP sits at the top of the trim string, near 1.245 V whatever the code (the tap
+moves, not the top), so P3's leg has 0.375 V at 1.62 V and 125 C. As a self-cascode its lower device sat at
+0.21 V (gds/I 1.17/V) and its upper device at 0.17 V (gds/I 0.57/V), so the leg's output conductance was
+0.044/V of its current against 0.006/V in P2's leg, whose upper device has 0.9 V. The difference, times
+about 0.5 V at VREF, is the measured 0.0199 V/V. A fix that equalises the legs' VSD with strings of R_U
+under P1 and P2 (65 to 73.5 dB, doc/failures.md) rests on a cancellation that moves with the code and the
+temperature, so we looked for one that gives P3's leg its own output resistance. Each attempt is a scratch
+copy judged by the psrr bench.
 
-Both hot crossings at 1.62 V give 34.0 and 34.5 dB, against 63.4 dB at 125 C and 1.98 V. The mirror
-before its self-cascodes read 29.7 and 30.0 dB there. In an operating point at fast_hot_low_supply
-every upper mirror device is saturated and the lower ones sit at their saturation edge (0.21 V against
-0.22 V), which a self-cascode allows, so the mirror alone does not explain the loss; we have not traced
-the path yet. The trim bench sweeps 1.62 V at 125 C too, and vref_trimmed still holds there (0.32% at
-ff, 0.45% at ss), so the miss is in rejection and not in accuracy.
+| Attempt | Change | psrr_dc |
+|---|---|---|
+| 1 | every leg's lower device 80/4 and upper device 480/1.5 (the same gate areas at four times the W/L) | 40.6 dB at fast_hot_low_supply; 48.9 dB at slow_cold, from 57.8 |
+| 2 | every leg as an lvt 80/4 under a regular-Vt pfet 480/4 on a cascode gate of its own, biased by a replica branch | 52.4 dB at fast_hot_low_supply, 75.2 dB at slow_cold; Vref at tt moved by +1.6 mV |
+| 3 | P3 as a regulated cascode: an NMOS-input amplifier holds P3's lower drain on P2's by driving P3's upper gate, its tail a device of its own | no operating point at slow_cold (transient fallback) |
+| 4 | attempt 3 with the amplifier's tail mirrored from the amplifier's IBIAS diode, so it starts with the legs | 73.9 dB at fast_hot_low_supply, 91.3 dB at tt, 80.8 dB at slow_cold |
+
+Attempt 4 is the design. P3's lower device now sees P2's VSD at every corner, supply and code, so the
+rejection rests on the cascode loop's gain (30 to 41 dB at the sign-off corners, 7.5 dB at
+sf_cold_low_supply_rc_high, where psrr still reads 50.6 dB) and not on a match of two drain voltages. P3 is
+0.3% narrower than P2 (39.88/8), because the self-cascode's lower VSD had given 0.3% less current and the
+untrimmed Vref at code 16 was centred with it. The cascode loop has its own row, cascode_phase_margin, in
+signoff/bandgap.toml, read by the stability bench with the loop broken at P3's upper gate.
+
+Over 20 mismatch samples at 125 C and 1.62 V, `signoff sim tests/cases/crossings.toml psrr --corner
+fast_hot_low_supply --samples 20 -j 2` reads 60.4 to 112.1 dB (73.9 dB nominal), and the same at
+slow_hot_rc_low reads 59.1 dB in its worst sample (7). Each static phase alone reads down to 47.3 dB in a
+sample at fast_hot_low_supply, because its raw offset times the tap's gain moves with the supply, but the
+two phases' gains cancel in the mean that chopping gives.
+
+## The start-up's margin
+
+The start-up releases GATE once the sensed core current outweighs its pull-up. At ff, -40 C, 1.98 V with
+high passives the former pfet pull-up sourced 478 nA against the sensed 540 nA, so the decision sat just
+below the working point, and in mismatch draws the pull-down leaked into GATE after the output chopper. The
+decision now sinks four copies of the sensed I_u / 4 against a 3.2 MOhm res_xhigh_po pull-up, whose current
+follows the core's resistor corner and moves only linearly with the supply. The over-current guard is
+unchanged. `make startup_margin` runs tests/cases/startup_margin.toml over 20 samples at that point:
+
+| Figure | Former pfet pull-up (bd515d4), worst and range | Resistor pull-up, worst and range |
+|---|---|---|
+| margin_ratio (four copies of the sensed current over the pull-up's, worse phase) | 1.065 (sample 1), 1.065 to 1.136 | 3.795 (sample 2), 3.795 to 4.037 |
+| pull_down_pa | 1029 pA (sample 4, phase 1) | 0.0019 pA |
+| decide_mv | 449 mV (sample 4) | 18.4 mV, 16.9 to 18.4 mV |
+
+Sample 4's phase 1 Vref moved by -0.475 mV once its 1.03 nA of pull-down was gone, and every other sample by
+37 uV or less. These seeds did not reproduce the draw of 21.7 nA that first showed the fault. At the hot
+corners the pull-down's current is the off leakage of its nfet, 8 to 25 pA. The margin reads 5.43 at tt, 4.85
+at slow_cold and 6.23 at fast_hot, and the crossings' row above. With the 10 us ramp the start-up now lets
+go during the ramp at the hot corners (6 to 7% of the final current) and the amplifier brings the core the
+rest of the way. Two other forms were tried first and are recorded in doc/failures.md.
+
+## Routes between the core and the other blocks
+
+The core is drawn and extracted, but the amplifier, mirror, trim and generator are not, so the routes from
+the core's bus to them are estimates in design/bgr_top.spice. We placed the amplifier under the input
+chopper, the generator to its left, the mirror to its right with the trim below it, and the filter and
+C_GATE below that row. Each route is given 0.15 fF/um of metal 2 to VSS. The inputs are balanced and
+shielded, so the estimates are capacitance to ground and not coupling.
+
+| Net | Route | Length | Load |
+|---|---|---|---|
+| INP, INN | from the chopper's tracks straight down to the pair's gates | 50 um each, matched | 7.5 fF each |
+| PI1, PI1B, PI2, PI2B | from the generator along the channel under the core to the left ends of the phase tracks | 60 um each | 9 fF each |
+| EA, EB | from the EA track near x 150 um and the right end of the EB track to P1 and P2 | 80 um each | 12 fF each |
+| OBOT | along the channel, then down between the amplifier and the mirror to the bottom of the trim string | 140 um | 21 fF |
+
+With the loads, the chop bench at tt read 15.0 uV of offset, a 0.0019 mV gap and 6.7 uVpp of ripple, against
+16.0 uV, 0.0087 mV and 6.7 uVpp without them (single runs on commit bd515d4 with the loads added).
+
+`make coupling_stress` plants 2 fF from PI1 to INP, then 2 fF from PO1 to the folding node fold_p, and runs
+the chop bench at tt over the 20 samples each time. Each case configuration includes signoff/bandgap.toml
+and adds the capacitor on the flattened nodes through a [spice] include, so the product's netlist has no
+switch. The row chopped_matches_dc_mismatch there holds every sample's gap to 1.2 mV. These runs were made
+on commit bd515d4 with the loads added, before the start-up and mirror changes, and took 45 to 65 minutes a
+case on three cores; a nominal rerun of the first case on commit 28d899a gave the same 1.200 mV and 99.7 uV.
+
+| Case | offset_uv (at most 200 uV) | dc_gap_mv (at most 1.2 mV) | Shift of the chopped Vref |
+|---|---|---|---|
+| PI1 to INP, nominal | 99.7 | **1.200, missed** | -1.20 mV |
+| PI1 to INP, 20 samples | 59.0 to 152.2 (sample 1) | **0.954 to 1.560 (sample 1), 13 missed** | -1.18 to -1.22 mV |
+| PO1 to fold_p, nominal | 134.7 | **1.249, missed** | +1.25 mV |
+| PO1 to fold_p, 20 samples | 89.4 to 182.9 (sample 15) | **0.964 to 1.565 (sample 15), 8 missed** | +1.24 to +1.35 mV |
+
+Each femtofarad of unbalanced coupling moves the chopped Vref by about 0.6 mV, or 58 uV at the amplifier's
+input. PI1 to INP lowers it and PO1 to fold_p raises it, so the worst sample differs between the cases. Both
+cases meet offset_residual and miss chopped_matches_dc, already at nominal, so the gap binds first, and
+the level must keep each phase's unbalance well under the 1.4 fF or so that the worst sample allows. The
+README's routing rule asks for 0.5 fF. The target fails (exit 1) for these recorded misses, which stand as
+the case that the drawing of the level must pass.
 
 ## Start-up with a late reset
+
+These runs are of the design of commit 5167fa6 and were not repeated after the changes above.
 
 RST_N keeps the chopper static, so until it rises Vref is off by the amplifier's raw offset times the gain
 of about 10 from EB - EA to the tap. The latest release is 50 us after VDD reaches its final value, which
@@ -126,25 +203,3 @@ and 9 were then refused because their waveform repeated a time: ngspice took ste
 wrdata's eleven digits do not resolve. The post now keeps the last row of a repeated time and still
 refuses a time that goes back; read again with it, sample 7 settles in 74.2 us and sample 9 in 58.2 us,
 which the table includes.
-
-**Traced since, not mended.** With the supply injected at each VDD terminal alone (ff, 125 C, 1.62 V), the
-mirror legs make the whole gain of 0.0199 V/V (P1 +2.61, P2 -8.01, P3 +5.42 V/V), and no other block
-reaches 1 mV/V. OTOP sits the trim string and R2 above Q3, so P3's upper device keeps 0.17 V of VSD and a
-gds/I of 0.57/V, against 0.90 V and 0.085/V in P1 and P2. We made three attempts in scratch copies of the
-design, each judged by the psrr bench at fast_hot_low_supply:
-
-| Attempt | Change | psrr_dc |
-|---|---|---|
-| 1 | upper devices resized, 120/3 to 480/6 | 31.7 to 37.3 dB (35.5 dB at 480/3) |
-| 2 | lower devices resized, 60/8 to 160/8 | at most 39.2 dB (38.6 dB at 80/8) |
-| 3 | a string of R_U between each of P1's and P2's upper devices and EA and EB, so that all three legs see the same VSD | 65.0 dB with 41 units; 73.5 dB with 40.8 units and P3's lower device at 39.85/8 |
-
-The match is sharp: 40, 41 and 42 units read 44.3, 65.0 and 39.0 dB. With 41 units the untrimmed Vref at
-code 16 rose by 1.7 mV and the untrimmed_spread stretch row read up to +1.61% over 20 samples, so the
-recommended form narrows P3's lower device by 0.4% (w 39.85) and uses 40 units of R_U plus one of
-l 14.154 in each string. That form read 73.5 dB at fast_hot_low_supply (48.4 dB in the worst of 20
-samples), 72.2 dB at slow_hot_rc_low and 66.3 dB at slow_cold, and met every row of `make crossings`, with
-trim at tt at 30.45 ppm/C and 0.297%. Its chop and trim runs over 20 samples, startup at fast_hot and a
-whole CI run were not made, and it costs 81.6 R_U units in the mirror, so it is not in the design yet.
-The mirror would take a VSS port for the strings' bodies, which bgr_top and the model bench's decks
-follow.

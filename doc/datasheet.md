@@ -54,7 +54,7 @@ that chopgen makes from CLK, divided by four to 500 kHz. The trim code picks one
 While RST_N is low the generator's flops are cleared, the filter is bypassed and the chopper rests in
 phase 1. After RST_N rises the bypass stays closed for 128 CLK periods (64 us) and opens in the middle of
 a phase, so that the filter's own time constant does not add to the start-up. The start-up block pulls
-GATE down while the sensed core current is below about half its design value and lets go once the core
+GATE down while the sensed core current is below 13 to 25% of its working value and lets go once the core
 runs. With CHOP_EN low the chopper stands in the phase that PHASE names, and every phase output is a
 combinational function of PHASE, which the trim procedure uses.
 

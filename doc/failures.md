@@ -27,6 +27,21 @@ Each entry is a failure met while building the circuit and its benches, with its
   240/3 converges at every corner.
 - **A self-cascoded SENSE copy made dynamic gmin stepping fail** at 5 of 6 operating points. SENSE stays
   one device, 9.4/8, so that it still carries a quarter of a leg's current.
+- **The start-up let go just below the working current.** At ff, -40 C, 1.98 V with high passives the pfet
+  pull-up sourced 478 nA against the sensed 540 nA. Over 20 samples DECIDE reached 449 mV and the pull-down
+  passed 1.03 nA into GATE, which moved phase 1's Vref by 0.47 mV. The pfet's current moved three times
+  over the corners against the sensed PTAT current, so the ratio spread 6.5 times. Seven pfets in series
+  gave a margin of 4.0 there but started late at 125 C and 1.62 V (1.11 ms on the 1 ms ramp). Four
+  decision copies with the pair gave 4.5, but slowramp read 0.94 V there, because the core crept up from
+  a threshold of 1/18 of its current. The decision now has four copies of the sensed current against one
+  3.2 MOhm res_xhigh_po, which follows the core's R. The margin is 4.0 to 7.6 over the corners and
+  crossings and at least 3.80 over 20 samples (doc/crossings.md).
+- **P3's self-cascode lost its output resistance at 125 C and 1.62 V.** OTOP leaves the leg 0.375 V, and
+  psrr_dc read 34.0 dB at ff and 34.5 dB at ss with low passives. Larger W/L at the same gate areas gave
+  40.6 dB and cost 9 dB at slow_cold; a regular-Vt cascode on its own bias gave 52.4 dB; a regulated cascode
+  with a bias branch of its own found no operating point at slow_cold. P3 is now a regulated cascode whose
+  amplifier's tail mirrors the amplifier's IBIAS diode: 64.2 dB or more at every crossing and code, 60.4 dB
+  in the worst of 20 samples at ff, 125 C, 1.62 V (doc/crossings.md).
 - **The upper devices' gates cut the unity-gain frequency by 11 to 14%.** C_GATE went from 25 to 21 units
   (54.7, 39.4 and 71.2 kHz at tt, slow_cold and fast_hot).
 - **ngspice's `tf` crashed on the whole circuit.** The supply-path gains were read with `ac` at 1 Hz, one
@@ -83,6 +98,13 @@ Each entry is a failure met while building the circuit and its benches, with its
   end, with PI1 beside INN. Its extracted netlist coupled 11 fF from PI1 to INN, and the chopped Vref at
   tt sat 5.77 mV above the static one, with offset_uv 573. Each track now ends at its last drop, and the
   phases run below VDD (dc_gap_mv 0.13 on the extracted core).
+
+- **2 fF of unbalanced phase coupling fails chopped_matches_dc.** With the route loads in, 2 fF planted
+  from PI1 to INP moved the chopped Vref at tt by -1.20 mV (dc_gap_mv 1.200), and 2 fF from PO1 to fold_p
+  by +1.25 mV (1.249 mV). Over 20 samples the gap reached 1.560 mV (sample 1) and 1.565 mV (sample 15),
+  while offset_residual held at 152.2 and 182.9 uV. Not mended, because the routes are not drawn yet. The
+  routing rule in the README limits each phase's unbalance to 0.5 fF, and `make coupling_stress` is the
+  check.
 
 ## Phase generator
 
@@ -188,6 +210,14 @@ Each entry is a failure met while building the circuit and its benches, with its
   and ngspice warned of non-increasing time points. In 3 of 16 mismatch samples of the startup bench the
   generator then skipped a state and PI1 rose every 1.5 us. The times are now written to 0.1 ns; the
   chop bench (78 us) never reached that part of the clock, but every startup run (210 us) did.
+- **The stability bench took an unsettled transient op.** With the resistor pull-up of the start-up, the
+  slow_cold point lost gmin stepping and the transient op stopped at 0.985 V. A transient from there
+  reached 1.1991 V, so there was no second state. The bench steps gmin by 3, as psrr does, and a transient
+  fallback counts as a false point.
+- **The cascode loop's probe disagreed on its load.** The two-injection probe of the reference loop assumes
+  a load at GATE that only loads it. P3's upper gate also couples to the cascode amplifier's input, so the
+  two runs gave different load impedances and the bench stopped. That loop takes Middlebrook's rule, which
+  assumes nothing of either side.
 - **A false operating point passed the posts' checks.** At sf, -40 C, 1.62 V with high passives, a deck at
   ngspice's defaults converged in static phase 2 with 2.35 mV across the closed bypass and 8.37 uA from the
   supply, against 0 mV and 14.09 uA in the true point; Vref (1.19848 V) and the drop on R1 (39.66 mV)
@@ -239,13 +269,11 @@ the band in chopped operation; only the estimate as defined keeps it.
 
 ## Crossings
 
-- **PSRR at 125 C and 1.62 V.** psrr_dc reads 34.0 dB at ff and 34.5 dB at ss with low
-  passives, against 63.4 dB at 1.98 V. Not mended; the path is not traced yet (signoff/pending).
 - **No operating point in the psrr bench** at ss, -40 C, 1.62 V with low passives, in static
   phase 1. ngspice's transient op ended at 1.1456 V, which the post refuses. Dynamic gmin stepping in
-  steps of 3 (`.option gminfactor=3`) finds the working point at 1.198 V, and the bench reads 56.9 dB.
-- **PSRR at 125 C and 1.62 V** (previous item) is traced to P3's upper device at 0.17 V of VSD. Resizing
-  the upper or lower mirror devices gave at most 39.2 dB. Headroom strings under P1 and P2 read 65.0 dB
-  with 41 R_U but pushed untrimmed_spread to +1.61%, and 73.5 dB with 40.8 R_U and P3 narrowed by 0.4%,
-  in a scratch copy (doc/crossings.md); not taken into the design yet.
-
+  steps of 3 (`.option gminfactor=3`) finds the working point at 1.198 V.
+- **PSRR at 125 C and 1.62 V**, 34.0 dB at ff and 34.5 dB at ss with low passives, traced to P3's upper
+  device at 0.17 V of VSD. Headroom strings of R_U under P1 and P2 read 65.0 dB with 41 units and 73.5 dB
+  with 40.8 units and P3 narrowed by 0.4%, but 40 and 42 units read 44.3 and 39.0 dB, so the rejection hung
+  on a match that moves with the code and the temperature, and 41 units pushed untrimmed_spread to +1.61%.
+  Mended by the regulated cascode above.
