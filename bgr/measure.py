@@ -268,7 +268,9 @@ RAW_OFFSET = 4e-3
 CURRENT_TOLERANCE = 0.03
 # The filter carries no DC current, so a closed bypass has only leakage across it.
 BYPASS_VOLTS = 5e-6
-# The two static phases swap the amplifier's sides and draw the same supply current within a few percent.
+# Every branch copies the core current, so the supply current follows the drop on R1, which the raw offset
+# moves apart in the two phases (11% at -40 C for a raw offset of 2.3 mV). Per volt on R1 the phases agree
+# within 0.3%; a false point that starves a branch draws a third less.
 SUPPLY_AGREEMENT = 0.1
 
 
@@ -290,7 +292,8 @@ def point_faults(point, kelvin):
 
 
 def pair_faults(points, kelvin):
-    """Faults of both static phases' points: each point's own, their mean core current, and their supply currents.
+    """Faults of both static phases' points: each point's own, their mean core current, and their supply currents
+    per volt on R1.
 
     points is [phase 1, phase 2], each as point_faults takes it, with idd (the supply current, in amperes).
     """
@@ -301,8 +304,12 @@ def pair_faults(points, kelvin):
     supplies = [point.get("idd") for point in points]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in supplies):
         raise MeasurementError(f"the phases' supply currents are not both positive numbers: {supplies}")
-    if not abs(supplies[0] - supplies[1]) <= SUPPLY_AGREEMENT * abs(supplies[0] + supplies[1]) / 2:
-        faults.append(f"the phases draw {supplies[0] * 1e6:.4g} and {supplies[1] * 1e6:.4g} uA")
+    if not all(point["r1"] > 0 for point in points):
+        return faults + ["a phase has no current in R1"]
+    per_volt = [supply / point["r1"] for supply, point in zip(supplies, points)]
+    if not abs(per_volt[0] - per_volt[1]) <= SUPPLY_AGREEMENT * abs(per_volt[0] + per_volt[1]) / 2:
+        faults.append(f"the phases draw {supplies[0] * 1e6:.4g} and {supplies[1] * 1e6:.4g} uA "
+                      f"with {points[0]['r1'] * 1e3:.4g} and {points[1]['r1'] * 1e3:.4g} mV on R1")
     return faults
 
 

@@ -83,8 +83,25 @@ def attempt(name, deck, names, phase, kelvin, start=None, top=None):
 
     deck(phase, raw, nodesets) returns the deck's body, whose control lines begin with point_lines(phase, raw);
     nodesets is None for a fresh point. names are the deck's other printed values, with {phase} in them.
+    A false point is solved once more in two steps: at ngspice's default tolerance, then at TOLERANCE from there.
     """
     label = f"{name}_phase{phase}" + ("" if start is None else "_again")
+    point = one_point(label, deck, names, phase, kelvin, start, top)
+    if not point.faults:
+        return point
+    coarse = one_point(f"{label}_coarse", lambda *args: [line for line in deck(*args) if line != TOLERANCE], names,
+                       phase, kelvin, start, top)
+    # at the default tolerance a true point may leave a millivolt across the bypass, so it need only have started
+    if TRANSIENT_OP.search(coarse.log.read_text(errors="replace")) or not measure.started([coarse.values()], kelvin):
+        return point
+    _, _, folder = ngspice.environment()
+    stepped = one_point(f"{label}_stepped", deck, names, phase, kelvin,
+                        nodesets(measure.read_solution(folder / coarse.raw), 0), top)
+    stepped.start = point.start
+    return point if stepped.faults else stepped
+
+
+def one_point(label, deck, names, phase, kelvin, start, top):
     raw = f"{label}.raw"
     log = ngspice.run(label, deck(phase, raw, start), top=top)
     wanted = [f"{value}_phase{phase}" for value in POINT] + [value.format(phase=phase) for value in names]

@@ -168,17 +168,34 @@ class StaticPoints(unittest.TestCase):
 
     def test_raw_offset_of_4_mv_passes_in_each_phase(self):
         design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(8)
-        high, low = {**self.TRUE, "r1": design + 4e-3}, {**self.TRUE, "r1": design - 4e-3}
+        per_volt = self.TRUE["idd"] / self.TRUE["r1"]
+        high = {**self.TRUE, "r1": design + 4e-3, "idd": per_volt * (design + 4e-3)}
+        low = {**self.TRUE, "r1": design - 4e-3, "idd": per_volt * (design - 4e-3)}
         self.assertEqual(measure.pair_faults([high, low], self.COLD), [])
         self.assertEqual(measure.pair_faults([low, high], self.COLD), [])
         # 8 mV in one phase is no offset that a working amplifier has
         self.assertTrue(measure.point_faults({**self.TRUE, "r1": design + 8e-3}, self.COLD))
 
+    def test_supply_currents_that_follow_r1_pass(self):
+        # tt sample 12 of CI at -40 C and 1.62 V: a raw offset of 2.3 mV sets the phases 11% apart
+        points = [{"vref": 1.17021, "r1": 39.911e-3, "bypass": -7.7e-9, "idd": 15.934e-6},
+                  {"vref": 1.21997, "r1": 44.485e-3, "bypass": -6.2e-9, "idd": 17.708e-6}]
+        self.assertEqual(measure.pair_faults(points, self.COLD), [])
+        self.assertEqual(measure.pair_faults(points[::-1], self.COLD), [])
+        # the same drops with a branch starved in either phase
+        for phase in (0, 1):
+            starved = [dict(point) for point in points]
+            starved[phase]["idd"] *= 0.85
+            self.assertTrue(measure.pair_faults(starved, self.COLD), phase)
+
+    def test_no_current_in_r1_fails(self):
+        self.assertTrue(measure.pair_faults([self.TRUE, {**self.TRUE, "r1": 0.0}], self.COLD))
+
     def test_large_raw_offset_part_started_on_the_mean(self):
         # a part with a 2.6 mV raw offset at tt: code 16 reads 1.2386 and 1.1852 V, R1 57.0 and 51.9 mV
         kelvin = 300.15
-        points = [{"vref": 1.2386, "r1": 57.0e-3, "bypass": 0.0, "idd": 20.6e-6},
-                  {"vref": 1.1852, "r1": 51.9e-3, "bypass": 0.0, "idd": 20.4e-6}]
+        points = [{"vref": 1.2386, "r1": 57.0e-3, "bypass": 0.0, "idd": 22.2e-6},
+                  {"vref": 1.1852, "r1": 51.9e-3, "bypass": 0.0, "idd": 20.2e-6}]
         self.assertFalse(measure.operating(points[0]["vref"], points[0]["r1"], kelvin))
         self.assertTrue(measure.started(points, kelvin))
         self.assertTrue(measure.started(points[::-1], kelvin))

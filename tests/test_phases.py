@@ -31,9 +31,11 @@ class Simulator:
 
     def run(self, name, body, top=None):
         phase = int(name.split("_phase")[1][0])
-        again = name.endswith("_again")
+        again = "_again" in name
+        stage = name.rsplit("_", 1)[1] if name.endswith(("_coarse", "_stepped")) else None
         self.decks.append((name, body))
-        point = self.points[(phase, again)]
+        # a two-step solve gives the same point as the first one unless the case says otherwise
+        point = self.points.get((phase, again, stage), self.points[(phase, again)])
         printed = "".join(f"{key}_phase{phase} = {value:.10e}\n" for key, value in point.items())
         log = self.folder / f"{name}.log"
         log.write_text(printed + f"extra_phase{phase} = 1.0\n")
@@ -45,7 +47,7 @@ class Simulator:
 
 
 def deck(phase, raw, start):
-    return [f"phase {phase}", *(start or []), *phases.point_lines(phase, raw)]
+    return [f"phase {phase}", *(start or []), phases.TOLERANCE, *phases.point_lines(phase, raw)]
 
 
 class Solve(unittest.TestCase):
@@ -97,7 +99,31 @@ class Solve(unittest.TestCase):
         solution, simulator = self.solve({(0, False): FALSE, (1, False): GOOD, (0, True): GOOD}, wanted=(0,))
         self.assertEqual(solution.faults, [])
         self.assertEqual(list(solution.points), [0])
-        self.assertEqual([name for name, _ in simulator.decks], ["static_phase0", "static_phase1", "static_phase0_again"])
+        self.assertEqual([name for name, _ in simulator.decks],
+                         ["static_phase0", "static_phase0_coarse", "static_phase0_stepped", "static_phase1",
+                          "static_phase0_again"])
+
+    def test_false_point_is_solved_in_two_steps(self):
+        # ss, -40 C, 1.62 V: at reltol 1e-5 the op fell back to a transient op; at the default it converged
+        for phase in (0, 1):
+            solution, simulator = self.solve({(phase, False): FALSE, (phase, False, "coarse"): {**GOOD, "bypass": 1e-3},
+                                              (phase, False, "stepped"): GOOD, (1 - phase, False): GOOD})
+            self.assertEqual(solution.faults, [])
+            self.assertEqual(solution.points[phase].raw, f"static_phase{phase}_stepped.raw")
+            decks = dict(simulator.decks)
+            self.assertNotIn(phases.TOLERANCE, decks[f"static_phase{phase}_coarse"])
+            stepped = decks[f"static_phase{phase}_stepped"]
+            self.assertIn(phases.TOLERANCE, stepped)
+            # nodesets on every node of the coarse point, the phase's own nodes among them
+            self.assertIn(f".nodeset v(xtop.xamp.fold_p)={0.15 + phase:.10g}", stepped)
+            self.assertIn(f".nodeset v(vref)={GOOD['vref']:.10g}", stepped)
+
+    def test_coarse_point_that_has_not_started_is_not_carried(self):
+        dead = {"vref": 0.37, "r1": DROP, "bypass": 0.41, "idd": 43e-6}
+        solution, simulator = self.solve({(0, False): FALSE, (0, False, "coarse"): dead, (1, False): GOOD,
+                                          (0, True): FALSE})
+        self.assertTrue(solution.faults)
+        self.assertNotIn("static_phase0_stepped", dict(simulator.decks))
 
     def test_dead_reference_is_not_started(self):
         dead = {"vref": 1e-3, "r1": 0.0, "bypass": 0.0, "idd": 1e-8}
