@@ -31,12 +31,12 @@ xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top
 cload VREF 0 2p
 
 .control
-save v(vref) v(xtop.eb) v(xtop.xcore.e2) v(xtop.pi1)
+save v(vref) v(xtop.eb) v(xtop.xcore.e2) v(xtop.pi1) v(rst_n) v(xtop.bypass_n)
 * 200 us is the limit, and the last 10 us give the final value
 tran 20n 210u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 let r1 = v(xtop.eb) - v(xtop.xcore.e2)
-wrdata startup_wave.txt v(vref) r1 v(xtop.pi1)
+wrdata startup_wave.txt v(vref) r1 v(xtop.pi1) v(rst_n) v(xtop.bypass_n)
 .endc
 .end

@@ -3,6 +3,7 @@
 Prints vref_v, dc_gap_mv, ripple_mvpp, offset_uv and idd_ua, with the phases' timing.
 """
 
+import re
 import sys
 
 import numpy
@@ -13,7 +14,17 @@ STATIC = ["vtap", "vref", "difference", "r1"]
 GAIN = ["balanced_tap", "balanced_drop", "direct_tap"]
 PRINTED = [f"{name}_phase{{phase}}" for name in ("vtap", "difference", "gate") + tuple(GAIN)]
 CLOCK = ngspice.ROOT / "build" / "clock.inc"
-RUN = "78u"
+GENERATOR = ngspice.ROOT / "build" / "chopgen.spice"
+# The chopped run starts 95 CLK edges after reset, its flops set by .ic to the state that those edges leave,
+# so that it simulates the last 16 us of the 64 us bypass count and not all of it. The startup bench runs
+# the whole count from power-up.
+PRESET_EDGES = 95
+RUN = "30u"
+# Storage nodes of the kit's dfrtp_1 and dfrtn_1: the master latch and its inverse, the slave and its
+# inverse. Q follows the slave.
+FLOP_NODES = {"a_761_289#": "master", "a_543_47#": "master_n", "a_1108_47#": "slave", "a_1283_21#": "slave_n"}
+INVERTER = re.compile(r"sky130_fd_sc_hd__(clk)?inv_\d+$")
+FLOP = re.compile(r"sky130_fd_sc_hd__dfrt([pn])_1$")
 WAVES = ["v(vref)", "v(xtop.vtap)", "i(vdd)", "v(xtop.bypass_n)"]
 PHASES = ["pi1", "pi1b", "pi2", "pi2b", "po1", "po1b", "po2", "po2b"]
 SETTLED_VOLTS = 20e-6
@@ -60,8 +71,7 @@ def figures(printed, wave, kelvin, supply, started=True):
     reference = measure.period_means(time, wave["v(vref)"], 1)[0]
     current = -numpy.mean(measure.period_means(time, wave["i(vdd)"], PERIODS)) * 1e6
     timing_figures = {"dead_time_ns": timing["dead_time"] * 1e9, "lag_ns": timing["lag_max"] * 1e9,
-                      "lag_min_ns": timing["lag_min"] * 1e9, "skew_ps": timing["skew"] * 1e12,
-                      "bypass_us": release * 1e6}
+                      "lag_min_ns": timing["lag_min"] * 1e9, "skew_ps": timing["skew"] * 1e12}
     if not started or not measure.operating(reference, static["r1"], kelvin):
         # A reference that never started is flat and quiet, so every figure but its value is made to fail.
         return {"vref_v": reference, "dc_gap_mv": 1e3, "ripple_mvpp": 1e3, "offset_uv": 1e6, "idd_ua": current,
@@ -80,11 +90,61 @@ def figures(printed, wave, kelvin, supply, started=True):
     }
 
 
-def inputs():
+def generator_state(edges):
+    """The generator's registers after a number of rising CLK edges from reset, as rtl/chopgen.sv counts them:
+    the Johnson divider, the ripple counter of divider[1]'s falls, and the bypass flop set by the 32nd fall."""
+    first = second = falls = 0
+    for _ in range(edges):
+        falls += first == 1 and second == 0
+        first, second = second, 1 - first
+    state = {"divider_1_": first, "divider_0_": second, "bypass_n": int(falls >= 32)}
+    state |= {f"count_{bit}_": (falls % 32 >> bit) & 1 for bit in range(5)}
+    return state
+
+
+def preset(netlist, edges, supply):
+    """.ic lines that set every flop of the generator's netlist to its state after a number of edges, with CLK
+    low: the slave to Q, and the master to D where it is transparent and to Q where it holds."""
+    levels = {"vdd": 1, "vss": 0, "clk": 0, **generator_state(edges)}
+    cells = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "chopgen"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("x"):
+            cells.append([word.lower() for word in words[:-1]] + [words[-1]])
+    # inverters of known nets, until none is left to resolve
+    inverters = [cell for cell in cells if INVERTER.match(cell[-1])]
+    while True:
+        found = {cell[6]: 1 - levels[cell[1]] for cell in inverters if cell[1] in levels and cell[6] not in levels}
+        if not found:
+            break
+        levels |= found
+    flops = [cell for cell in cells if FLOP.match(cell[-1])]
+    if len(flops) != 8:
+        raise measure.MeasurementError(f"the generator's netlist has {len(flops)} flops, where rtl/chopgen.sv has 8")
+    lines = []
+    for cell in flops:
+        name, clock, data, output = cell[0], cell[1], cell[2], cell[8]
+        missing = [net for net in (clock, data, output) if net not in levels]
+        if missing:
+            raise measure.MeasurementError(f"no level for {', '.join(missing)} of flop {name}")
+        # dfrtp's master follows D while CLK is low, dfrtn's while its clock is high
+        transparent = levels[clock] == (0 if FLOP.match(cell[-1])[1] == "p" else 1)
+        master = levels[data] if transparent else levels[output]
+        node_levels = {"master": master, "master_n": 1 - master, "slave": levels[output], "slave_n": 1 - levels[output]}
+        lines += [f".ic v(xtop.xgen.{name}.{node})={node_levels[role] * supply:g}" for node, role in FLOP_NODES.items()]
+    return lines
+
+
+def inputs(reset="pwl(0 0 {release} 0 {release+2n} {supply})"):
     """The centre code and the clock, reset, chop and phase inputs, each through 1 kOhm with 2 ns edges."""
     lines = [f'.include "{CLOCK}"', "vdd VDD 0 {supply}",
              "bclock clock_drive 0 v=v(VDD)*v(clock_unit)", "rclock clock_drive CLK 1k",
-             "vreset reset_drive 0 pwl(0 0 {release} 0 {release+2n} {supply})", "rreset reset_drive RST_N 1k",
+             f"vreset reset_drive 0 {reset}", "rreset reset_drive RST_N 1k",
              "vchop chop_drive 0 {supply*chop_select}", "rchop chop_drive CHOP_EN 1k",
              "vphase phase_drive 0 {supply*phase_select}", "rphase phase_drive PHASE 1k",
              "vhigh high_drive 0 {supply}", "vlow low_drive 0 0", "rtrim4 high_drive TRIM4 1k"]
@@ -117,13 +177,15 @@ def static_deck(supply):
     return body
 
 
-def chopped_deck(supply, gate):
-    """Chopping from the mean of the static points, GATE set there, the filter bypassed until the count ends."""
+def chopped_deck(supply, gate, generator):
+    """Chopping from the mean of the static points, GATE set there, the filter bypassed until the count ends,
+    which the generator's preset brings 16 us after the start."""
     saved = " ".join(WAVES + [f"v(xtop.{name})" for name in PHASES])
     # res_xhigh_po's body overflows in the first Newton steps from zero, so the filter starts at 1.2 V.
     # Microvolt figures: reltol 1e-3 would allow 1.2 mV at 1.2 V.
-    return inputs() + [".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", f".ic v(xtop.gate)={gate:.9g}", ".option reltol=1e-4",
-                       f".param supply={supply} phase_select=0 chop_select=1 release=50n",
+    return inputs(reset="{supply}") + [".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", f".ic v(xtop.gate)={gate:.9g}",
+                                       *preset(generator, PRESET_EDGES, supply), ".option reltol=1e-4",
+                                       f".param supply={supply} phase_select=0 chop_select=1 release=50n",
                        ".control", f"save {saved}", f"tran 20n {RUN} 0 100n",
                        # every time point, for the phases' edges
                        "set wr_singlescale", "set wr_vecnames", f"wrdata chop_wave.txt {saved}", ".endc"]
@@ -136,7 +198,9 @@ def measured():
     started = phases.judged(solution, kelvin, "chop")
     printed = solution.printed()
     gate = (printed["gate_phase0"] + printed["gate_phase1"]) / 2
-    log = ngspice.run("chopped", chopped_deck(supply, gate))
+    if not GENERATOR.exists():
+        raise measure.MeasurementError(f"{GENERATOR} is missing: run make first")
+    log = ngspice.run("chopped", chopped_deck(supply, gate, GENERATOR.read_text()))
     measure.check_converged(log)
     wave = measure.read_table(folder / "chop_wave.txt", WAVES + [f"v(xtop.{name})" for name in PHASES])
     return figures(printed, wave, kelvin, supply, started)

@@ -207,8 +207,12 @@ def transistor_curve(supply):
     swept = [{}, {}]
     for phase in (0, 1):
         raw, point = places[phase]
-        lines, names = trim.sweep_deck(CODE, phase, supply, measure.read_solution(folder / raw), point)
-        swept[phase].update(trim.solved_values(f"sweep_phase{phase}", lines, names))
+        lines, names = trim.hot_deck(CODE, phase, supply, measure.read_solution(folder / raw), point)
+        swept[phase].update(trim.solved_values(f"hot_phase{phase}", lines, names))
+        for index in range(trim.middle(supply) - 1, -1, -1):
+            lines, names = trim.walk_deck(CODE, phase, supply,
+                                          measure.read_solution(folder / trim.point_file(supply, index + 1, phase)), index)
+            swept[phase].update(trim.solved_values(f"walk_{index}_phase{phase}", lines, names))
     faults = trim.mend(CODE, swept, folder, [supply])
     if faults:
         raise measure.MeasurementError(f"false operating point in the sweep: {'; '.join(faults)}")

@@ -46,11 +46,6 @@ def point_file(supply, index, phase):
     return f"point_{label(supply)}_{index}_phase{phase}.raw"
 
 
-def cold_file(supply, phase):
-    """The rawfile of the sweep down from the middle point, which holds it first and -40 C last."""
-    return f"cold_{label(supply)}_phase{phase}.raw"
-
-
 def start_file(supply, phase):
     """The rawfile that holds the 27 C point that a supply's sweeps start from."""
     return f"start_{label(supply)}_phase{phase}.raw"
@@ -149,31 +144,21 @@ def deck_start(code, phase, supply, start, point, skip=None):
     return lines + [TOLERANCE, f".param supply={supply} phase_select={phase}", ".control"]
 
 
-def sweep_deck(code, phase, supply, start, point):
-    """Every grid point of a supply, carried up to 125 C and down to -40 C from a 27 C working point.
+def hot_deck(code, phase, supply, start, point):
+    """The grid points from the middle one up to 125 C, carried up from a 27 C working point.
 
-    ngspice carries each point of a dc temp sweep from the one before. At reltol 1e-5 the sweep down agreed
-    with points solved one at a time from their warmer neighbour within 4 uV (tt, 1.8 V). At 1.8 V the deck
-    also solves the other supplies at 27 C, each halfway from 1.8 V, as their starting points.
+    ngspice carries each point of a dc temp sweep from the one before, which holds up to 125 C but falls
+    back to gmin stepping at most points below 20 C, so the cold points are left to walk_deck. At 1.8 V
+    the deck also solves the other supplies at 27 C, each halfway from 1.8 V, as their starting points.
     """
     lines = deck_start(code, phase, supply, start, point)
     grid, names = temperatures(supply), []
-    step = grid[1] - grid[0]
-    for direction, indices, raw in ((1, range(middle(supply), len(grid)), point_file(supply, middle(supply), phase)),
-                                    (-1, range(middle(supply), -1, -1), cold_file(supply, phase))):
-        if len(indices) < 2:
-            continue
-        lines.append(f"dc temp {grid[indices[0]]:g} {grid[indices[-1]]:g} {direction * step:g}")
-        printed = []
-        for position, index in enumerate(indices):
-            # the middle point is taken from the sweep up
-            if direction < 0 and position == 0:
-                continue
-            found, names_here = measures(supply, index, position)
-            lines += found
-            printed += names_here
-        lines += [f"print {' '.join(printed)}", "set filetype=ascii", f"write {raw}"]
+    lines.append(f"dc temp {grid[middle(supply)]:g} {grid[-1]:g} {grid[1] - grid[0]:g}")
+    for position, index in enumerate(range(middle(supply), len(grid))):
+        found, printed = measures(supply, index, position)
+        lines += found
         names += printed
+    lines += [f"print {' '.join(names)}", "set filetype=ascii", f"write {point_file(supply, middle(supply), phase)}"]
     # From the 1.8 V nodesets a fresh point at 1.62 V fell back to gmin stepping, and one halfway did not
     if supply == TRIM_SUPPLY:
         lines.append(f"option temp={TRIM_TEMPERATURE:g}")
@@ -184,7 +169,8 @@ def sweep_deck(code, phase, supply, start, point):
 
 
 def walk_deck(code, phase, supply, start, index, point=0, skip=None):
-    """One grid point, solved from nodesets on a point of another solution, as a false point is solved again."""
+    """One grid point, solved from nodesets on a point of another solution (below the middle, the point one
+    step warmer)."""
     lines = deck_start(code, phase, supply, start, point, skip)
     found, names = measures(supply, index)
     lines += [f"option temp={temperatures(supply)[index]:g}", "op", *found, f"print {' '.join(names)}",
@@ -277,7 +263,7 @@ def solution_of(folder, supply, index, phase):
     """Where a sweep left a grid point: the rawfile and the point in it."""
     if index >= middle(supply):
         return measure.read_solution(folder / point_file(supply, middle(supply), phase)), index - middle(supply)
-    return measure.read_solution(folder / cold_file(supply, phase)), middle(supply) - index
+    return measure.read_solution(folder / point_file(supply, index, phase)), 0
 
 
 def mend(code, printed, folder, supplies=SUPPLIES):
@@ -327,10 +313,13 @@ def measured():
         for supply in sorted(SUPPLIES, key=lambda supply: supply != TRIM_SUPPLY):
             if supply == TRIM_SUPPLY:
                 raw, point = places[phase]
-                deck = sweep_deck(code, phase, supply, measure.read_solution(folder / raw), point)
+                deck = hot_deck(code, phase, supply, measure.read_solution(folder / raw), point)
             else:
-                deck = sweep_deck(code, phase, supply, measure.read_solution(folder / start_file(supply, phase)), 0)
-            printed[phase].update(solved_values(f"sweep_{label(supply)}_phase{phase}", *deck))
+                deck = hot_deck(code, phase, supply, measure.read_solution(folder / start_file(supply, phase)), 0)
+            printed[phase].update(solved_values(f"hot_{label(supply)}_phase{phase}", *deck))
+            for index in range(middle(supply) - 1, -1, -1):
+                deck = walk_deck(code, phase, supply, measure.read_solution(folder / point_file(supply, index + 1, phase)), index)
+                printed[phase].update(solved_values(f"walk_{label(supply)}_{index}_phase{phase}", *deck))
     remaining = mend(code, printed, folder)
     if remaining:
         raise measure.MeasurementError(f"false operating point in the sweeps: {'; '.join(remaining)}")

@@ -265,8 +265,9 @@ with the core extracted from its layout.
      - Every figure from an operating point in doubt
      - Every bench that reads an operating point judges each static phase: at most 5 uV across the closed
        bypass, the drop on R1 within 4 mV plus 3% of VT ln 8, no transient fallback, and for the pair the
-       mean drop within 3% and supply currents within 10%. A false phase is solved again from the other
-       phase's point, and a false point that stays fails the run. Static points are solved at reltol 1e-5.
+       mean drop within 3% and supply currents per volt on R1 within 10%. A false phase is solved again at
+       the default tolerance and then at 1e-5, then from the other phase's point, and a false point that
+       stays fails the run. Static points are solved at reltol 1e-5.
      - ``tests/test_measure.py`` and ``tests/test_phases.py`` (both false points of the finding, in either
        order); psrr at the crossing sf_cold_low_supply_rc_high
      - Fixed. psrr there reads 59.6 dB with both phases at 1.19573 V and 42.26 mV, each solved fresh.
@@ -294,7 +295,9 @@ with the core extracted from its layout.
        1.236 V and printed err_pct 100 for a part that chops to its mean.
      - A binding row fails on a good part, about one draw in a hundred
      - The started state is judged on the mean of the phases; each phase's drop on R1 may be off by 4 mV
-       plus 3%. The production trim reads the mean and accepts the part.
+       plus 3%, and the phases' supply currents are compared per volt on R1, since the raw offset moves
+       both (CI of commit 6c6b6cc refused tt sample 12, 15.93 and 17.71 uA with 39.91 and 44.49 mV on R1,
+       on raw currents). The production trim reads the mean and accepts the part.
      - ``tests/test_trim.py``, ``tests/test_measure.py`` and ``tests/test_production_trim.py`` with the
-       draw's numbers; trim over the 20 samples in CI
+       draw's numbers and CI's sample 12; trim over the 20 samples in CI
      - Fixed.

@@ -233,7 +233,8 @@ def draw_ripple(wave, folder, view, run, path):
     shown = wave["time"] >= wave["release"] - 2 * measure.CHOP_PERIOD
     wide.plot(time_us[shown], (wave["vref"][shown] - wave["mean"]) * 1e6, color="tab:blue", linewidth=1)
     wide.axvline(release_us, color="0.3", linestyle="--", linewidth=1)
-    wide.text(release_us, 0.9, f"bypass released at {release_us:.2f} us ", transform=wide.get_xaxis_transform(),
+    # the chop bench starts late in the bypass count, so the record's time is not the time from reset
+    wide.text(release_us, 0.9, "bypass opens ", transform=wide.get_xaxis_transform(),
               fontsize=8, color="0.3", va="top", ha="right")
     wide.axvspan(start_us, time_us[-1], color="tab:orange", alpha=0.12)
     wide.text(start_us, 0.1, f" last {RIPPLE_PERIODS} periods, {wave['ripple'] * 1e6:.1f} uVpp",

@@ -63,6 +63,27 @@ def static(tap, difference, gain=10.0):
     return printed
 
 
+ZERO_STATE = {"divider_1_": 0, "divider_0_": 0, "bypass_n": 0, **{f"count_{bit}_": 0 for bit in range(5)}}
+# the flops and the inverters of the generator's netlist, as synthesis wrote them
+GENERATOR = """.subckt chopgen VDD VSS CLK RST_N CHOP_EN PHASE PI1 PI1B PI2 PI2B PO1 PO1B PO2 PO2B BYPASS_N
+X0 count_3_ VSS VSS VDD VDD net16 sky130_fd_sc_hd__clkinv_1
+X1 count_2_ VSS VSS VDD VDD net18 sky130_fd_sc_hd__clkinv_1
+X2 count_1_ VSS VSS VDD VDD net20 sky130_fd_sc_hd__clkinv_1
+X3 count_0_ VSS VSS VDD VDD net22 sky130_fd_sc_hd__clkinv_1
+X4 divider_1_ VSS VSS VDD VDD net24 sky130_fd_sc_hd__clkinv_1
+X5 count_4_ VSS VSS VDD VDD net26 sky130_fd_sc_hd__clkinv_1
+X6 count_3_ net26 RST_N VSS VSS VDD VDD count_4_ sky130_fd_sc_hd__dfrtn_1
+X7 count_2_ net16 RST_N VSS VSS VDD VDD count_3_ sky130_fd_sc_hd__dfrtn_1
+X8 count_1_ net18 RST_N VSS VSS VDD VDD count_2_ sky130_fd_sc_hd__dfrtn_1
+X9 count_0_ net20 RST_N VSS VSS VDD VDD count_1_ sky130_fd_sc_hd__dfrtn_1
+X10 divider_1_ net22 RST_N VSS VSS VDD VDD count_0_ sky130_fd_sc_hd__dfrtn_1
+X11 count_4_ VDD RST_N VSS VSS VDD VDD BYPASS_N sky130_fd_sc_hd__dfrtn_1
+X12 CLK net24 RST_N VSS VSS VDD VDD divider_0_ sky130_fd_sc_hd__dfrtp_1
+X13 CLK divider_0_ RST_N VSS VSS VDD VDD divider_1_ sky130_fd_sc_hd__dfrtp_1
+.ends
+"""
+
+
 class Chop(unittest.TestCase):
     def test_known_figures(self):
         found = chop.figures(static(1.2, 300e-6), chop_wave(1.2021, 1.2021, ripple=0.4e-3, current=35e-6), KELVIN, 1.8)
@@ -77,7 +98,48 @@ class Chop(unittest.TestCase):
         self.assertAlmostEqual(found["lag_ns"], 8.0, delta=0.01)
         self.assertAlmostEqual(found["lag_min_ns"], 8.0, delta=0.01)
         self.assertAlmostEqual(found["skew_ps"], 50, delta=1)
-        self.assertAlmostEqual(found["bypass_us"], 64.5, delta=1e-3)
+
+    def test_generator_state_after_edges(self):
+        # the divider's second stage falls on every fourth edge, the counter counts its falls
+        self.assertEqual(chop.generator_state(3), {**ZERO_STATE, "divider_1_": 1})
+        self.assertEqual(chop.generator_state(4), {**ZERO_STATE, "count_0_": 1})
+        self.assertEqual(chop.generator_state(95), {**ZERO_STATE, "divider_1_": 1, "count_0_": 1, "count_1_": 1,
+                                                    "count_2_": 1, "count_4_": 1})
+        self.assertEqual(chop.generator_state(127)["bypass_n"], 0)
+        self.assertEqual(chop.generator_state(128), {**ZERO_STATE, "bypass_n": 1})
+
+    def test_preset_sets_master_and_slave(self):
+        lines = chop.preset(GENERATOR, 95, 1.8)
+        self.assertEqual(len(lines), 32)
+        # the counter's top stage holds 1 with its clock low, so its master holds Q
+        self.assertIn(".ic v(xtop.xgen.x6.a_1108_47#)=1.8", lines)
+        self.assertIn(".ic v(xtop.xgen.x6.a_761_289#)=1.8", lines)
+        # stage 3 holds 0 with its clock high, so its master follows D, the inverse of Q
+        self.assertIn(".ic v(xtop.xgen.x7.a_1108_47#)=0", lines)
+        self.assertIn(".ic v(xtop.xgen.x7.a_761_289#)=1.8", lines)
+        # the bypass flop has not fired; its master follows D at VDD
+        self.assertIn(".ic v(xtop.xgen.x11.a_1283_21#)=1.8", lines)
+        self.assertIn(".ic v(xtop.xgen.x11.a_761_289#)=1.8", lines)
+        # the divider's first stage, clocked by CLK, which is low
+        self.assertIn(".ic v(xtop.xgen.x12.a_761_289#)=0", lines)
+        self.assertIn(".ic v(xtop.xgen.x13.a_1108_47#)=1.8", lines)
+
+    def test_chopped_deck_starts_out_of_reset(self):
+        lines = chop.chopped_deck(1.8, 1.17, GENERATOR)
+        self.assertIn("vreset reset_drive 0 {supply}", lines)
+        self.assertIn(".ic v(xtop.gate)=1.17", lines)
+        self.assertIn(".ic v(xtop.xgen.x13.a_1108_47#)=1.8", lines)
+        self.assertIn("tran 20n 30u 0 100n", lines)
+        # the static decks still hold reset low
+        self.assertIn("vreset reset_drive 0 pwl(0 0 {release} 0 {release+2n} {supply})", chop.inputs())
+
+    def test_preset_of_a_garbled_netlist_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            chop.preset(GENERATOR.replace("X13 CLK divider_0_", "X13 CLK nowhere"), 95, 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            chop.preset(GENERATOR.replace(" sky130_fd_sc_hd__dfrtp_1\nX13", " sky130_fd_sc_hd__buf_1\nX13"), 95, 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            chop.preset("", 95, 1.8)
 
     def test_stopped_clock_leaves_the_farther_phase(self):
         # static phases 20 mV either side of 1.2 V, chopped 2.1 mV above their mean
@@ -151,7 +213,23 @@ class Startup(unittest.TestCase):
         time = numpy.linspace(0, 250e-6, 25001)
         reference = numpy.where(time < delay, 0.0, final * (1 - numpy.exp(-(time - delay) / tau)))
         return {"time": time, "v(vref)": reference, "r1": numpy.full_like(time, drop),
-                "v(xtop.pi1)": numpy.where((time % 2e-6) < 1e-6, 1.8, 0.0)}
+                "v(xtop.pi1)": numpy.where((time % 2e-6) < 1e-6, 1.8, 0.0),
+                "v(rst_n)": numpy.where(time < 60e-6, 0.0, 1.8), "v(xtop.bypass_n)": numpy.where(time < 124.004e-6, 0.0, 1.8)}
+
+    def test_bypass_release_after_reset(self):
+        self.assertAlmostEqual(startup.figures(self.wave(), KELVIN, 1.8)["bypass_us"], 64.004, delta=0.02)
+
+    def test_bypass_that_never_opens_or_opens_twice_fails(self):
+        for bypass in (numpy.zeros(25001), numpy.where((numpy.linspace(0, 250e-6, 25001) % 100e-6) < 50e-6, 0.0, 1.8)):
+            wave = self.wave()
+            wave["v(xtop.bypass_n)"] = bypass
+            with self.assertRaises(measure.MeasurementError):
+                startup.figures(wave, KELVIN, 1.8)
+        # released before RST_N rose
+        wave = self.wave()
+        wave["v(rst_n)"], wave["v(xtop.bypass_n)"] = wave["v(xtop.bypass_n)"], wave["v(rst_n)"]
+        with self.assertRaises(measure.MeasurementError):
+            startup.figures(wave, KELVIN, 1.8)
 
     def test_static_until_reset_then_chopping(self):
         wave = self.wave(tau=10e-6)

@@ -185,21 +185,13 @@ class Decks(unittest.TestCase):
         self.assertEqual(trim.temperatures(1.8)[trim.middle(1.8)], 20)
         self.assertEqual(trim.temperatures(1.98)[trim.middle(1.98)], 26)
 
-    def test_sweep_deck_reads_each_point_at_its_temperature(self):
-        lines, names = trim.sweep_deck(18, 1, 1.8, solution(), 1)
+    def test_hot_deck_reads_each_point_at_its_temperature(self):
+        lines, names = trim.hot_deck(18, 1, 1.8, solution(), 1)
         self.assertIn("dc temp 20 125 15", lines)
         self.assertIn("let vref_1p8_4 = v(vref)[0]", lines)
         self.assertIn("let vref_1p8_11 = v(vref)[7]", lines)
         self.assertEqual(names[:2], ["vref_1p8_4", "r1_1p8_4"])
         self.assertIn("write point_1p8_4_phase1.raw", lines)
-        # the sweep down starts at the middle again and holds -40 C last
-        up, down = lines.index("dc temp 20 125 15"), lines.index("dc temp 20 -40 -15")
-        self.assertLess(up, lines.index("write point_1p8_4_phase1.raw"), down)
-        self.assertIn("let vref_1p8_3 = v(vref)[1]", lines)
-        self.assertIn("let vref_1p8_0 = v(vref)[4]", lines)
-        self.assertLess(down, lines.index("write cold_1p8_phase1.raw"))
-        self.assertEqual(sorted(name for name in names if name.startswith("vref")),
-                         sorted(f"vref_1p8_{index}" for index in range(12)))
         # the other supplies start halfway from 1.8 V, with the inputs at the same supply
         self.assertIn("alter vdd dc=1.71", lines)
         self.assertIn("alter vphase dc=1.71", lines)
@@ -208,22 +200,6 @@ class Decks(unittest.TestCase):
         self.assertIn("alter vtrim0 dc=0.0", lines)
         self.assertIn(".param supply=1.8 phase_select=1", lines)
         self.assertNotIn(".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", lines)
-
-    def test_supply_with_one_point_below_the_middle(self):
-        lines, names = trim.sweep_deck(18, 0, 1.62, solution(), 0)
-        self.assertIn("dc temp 26 125 33", lines)
-        self.assertIn("dc temp 26 -40 -33", lines)
-        self.assertIn("let vref_1p62_0 = v(vref)[2]", lines)
-        self.assertEqual(len([name for name in names if name.startswith("vref")]), 6)
-        self.assertNotIn("alter vdd dc=1.71", lines)
-
-    def test_where_a_point_lies(self):
-        folder = Path(tempfile.mkdtemp())
-        with mock.patch.object(measure, "read_solution", side_effect=lambda path: path.name):
-            self.assertEqual(trim.solution_of(folder, 1.8, 6, 0), ("point_1p8_4_phase0.raw", 2))
-            self.assertEqual(trim.solution_of(folder, 1.8, 4, 0), ("point_1p8_4_phase0.raw", 0))
-            self.assertEqual(trim.solution_of(folder, 1.8, 0, 0), ("cold_1p8_phase0.raw", 4))
-            self.assertEqual(trim.solution_of(folder, 1.8, 3, 0), ("cold_1p8_phase0.raw", 1))
 
     def test_walk_deck_solves_its_own_point(self):
         lines, names = trim.walk_deck(18, 0, 1.62, solution(), 0)

@@ -188,8 +188,8 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
 | trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V, every point started from nodesets of the 27 C solution | box_ppm, err_pct, untrimmed_pct, code, production_code |
-| chop | command (bgr/chop.py) | static operating points and the small-signal gain from EB - EA to VTAP in both phases, then 78 us of chopping from their mean at reltol 1e-4; figures from the last five chop periods, which start 4 us after the bypass opens | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua, dead_time_ns, lag_ns, skew_ps, stopped_clock_mv |
-| startup | deck and post | 10 us ramp from 0 V at reltol 1e-4, clock running, RST_N released 50 us after the ramp, 210 us in all | settle_us |
+| chop | command (bgr/chop.py) | static operating points and the small-signal gain from EB - EA to VTAP in both phases, then 30 us of chopping from their mean at reltol 1e-4, started 95 CLK edges after reset with the generator's flops set there by `.ic`, so that the bypass opens at 16 us; figures from the last five chop periods, which start 4 us after the bypass opens | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua, dead_time_ns, lag_ns, skew_ps, stopped_clock_mv |
+| startup | deck and post | 10 us ramp from 0 V at reltol 1e-4, clock running, RST_N released 50 us after the ramp, 210 us in all | settle_us, bypass_us (the bypass's release after RST_N) |
 | slowramp | deck and post | 1 ms ramp, clock held and RST_N low, so the figure is static phase 1 seen through the bypass | vref_v |
 | psrr | command (bgr/psrr.py) | gain from VDD to VREF at 1 Hz in both static phases, averaged, at code 16 (other codes with `--at code=N`) | dc_db |
 | stability | command (bgr/stability.py) | loop gain broken at GATE (two-injection probe) in both static phases | pm_deg, unity-gain frequency |
@@ -212,15 +212,23 @@ each static phase's point (bgr/phases.py, bgr/measure.py). A point is false when
 the closed filter bypass, which carries no DC current, when the drop on R1 is off VT ln 8 by more than
 4 mV plus 3% (4 mV is the largest raw offset we allow for, which the loop adds to the drop in one phase),
 or when ngspice reached it only by its transient fallback. A pair of points is false when the mean of
-their drops on R1 is off VT ln 8 by more than 3%, or when their supply currents differ by more than 10%.
-A phase with a false point is solved again from nodesets on the other phase's point, leaving out the
-generator, the phases and the amplifier's nodes, which the phase sets. What no second solve mends fails
-the run. The static points are solved at reltol 1e-5, except in the noise bench, whose own operating point
+their drops on R1 is off VT ln 8 by more than 3%, or when their supply currents per volt on R1 differ by
+more than 10% (the raw offset moves both with the drop). A false point is solved once more at ngspice's
+default tolerance and then at 1e-5 from there, and then from nodesets on the other phase's point, leaving
+out the generator, the phases and the amplifier's nodes, which the phase sets. What no second solve mends
+fails the run. The static points are solved at reltol 1e-5, except in the noise bench, whose own operating point
 fell back to the transient op at that tolerance.
 
 The clocked benches take CLK from build/clock.inc, which `make` writes with bgr/clock.py: a PWL with every
 point written out, 0.5 ns apart on each rising edge. ngspice loses the breakpoints of `pulse()` and of a
 repeated PWL in some periods, and the generator's flops then drop a count (doc/failures.md).
+
+The chop bench skips the first 95 edges of the bypass count, which take 48 us of the chop run's cost and
+change none of its figures: it sets the master and slave latch of each of the generator's eight flops to
+the state that rtl/chopgen.sv reaches after those edges, read from the synthesised netlist. At tt the
+figures of the 30 us run equal those of the whole 78 us run within 0.8 uV (Vref, gap, offset) and
+0.4 uVpp of ripple. The startup bench runs the whole count at transistor level and prints the bypass's
+release after RST_N, and the logic bench checks the count edge by edge.
 
 ## Run times
 

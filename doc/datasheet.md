@@ -109,7 +109,7 @@ rises. Its figures come from the same CI run.
 | Dead time, smallest over both pairs | | 2.26 ns, 1.36 ns, 1.08 ns (slow_cold, tt, fast_hot) | chop bench, transistors |
 | Output phase lag, smallest to largest | | 0.22 to 0.25 ns, 0.13 to 0.15 ns, 0.09 to 0.12 ns | chop bench, transistors |
 | Phase to complement skew, largest | | 34 ps, 21 ps, 34 ps | chop bench, transistors |
-| Bypass release after RST_N | 64 us | 64.004 us, 64.003 us, 64.002 us | chop bench, transistors |
+| Bypass release after RST_N | 64 us | 64.004 us, 64.003 us, 64.002 us | startup bench, transistors |
 | Failures of the self-checking logic bench | 0 | 0 | Icarus, SDF at tt |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 | Routing violations, stock OpenROAD flow | 0 | 0 | sky130hd |

@@ -241,6 +241,35 @@ Each entry is a failure met while building the circuit and its benches, with its
 - **A repeated time refused a startup run.** At a clock edge ngspice took steps shorter than wrdata's
   eleven digits resolve at 109.5 us, so the waveform repeated a time and the post refused 2 of 12 late-reset
   samples. The posts now keep the last row of a repeated time, and still refuse a time that goes back.
+- **The pair check refused a working part in CI.** In the CI run of commit 6c6b6cc, trim's tt sample 12
+  stopped at 1.62 V and -40 C: its phases drew 15.93 and 17.71 uA with 39.91 and 44.49 mV on R1, a raw
+  offset of 2.3 mV. The check held the supply currents within 10% of each other, but every branch copies
+  the core current, so they move with the drop on R1. Per volt on R1 that sample's phases agree within
+  0.3%, and the false point at sf, -40 C, 1.62 V reads 37% below the true one, so the check now compares
+  the supply currents per volt on R1, within 10%.
+- **A static phase at slow_cold fell to a transient op.** In the same CI run the chop bench at slow_cold
+  printed its fail values (ripple 1000 mV). At reltol 1e-5 phase 1 lost gmin and source stepping, and the
+  transient op stopped with VREF at 0.374 V and 0.41 V across the closed bypass: the filter's 0.8 MOhm
+  and 20 pF had not charged. Solved from phase 2's point it did the same. At ngspice's default tolerance
+  the same deck converges by gmin stepping to 1.19907 V. A false point is now solved once more in two
+  steps, at the default tolerance and then at 1e-5 from there; chop at slow_cold reads a ripple of
+  3.5 uVpp (single run of commit 92a0670).
+- **Cold points carried in one sweep reached a false point in CI.** To cut the trim bench's 23 decks, we
+  carried the cold points in a `dc temp` sweep down from the middle point, which at tt agreed with the
+  walked points within 3.6 uV. In the CI run of commit 92a0670, tt sample 4's sweep at 1.62 V lost gmin
+  and source stepping at -40 C, and the transient op stopped at 0.897 V with 29 mV across the closed
+  bypass. A walk from the -7 C point converges there in 62 iterations to 1.19507 V. The sweep also saved
+  little: one gmin-stepped cold point cost over 1000 iterations, a walked point 46 to 62 and a deck's
+  overhead. The cold points are walked again.
+- **The chop bench set CI's time.** That CI run took 66 min on 8 cores, against 25 min for the design of
+  issue 8: 23 chop runs of 78 us took 11 to 12 minutes each with eight runs sharing the machine, and the
+  three startup runs, which the configuration listed after them, about 20 minutes each at the end. Only
+  the last 14 us of a chop run give figures, so the run now starts 95 CLK edges after reset with the
+  generator's flops set by `.ic` to the state that rtl/chopgen.sv reaches there, and lasts 30 us. At tt
+  it reads Vref 1.203753 V, a gap of 0.07 uV, 7.1 uVpp of ripple and an offset of 15.12 uV, where the
+  whole run of that CI read 1.203752 V, 0.83 uV, 6.7 uVpp and 15.10 uV, in 4.2 minutes with that CI
+  running beside it. The startup bench, which runs the whole count, now prints the bypass's release after
+  RST_N, and the configuration lists it first, so that its long runs start first.
 
 ## Noise stretch row
 
