@@ -127,9 +127,11 @@ with the core extracted from its layout.
        took 22 minutes.
      - CI could not hold 23 chop runs
      - Generator of 37 cells (350 transistors); 102 res_high_po instances in place of 350; the filter as
-       one unit; a chop run of 78 us.
-     - chop at tt, timed
-     - Fixed. A chop run takes 3.0 to 3.4 minutes on one core.
+       one unit; a chop run of 78 us, and since CI of commit 92a0670 (66 min) one of 30 us that starts 95
+       CLK edges after reset with the generator's flops preset.
+     - chop at tt, timed; CI's time
+     - Fixed. A chop run takes 4.2 to 7.0 minutes with eight runs sharing the machine, and CI 52 minutes
+       (commit 2e469b9), above the 35 minutes we aim for because the startup runs come last.
    * - R3
      - The filter's chain of eight res_xhigh_po units ran away: in slowramp at fast_hot its inner nodes went
        from 8 mV to -11 kV in one step, and in trim operating points of mismatch samples they sat at up to
@@ -276,7 +278,8 @@ with the core extracted from its layout.
        Vref moves by the raw offset times the gain to the tap, 18.5 mV (1.54%) for the sample of largest
        raw offset.
      - Functional safety
-     - The datasheet's operation section states it with that figure, so that the system supervises CLK.
+     - The datasheet's operation section states it with the figure of CI (22.3 mV, 1.86%, sample 13 of
+       the run of commit 2e469b9), so that the system supervises CLK.
        The chop bench prints the shift of every run as ``stopped_clock_mv``.
      - chop ``stopped_clock_mv`` over the 20 samples
      - Stated. A clock monitor is later work.

@@ -68,12 +68,15 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (chop bench, whole circuit, extracted core, CI run of edc5123) | tt | slow_cold | fast_hot |
+| Figure (whole circuit, extracted core, CI run of 2e469b9) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Dead time, smallest over both pairs | 1.36 ns | 2.26 ns | 1.08 ns |
-| Output lag, smallest to largest | 0.13 to 0.15 ns | 0.22 to 0.25 ns | 0.09 to 0.12 ns |
-| Phase to complement skew, largest | 21 ps | 34 ps | 34 ps |
-| Bypass release | 64.003 us | 64.004 us | 64.002 us |
+| Dead time, smallest over both pairs (chop) | 1.37 ns | 2.26 ns | 1.09 ns |
+| Output lag, smallest to largest (chop) | 0.15 to 0.16 ns | 0.26 to 0.27 ns | 0.10 to 0.13 ns |
+| Phase to complement skew, largest (chop) | 14 ps | 26 ps | 33 ps |
+| Bypass release after RST_N (startup) | 63.50 us | 63.50 us | 63.50 us |
+
+The startup bench raises RST_N on a CLK edge, which the flops take as the first of the 128, so its release
+comes 127 periods after RST_N.
 
 ## Layout of the core
 
@@ -113,36 +116,37 @@ own couplings within 0.1 fF (PI1 couples 1.61 fF to INP and 1.70 fF to INN).
 ## Results
 
 Every figure comes from the whole `signoff run signoff/bandgap.toml` that `.ci/run` made on a clean clone of
-commit edc5123, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
+commit 2e469b9, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
 the mismatch rows. Both configurations signed off (SIGNOFF PASS), and every binding row is met. The items
-left in signoff/pending are the missed noise stretch row and one case of the crossings (doc/crossings.md).
-doc/datasheet.md gives the same figures with their conditions.
+left in signoff/pending are the blocks still to be drawn and the two missed stretch rows, noise and the
+untrimmed spread. doc/datasheet.md gives the same figures with their conditions.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| tempco_box | at most 50 ppm/C | 30.4 ppm/C, code 16 (30.4 ppm/C also in signoff/core.toml) | tt |
-| vref_trimmed | at most 1.0% | 0.36% (slow_cold, code 15), 0.32% (tt, code 16), 0.36% (fast_hot, code 16) | all three |
-| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.30 to 0.71% (sample 7), codes 12 to 19 | tt |
-| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.98 to +1.46% | tt |
-| offset_residual (offset_uv, 20 samples) | at most 200 uV | 0.17 to 55.2 uV (sample 15) | tt |
-| ripple | at most 1 mVpp | 3.5 uVpp (slow_cold), 6.7 uVpp (tt), 12.0 uVpp (fast_hot) | all three |
-| ripple_mismatch (20 samples) | at most 1 mVpp | 6.5 to 94.0 uVpp (sample 12) | tt |
-| supply_current | at most 60 uA | 20.7 uA (14.5 uA at slow_cold, 30.4 uA at fast_hot) | tt |
-| vref_chopped | 1.164 to 1.236 V | 1.1992 V (slow_cold), 1.2038 V (tt), 1.1973 V (fast_hot) | all three |
-| chopped_matches_dc | at most 1.2 mV | 0.009 mV (0.15 mV at slow_cold, 0.006 mV at fast_hot) | tt |
-| psrr_dc | at least 45 dB | 57.8 dB | slow_cold |
-| settle | at most 200 us | 70.3 us (slow_cold), 54.3 us (tt), 47.4 us (fast_hot) | all three |
-| startup_slow_ramp | 1.164 to 1.236 V | 1.1991 V (slow_cold), 1.2038 V (tt), 1.1973 V (fast_hot) | all three |
-| loop_phase_margin | at least 45 deg | 87.9 deg at 39.4 kHz (slow_cold), 87.6 deg at 54.7 kHz (tt), 86.8 deg at 71.2 kHz (fast_hot) | all three |
-| noise_0p1_10hz (stretch) | at most 20 uVrms | 86.9 uVrms, an estimate from .noise in static phase 1; missed | tt |
-| model_agreement | at most 2 mV | 0.021 mV, the model's Vref against the whole circuit's at code 16 | tt |
+| tempco_box | at most 50 ppm/C | 30.9 ppm/C, code 16 (30.9 ppm/C also in signoff/core.toml) | tt |
+| vref_trimmed | at most 1.0% | 0.26% (slow_cold, code 15), 0.32% (tt, code 16), 0.30% (fast_hot, code 16) | all three |
+| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.28 to 0.68% (sample 7), codes 12 to 20 | tt |
+| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -1.11 to +1.54% (mean +0.21%, sigma 0.44%); missed | tt |
+| offset_residual (offset_uv, 20 samples) | at most 200 uV | 4.4 to 56.0 uV (sample 1) | tt |
+| ripple | at most 1 mVpp | 7.0 uVpp (slow_cold), 7.1 uVpp (tt), 12.9 uVpp (fast_hot) | all three |
+| ripple_mismatch (20 samples) | at most 1 mVpp | 3.2 to 140.3 uVpp (sample 13) | tt |
+| supply_current | at most 60 uA | 21.8 uA (15.5 uA at slow_cold, 31.9 uA at fast_hot) | tt |
+| vref_chopped | 1.164 to 1.236 V | 1.1992 V (slow_cold), 1.2038 V (tt), 1.1974 V (fast_hot) | all three |
+| chopped_matches_dc | at most 1.2 mV | 0.07 uV (0.15 mV at slow_cold, 0.03 mV at fast_hot) | tt |
+| psrr_dc | at least 45 dB | 80.8 dB | slow_cold |
+| settle | at most 200 us | 73.6 us (slow_cold), 56.1 us (tt), 59.7 us (fast_hot) | all three |
+| startup_slow_ramp | 1.164 to 1.236 V | 1.1991 V (slow_cold), 1.2038 V (tt), 1.1975 V (fast_hot) | all three |
+| loop_phase_margin | at least 45 deg | 87.7 deg at 40.5 kHz (slow_cold), 87.4 deg at 56.3 kHz (tt), 86.5 deg at 73.6 kHz (fast_hot) | all three |
+| noise_0p1_10hz (stretch) | at most 20 uVrms | 87.3 uVrms, an estimate from .noise in static phase 1; missed | tt |
+| model_agreement | at most 2 mV | 0.025 mV, the model's Vref against the whole circuit's at code 16 | tt |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | one run |
 | flow_route | 0 | 0 routing violations | one run |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 294.1 ns, 0.53 ns (ss, -40 C, 1.60 V, 5% derate) | one run |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 297.8 ns, 0.13 ns (ff, -40 C, 1.95 V, 5% derate) | one run |
+| cascode_phase_margin (the project's own) | at least 45 deg | 77.0 deg at 550 kHz (slow_cold), 75.9 deg at 613 kHz (tt), 75.2 deg at 638 kHz (fast_hot) | all three |
 
 The planted faults are all caught in the same run: Q2's corner unit drawn without its emitter vias moves
-model_agreement to 23.0 mV, the start-up's pull-down off GATE leaves slowramp at 0 V at every corner, the
+model_agreement to 23.1 mV, the start-up's pull-down off GATE leaves slowramp at 0 V at every corner, the
 bypass released on the 64th edge gives 130 logic failures, and signoff/core.toml's swapped chopper gates
 fail LVS. tests/cases/ holds their patches.
 
@@ -232,20 +236,22 @@ release after RST_N, and the logic bench checks the count edge by edge.
 
 ## Run times
 
-Measured on this machine with other simulations sharing its 8 cores, one core a run.
+Measured in the CI run of commit 2e469b9, with eight runs sharing the machine's 8 cores, one core a run.
 
 | Bench | One run |
 |---|---|
-| chop (78 us) | 3.0 min (tt), 3.3 min (slow_cold), 3.4 min (fast_hot); 3.5 min a sample over 20 samples on 4 cores |
-| startup (210 us) | 7.3 min (tt), 7.5 min (slow_cold), 8.8 min (fast_hot) |
-| trim | 1.5 min (tt and slow_cold), 2.0 min (fast_hot), 1.3 to 1.8 min a sample |
-| stability, psrr, slowramp, noise | 10 to 20 s each |
-| model | 1.2 min |
-| flow | 1.0 min |
-| logic | 3 s |
+| startup (210 us) | 19.1 to 21.1 min |
+| chop (30 us) | 4.2 to 7.0 min, 5.2 min on average |
+| trim | 2.9 to 4.8 min, 4.0 min on average |
+| model | 3.2 min |
+| flow | 2.6 min |
+| stability | 1.0 to 1.6 min |
+| psrr, slowramp, noise | 0.3 to 0.6 min |
+| logic | 6 s |
 
-A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each, startup three times and
-the model, logic and flow benches once, about 145 minutes of one core, and its three planted faults add
-about a minute. signoff/core.toml adds one trim run and the layout checks, about 2 minutes. `.ci/run` on a
-clean clone of commit edc5123 took 26 min 9 s on 8 cores, 1402 s of it in the models configuration's
-benches, while three other simulations shared the machine.
+A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each, startup, slowramp and
+stability three times and the others once, about 285 minutes of one core at that sharing, in 2771 s; its
+three planted faults add 147 s. signoff/core.toml adds one trim run and the layout checks, 197 s. `.ci/run`
+on a clean clone of commit 2e469b9 took 51 min 54 s on 8 cores, with nothing else running. signoff starts
+the three startup runs after the chop and trim runs, so for most of their 20 minutes little else runs beside
+them; that tail keeps CI above the 35 minutes we aim for.

@@ -37,7 +37,7 @@ depends on it.
 | bgr_startup | slowramp, startup_margin | the core's current (r1_ratio) and Vref after a 1 ms ramp from 0 V; the decision's margin at the working point |
 | bgr_trim | trim | code, step and range at 27 C and 1.8 V, box and error over -40 to 125 C and 1.62 to 1.98 V |
 | bgr_filter | chop | ripple at VREF with the bypass open, chopped Vref against the static one |
-| chopgen | chop | PI1 every 2 us, dead time, output lag and the bypass release |
+| chopgen | chop | PI1 every 2 us, dead time and output lag (and, in the 78 us chop runs of the table below, the bypass release) |
 
 The trim bench sets its own temperatures and supplies, so only a crossing's process and passives reach
 it, and crossings with the same process and passives give the same trim run.
@@ -58,7 +58,7 @@ it, and crossings with the same process and passives give the same trim run.
 | offset_uv (chop) | at most 200 uV | 36.2 | 20.3 | 15.4 | 8.8 | 31.6 | 40.4 |
 | idd_ua (chop) | at most 60 uA | 20.5 | 27.0 | 24.1 | 31.9 | 15.6 | 15.3 |
 | dead time, output lag (chop) | | 2.26 ns, 0.27 ns | 1.50 ns, 0.17 ns | 1.09 ns, 0.13 ns | 2.07 ns, 0.24 ns | 0.95 ns, 0.12 ns | 2.09 ns, 0.23 ns |
-| bypass release (chop) | 64 us | 64.004 us | 64.003 us | 64.002 us | 64.004 us | 64.002 us | 64.004 us |
+| bypass release (chop, 78 us run) | 64 us | 64.004 us | 64.003 us | 64.002 us | 64.004 us | 64.002 us | 64.004 us |
 
 The specification binds DC PSRR at the slow corner, 1.62 V and -40 C only. The other rows bind at every
 corner or at typical alone (supply current, the chopped-to-static gap and the box), and we hold them to

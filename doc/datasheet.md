@@ -61,41 +61,42 @@ combinational function of PHASE, which the trim procedure uses.
 The chopper needs CLK. If CLK stops after RST_N has risen, or RST_N is held low, the chopper stands in one
 static phase and Vref moves away from its chopped value by the amplifier's raw offset times the gain of
 about 10.4 from the amplifier's input to the tap. For the mismatch sample of largest raw offset among the
-20 of CI (1.78 mV) that is 18.5 mV, or 1.54% of 1.200 V, outside the 1% that the part holds while it
+20 of CI (sample 13, about 2.1 mV) that is 22.3 mV, or 1.86% of 1.200 V, outside the 1% that the part holds while it
 chops. Nothing inside the IP detects a stopped clock, so the system must supervise CLK and RST_N
 wherever Vref is used. The chop bench prints the shift for every run as stopped_clock_mv.
 
 ## Electrical characteristics
 
 Every figure below comes from the whole `signoff run signoff/bandgap.toml` of CI (`.ci/run`) on a clean clone
-of commit edc5123. "Extracted" means the core from its layout with the other blocks as schematic, as every
+of commit 2e469b9. "Extracted" means the core from its layout with the other blocks as schematic, as every
 whole-circuit bench runs. DC figures are the mean of the two static chopper phases. Mismatch rows take 20
 seeded samples at tt.
 
 | Parameter | Condition | Limit | Figure | Corner | View |
 |---|---|---|---|---|---|
-| Box tempco after trim | -40 to 125 C, 1.8 V | at most 50 ppm/C | 30.4 ppm/C | tt | extracted |
-| Vref error after trim | -40 to 125 C, 1.62 to 1.98 V | at most 1.0% | 0.36% (code 15), 0.32% (code 16), 0.36% (code 16) | slow_cold, tt, fast_hot | extracted |
-| Vref error after trim, mismatch | as above | at most 1.0% | 0.30 to 0.71% (codes 12 to 19) | tt, 20 samples | extracted |
-| Untrimmed Vref at code 16 (stretch) | 27 C, 1.8 V, 3 sigma about the mean | within 1.5% | -0.98 to +1.46% | tt, 20 samples | extracted |
-| Residual input offset, chopped | untrimmed | at most 200 uV | 16.0 uV; 0.17 to 55.2 uV over the samples | tt | extracted |
-| Chopper ripple at VREF | peak to peak | at most 1 mV | 3.5 uV, 6.7 uV, 12.0 uV | slow_cold, tt, fast_hot | extracted |
-| Chopper ripple at VREF, mismatch | peak to peak | at most 1 mV | 6.5 to 94.0 uV | tt, 20 samples | extracted |
-| Supply current | chopping | at most 60 uA | 20.7 uA (14.5 uA at slow_cold, 30.4 uA at fast_hot) | tt | extracted |
-| Chopped Vref at code 16 | chop-period average | 1.164 to 1.236 V | 1.1992 V, 1.2038 V, 1.1973 V | slow_cold, tt, fast_hot | extracted |
-| Chopped against static Vref | 27 C | at most 1.2 mV | 0.009 mV | tt | extracted |
-| DC PSRR | mean of the static phases | at least 45 dB | 57.8 dB | slow_cold | extracted |
-| Settling after a 10 us supply ramp | within 0.1% of final | at most 200 us | 70.3 us, 54.3 us, 47.4 us | slow_cold, tt, fast_hot | extracted |
-| Vref after a 1 ms supply ramp | static phase 1 | 1.164 to 1.236 V | 1.1991 V, 1.2038 V, 1.1973 V | slow_cold, tt, fast_hot | extracted |
-| Loop phase margin | worst static phase | at least 45 deg | 87.9 deg at 39.4 kHz, 87.6 deg at 54.7 kHz, 86.8 deg at 71.2 kHz | slow_cold, tt, fast_hot | extracted |
-| Output noise 0.1 to 10 Hz (stretch) | .noise estimate in static phase 1, input pair's flicker removed | at most 20 uVrms | 86.9 uVrms, missed | tt | extracted |
-| Model against transistors | largest Vref error, -40 to 125 C, code 16 | at most 2 mV | 0.021 mV | tt | model and extracted |
+| Box tempco after trim | -40 to 125 C, 1.8 V | at most 50 ppm/C | 30.9 ppm/C | tt | extracted |
+| Vref error after trim | -40 to 125 C, 1.62 to 1.98 V | at most 1.0% | 0.26% (code 15), 0.32% (code 16), 0.30% (code 16) | slow_cold, tt, fast_hot | extracted |
+| Vref error after trim, mismatch | as above | at most 1.0% | 0.28 to 0.68% (codes 12 to 20) | tt, 20 samples | extracted |
+| Untrimmed Vref at code 16 (stretch) | 27 C, 1.8 V, 3 sigma about the mean | within 1.5% | -1.11 to +1.54%, missed | tt, 20 samples | extracted |
+| Residual input offset, chopped | untrimmed | at most 200 uV | 15.1 uV; 4.4 to 56.0 uV over the samples | tt | extracted |
+| Chopper ripple at VREF | peak to peak | at most 1 mV | 7.0 uV, 7.1 uV, 12.9 uV | slow_cold, tt, fast_hot | extracted |
+| Chopper ripple at VREF, mismatch | peak to peak | at most 1 mV | 3.2 to 140.3 uV | tt, 20 samples | extracted |
+| Supply current | chopping | at most 60 uA | 21.8 uA (15.5 uA at slow_cold, 31.9 uA at fast_hot) | tt | extracted |
+| Chopped Vref at code 16 | chop-period average | 1.164 to 1.236 V | 1.1992 V, 1.2038 V, 1.1974 V | slow_cold, tt, fast_hot | extracted |
+| Chopped against static Vref | 27 C | at most 1.2 mV | 0.07 uV | tt | extracted |
+| DC PSRR | mean of the static phases | at least 45 dB | 80.8 dB | slow_cold | extracted |
+| Settling after a 10 us supply ramp | within 0.1% of final | at most 200 us | 73.6 us, 56.1 us, 59.7 us | slow_cold, tt, fast_hot | extracted |
+| Vref after a 1 ms supply ramp | static phase 1 | 1.164 to 1.236 V | 1.1991 V, 1.2038 V, 1.1975 V | slow_cold, tt, fast_hot | extracted |
+| Loop phase margin | worst static phase | at least 45 deg | 87.7 deg at 40.5 kHz, 87.4 deg at 56.3 kHz, 86.5 deg at 73.6 kHz | slow_cold, tt, fast_hot | extracted |
+| Output noise 0.1 to 10 Hz (stretch) | .noise estimate in static phase 1, input pair's flicker removed | at most 20 uVrms | 87.3 uVrms, missed | tt | extracted |
+| Model against transistors | largest Vref error, -40 to 125 C, code 16 | at most 2 mV | 0.025 mV | tt | model and extracted |
 
 The ripple figure is the peak-to-peak of VREF over the last five chop periods of the chop bench, which
-start 4 us after the filter's bypass opens. At tt most of it is the filter still settling from the bypass
-release (about 0.7 uV/us); with that slope taken out, the ripple itself is 0.3 uVpp (lower plot below).
+start 4 us after the filter's bypass opens. In the plot below (commit edc5123, tt) most of it is the filter
+still settling from the bypass release, about 0.7 uV/us; with that slope taken out, the ripple itself is
+0.3 uVpp.
 
-The supply gain that the model derives from its block runs is 1.16 mV/V at 27 C, and the trim steps are
+The supply gain that the model derives from its block runs is -0.029 mV/V at 27 C, and the trim steps are
 2.39 mV (0.200% of 1.200 V) at tt, reaching -3.19% and +2.99% from code 16.
 
 ## Phase generator
@@ -106,10 +107,10 @@ rises. Its figures come from the same CI run.
 
 | Parameter | Limit | Figure | Source |
 |---|---|---|---|
-| Dead time, smallest over both pairs | | 2.26 ns, 1.36 ns, 1.08 ns (slow_cold, tt, fast_hot) | chop bench, transistors |
-| Output phase lag, smallest to largest | | 0.22 to 0.25 ns, 0.13 to 0.15 ns, 0.09 to 0.12 ns | chop bench, transistors |
-| Phase to complement skew, largest | | 34 ps, 21 ps, 34 ps | chop bench, transistors |
-| Bypass release after RST_N | 64 us | 64.004 us, 64.003 us, 64.002 us | startup bench, transistors |
+| Dead time, smallest over both pairs | | 2.26 ns, 1.37 ns, 1.09 ns (slow_cold, tt, fast_hot) | chop bench, transistors |
+| Output phase lag, smallest to largest | | 0.26 to 0.27 ns, 0.15 to 0.16 ns, 0.10 to 0.13 ns | chop bench, transistors |
+| Phase to complement skew, largest | | 26 ps, 14 ps, 33 ps | chop bench, transistors |
+| Bypass release after RST_N | 128th CLK edge | 63.50 us at each corner; the bench raises RST_N on a CLK edge, which counts as the first | startup bench, transistors |
 | Failures of the self-checking logic bench | 0 | 0 | Icarus, SDF at tt |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 | Routing violations, stock OpenROAD flow | 0 | 0 | sky130hd |
@@ -152,12 +153,13 @@ the PTAT term. Centring the box rather than the 27 C point matters because the t
 35 C, and its 27 C point sits 2.8 mV above the middle of its box.
 
 In the CI run the trim bench also ran the procedure on the transistors' own taps. It chose the same code
-as the bench's search for the code nearest the target in 19 of 23 runs and a code one step higher in the
-other four (samples 4, 5, 9 and 17), and every check passed.
+as the bench's search for the code nearest the target in 15 of 23 runs and a code one step higher in the
+other eight (samples 4, 5, 6, 7, 12, 14, 15 and 20), and every check passed.
 
 Over 1000 model parts drawn with the spread of 20 transistor samples (`make yield`, doc/trim_yield.md), the
 procedure trims every part within 1%: the largest error after trim has a mean of 0.40% and a worst of
-0.87%, against 0.30 to 0.71% in the 20 transistor samples of CI.
+0.87%, against 0.30 to 0.71% in the 20 transistor samples of the CI run of edc5123, the design whose
+spread it drew.
 
 ## Model
 

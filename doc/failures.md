@@ -91,6 +91,11 @@ Each entry is a failure met while building the circuit and its benches, with its
   at code 17 at every corner. The longer string above the tap raises OTOP by 4 mV, which costs 0.2 mV of
   P3's headroom at 1.62 V and 125 C: err_pct at tt went from 0.47% to 0.49% and the box from 29.41 to
   29.55 ppm/C (trim at tt, schematic).
+- **The untrimmed spread stretch row is missed.** In the CI run of commit 2e469b9, the first to measure
+  it with the regulated cascode mirror in every sample, the 20 samples at code 16 read -0.57 to +0.98%,
+  with a mean of +0.21% and a sigma of 0.44%, so 3 sigma reaches +1.54% against 1.5% (the run of edc5123
+  read a sigma of 0.41% and +1.46%). The row gates nothing, and every part still trims within 1%
+  (0.28 to 0.68%). It stays in signoff/pending for the next issue, which tightens the untrimmed spread.
 
 ## Layout
 
@@ -262,14 +267,14 @@ Each entry is a failure met while building the circuit and its benches, with its
   little: one gmin-stepped cold point cost over 1000 iterations, a walked point 46 to 62 and a deck's
   overhead. The cold points are walked again.
 - **The chop bench set CI's time.** That CI run took 66 min on 8 cores, against 25 min for the design of
-  issue 8: 23 chop runs of 78 us took 11 to 12 minutes each with eight runs sharing the machine, and the
-  three startup runs, which the configuration listed after them, about 20 minutes each at the end. Only
+  issue 8: 23 chop runs of 78 us took 10.6 to 12 minutes each with eight runs sharing the machine, and the
+  three startup runs, which signoff ran after them, 16 to 19 minutes each at the end. Only
   the last 14 us of a chop run give figures, so the run now starts 95 CLK edges after reset with the
   generator's flops set by `.ic` to the state that rtl/chopgen.sv reaches there, and lasts 30 us. At tt
   it reads Vref 1.203753 V, a gap of 0.07 uV, 7.1 uVpp of ripple and an offset of 15.12 uV, where the
   whole run of that CI read 1.203752 V, 0.83 uV, 6.7 uVpp and 15.10 uV, in 4.2 minutes with that CI
   running beside it. The startup bench, which runs the whole count, now prints the bypass's release after
-  RST_N, and the configuration lists it first, so that its long runs start first.
+  RST_N.
 
 ## Noise stretch row
 
