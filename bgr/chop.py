@@ -123,17 +123,17 @@ def preset(netlist, edges, supply):
         if not found:
             break
         levels |= found
-    flops = [cell for cell in cells if FLOP.match(cell[-1])]
+    flops = [(cell, FLOP.match(cell[-1])[1]) for cell in cells if FLOP.match(cell[-1])]
     if len(flops) != 8:
         raise measure.MeasurementError(f"the generator's netlist has {len(flops)} flops, where rtl/chopgen.sv has 8")
     lines = []
-    for cell in flops:
+    for cell, edge in flops:
         name, clock, data, output = cell[0], cell[1], cell[2], cell[8]
         missing = [net for net in (clock, data, output) if net not in levels]
         if missing:
             raise measure.MeasurementError(f"no level for {', '.join(missing)} of flop {name}")
         # dfrtp's master follows D while CLK is low, dfrtn's while its clock is high
-        transparent = levels[clock] == (0 if FLOP.match(cell[-1])[1] == "p" else 1)
+        transparent = levels[clock] == (0 if edge == "p" else 1)
         master = levels[data] if transparent else levels[output]
         node_levels = {"master": master, "master_n": 1 - master, "slave": levels[output], "slave_n": 1 - levels[output]}
         lines += [f".ic v(xtop.xgen.{name}.{node})={node_levels[role] * supply:g}" for node, role in FLOP_NODES.items()]
@@ -185,7 +185,7 @@ def chopped_deck(supply, gate, generator):
     # Microvolt figures: reltol 1e-3 would allow 1.2 mV at 1.2 V.
     return inputs(reset="{supply}") + [".nodeset v(vref)=1.2 v(xtop.vtap)=1.2", f".ic v(xtop.gate)={gate:.9g}",
                                        *preset(generator, PRESET_EDGES, supply), ".option reltol=1e-4",
-                                       f".param supply={supply} phase_select=0 chop_select=1 release=50n",
+                                       f".param supply={supply} phase_select=0 chop_select=1",
                        ".control", f"save {saved}", f"tran 20n {RUN} 0 100n",
                        # every time point, for the phases' edges
                        "set wr_singlescale", "set wr_vecnames", f"wrdata chop_wave.txt {saved}", ".endc"]
