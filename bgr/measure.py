@@ -251,9 +251,13 @@ def residual_offset(static_difference, chopped_tap, static_tap, gain):
     return abs(static_difference + (chopped_tap - static_tap) / gain)
 
 
+# Q2's units over Q1's
+DENSITY_RATIO = 22.5
+
+
 def core_current_ratio(r1_voltage, kelvin):
-    """Core current against its design value: the drop on R1 against VT ln 8, which it equals when the loop holds."""
-    return r1_voltage / (BOLTZMANN_OVER_Q * kelvin * math.log(8))
+    """Core current against its design value: the drop on R1 against VT ln N, which it equals when the loop holds."""
+    return r1_voltage / (BOLTZMANN_OVER_Q * kelvin * math.log(DENSITY_RATIO))
 
 
 def operating(reference, r1_voltage, kelvin, low=1.164, high=1.236, spread=0.3):
@@ -262,7 +266,7 @@ def operating(reference, r1_voltage, kelvin, low=1.164, high=1.236, spread=0.3):
 
 
 # Static operating points
-# The loop holds the drop on R1 off VT ln 8 by the amplifier's raw offset in each static phase, and we
+# The loop holds the drop on R1 off VT ln N by the amplifier's raw offset in each static phase, and we
 # allow for a raw offset of 4 mV. The mean of the two phases carries no offset.
 RAW_OFFSET = 4e-3
 CURRENT_TOLERANCE = 0.03

@@ -3,18 +3,18 @@
 .subckt bgr_amp VDD VSS INP INN GATE IBIAS PO1 PO1B PO2 PO2B
 
 * nmos bias diode, 1 x I_u in
-xbias1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of I_u/8, W/L 0.5 keeps vdsat near 0.1 V
-xbias2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias6 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias7 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias8 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit of I_u/8, W/L 0.5 keeps vdsat near 0.1 V
+xbias2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias6 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias7 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias8 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tail bias
-xtail_sink1 tail_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, I_u/4
-xtail_sink2 tail_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_sink1 tail_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two units, I_u/4
+xtail_sink2 tail_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtail_diode tail_bias tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low density, vdsat 0.06 to 0.14 V
 
 * tail, 1 x I_u
@@ -42,18 +42,20 @@ xpair_n7 fold_n INN common common sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 a
 xpair_n8 fold_n INN common common sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * folding sinks, 3/4 x I_u each
-xsink_p1 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ six units: half the tail plus about 0.6 uA per cascode branch
-xsink_p2 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p3 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p4 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p5 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p6 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n1 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n2 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n3 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n4 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n5 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n6 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Every IBIAS unit is 10/20 for the sinks' flicker, which came second only to Q1's in the noise
+* estimate. L = 20 um is the longest that the nfet_01v8 models bin.
+xsink_p1 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ six units: half the tail plus about 0.6 uA per cascode branch
+xsink_p2 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_p3 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_p4 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_p5 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_p6 fold_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_n1 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_n2 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_n3 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_n4 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_n5 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_n6 fold_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output chopper
 * Phase 1 routes the INP side to the diode-side cascode, so GATE rises with INP - INN.
@@ -63,7 +65,7 @@ xchop_n3 fold_p PO2 bottom_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xchop_n4 fold_n PO2 bottom_a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nmos cascodes
-xcascode_na mirror cascode_n bottom_a VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ L = 8 for intrinsic gain, fold pole near 6 MHz at tt
+xcascode_na mirror cascode_n bottom_a VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ L = 8 for intrinsic gain, fold pole near 3 MHz at tt
 xcascode_nb GATE cascode_n bottom_b VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos cascode bias
@@ -71,8 +73,8 @@ xcascode_n_source cascode_n tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l
 xcascode_n_diode cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ strong inversion, puts the fold nodes at 0.18 to 0.33 V
 
 * pmos cascode bias
-xcascode_p_sink1 cascode_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, I_u/4
-xcascode_p_sink2 cascode_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_p_sink1 cascode_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two units, I_u/4
+xcascode_p_sink2 cascode_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcascode_p_diode cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=8 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ load Vsd 0.12 V at slow_cold, 0.25 V at fast_hot
 
 * pmos cascodes
@@ -87,7 +89,7 @@ xchop_p3 load_1 PO2B top_b VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12
 xchop_p4 load_2 PO2B top_a VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * load mirror
-xload1 load_1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ regular Vt keeps the diode-side cascode saturated at fast_hot, mirror pole near 6.4 MHz
-xload2 load_2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload1 load_1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ regular Vt keeps the diode-side cascode saturated at fast_hot, 48/6 for flicker, mirror pole near 0.7 MHz
+xload2 load_2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 .ends bgr_amp

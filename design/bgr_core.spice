@@ -6,7 +6,7 @@
 xq1_0 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1_1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Q2, 16 units: 1:8 density ratio gives dVBE = VT ln 8, about 54 mV at 27 C
+* Q2, 45 units: 1:22.5 density ratio gives dVBE = VT ln 22.5, about 80 mV at 27 C
 xq2_0 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_1 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -23,6 +23,35 @@ xq2_12 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_13 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_14 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_15 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_16 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_17 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_18 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_19 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_20 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_21 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_22 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_23 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_24 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_25 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_26 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_27 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_28 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_29 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_30 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_31 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_32 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_33 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_34 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_35 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_36 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_37 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_38 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_39 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_40 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_41 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_42 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_43 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_44 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Q3, 2 units, output branch
 xq3_0 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -32,11 +61,10 @@ xq3_1 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * temperature coefficient, so R1 and R2 use the same unit to keep one tc, and the trim steps keep
 * its 5% share of head.
 
-* R1, 4 units: 17.3 kOhm sets I = VT ln 8 / R1, about 3.1 uA at 27 C
+* R1, 3 units: 13.0 kOhm sets I = VT ln 22.5 / R1, about 6.2 uA at 27 C
 xr1_0 EB R1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
 xr1_1 R1_1 R1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_2 R1_2 R1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=18
-xr1_3 R1_3 E2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
+xr1_2 R1_2 E2 VSS sky130_fd_pr__res_high_po w=1.41 l=18
 
 * R2, 36 units: with the centre tap it lifts VBE3 to about 1.20 V at 27 C
 xr2_0 OBOT R2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=18
@@ -112,7 +140,7 @@ xrs_28 RS_28 RS_29 VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
 xrs_29 RS_29 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.4
 
 * Balancing resistor
-xrb EA EAS VSS sky130_fd_pr__res_high_po w=1.41 l=75.615 $ R1's value, no DC current, so EA sees EB's source impedance for the injected charge
+xrb EA EAS VSS sky130_fd_pr__res_high_po w=1.41 l=56.41 $ R1's value, no DC current, so EA sees EB's source impedance for the injected charge
 
 * Input chopper. At slow_cold VBE is 0.85 V, so the lvt PMOS carries the signal (about 38 kOhm)
 * and the lvt NMOS helps at the hot corners. Small devices keep the injected charge near 1 fC.

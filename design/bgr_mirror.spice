@@ -8,17 +8,23 @@
 * lower one's drain about 0.13 to 0.21 V below VDD whatever EA and EB do. As single devices their
 * gds/I was 3.6%/V at P3's 0.40 V and 2.5%/V at P2's 0.81 V (slow_cold), at any L from 8 to 20 um,
 * and the difference moved VREF by 5 mV per volt of supply.
+* P1 and P2 have two legs each, so Q1 and Q2 run at twice P3's current. The legs share their
+* middle node.
 xp1 p1_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xp1_cascode EA GATE p1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ W/L 16 times P1's
+xp1_2 p1_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xp1_cascode_2 EA GATE p1_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xp2 p2_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xp2_cascode EB GATE p2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xp2_2 p2_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xp2_cascode_2 EB GATE p2_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * P3, regulated cascode
 * OTOP leaves P3 only 0.375 V at 1.62 V and 125 C. On GATE its upper device kept 0.17 V with a
 * gds/I of 0.57/V, and PSRR fell to 34 dB there. The aux amplifier below drives the upper gate so
 * that p3_drain sits on p2_drain, so P3's lower device sees P2's VSD at every corner and supply.
-* P3 is 0.3% narrower than P2, because the self-cascode's lower VSD gave that much less current and
-* the untrimmed Vref at code 16 was centred with it.
+* P3 is 0.3% narrower than one leg of P2, because the self-cascode's lower VSD gave that much less
+* current and the untrimmed Vref at code 16 was centred with it.
 xp3 p3_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=39.88 l=8 ad=11.57 as=11.57 pd=80.34 ps=80.34
 xp3_cascode OTOP boost p3_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
@@ -27,10 +33,10 @@ xpb pb_drain GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 p
 xpb_cascode IBIAS GATE pb_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * aux amplifier tail
-* The tail mirrors the amplifier's IBIAS diode (eight 4/8 units for I_u), so it takes I_u / 4 and
+* The tail mirrors the amplifier's IBIAS diode (eight 10/20 units for I_u), so it takes I_u / 4 and
 * starts with the legs. A bias branch of its own here made ngspice fall back to a transient op at
 * slow_cold.
-xaux_tail aux_common IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xaux_tail aux_common IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * aux pair and load
 * Its inputs sit near VDD - 0.2 V, so the pair is NMOS, at W/L 0.25 for a VGS large enough to keep

@@ -18,18 +18,21 @@ LAYERS = {
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5)}
 
-# pnp array: 2:16 with Q3, dummies around
+# pnp array: 2:45 with Q3, dummies around
 PNP_PITCH = 6.44          # collector rings touching; 6.7 fails difftap.3
 PNP_CELL = 6.7
 ARRAY = [                 # bottom row first; point-symmetric about the centre
-    "2 2 2 2 2",
-    "2 1 2 3 2",
-    "2 3 2 1 2",
-    "2 2 2 2 2",
+    "2 2 2 2 2 2 2",
+    "2 2 2 2 2 2 2",
+    "2 2 2 3 2 2 2",
+    "2 2 1 2 1 2 2",
+    "2 2 2 3 2 2 2",
+    "2 2 2 2 2 2 2",
+    "2 2 2 2 2 2 2",
 ]
 EMITTER_NET = {"1": "EA", "2": "E2", "3": "E3"}
 EMITTER_TRACKS = {"EA": (2.0, 2.6), "E2": (3.05, 3.65), "E3": (4.1, 4.7)}   # met2, inside the emitter's met1
-EMITTER_COLLECTORS = {"EA": 14.0, "E2": 20.3, "E3": 30.8}                   # met3, over the array
+EMITTER_COLLECTORS = {"EA": 20.44, "E2": 26.74, "E3": 37.24}                # met3, over the array
 TRACK_CENTRE = {net: (low + high) / 2 for net, (low, high) in EMITTER_TRACKS.items()}
 
 # res_high_po w 1.41
@@ -38,7 +41,7 @@ RES_PITCH = 1.71
 RES_HEAD = 2.08
 R_U = 18.0
 RS_L = 76.4
-RB_L = 75.615
+RB_L = 56.41
 
 # Bus below the blocks: met2 tracks, top first, each only as long as its drops need.
 # The phases sit below VDD, away from the amplifier's inputs. Full-length tracks with PI1 beside INN
@@ -182,7 +185,7 @@ def draw_pnp_array(drawing, x0, y0):
         drawing.drops.append((net, x0 + x, y0))
 
     # substrate: the collector rings of the bottom row
-    for column in (0, 2, 4, 6):
+    for column in range(0, columns, 2):
         drawing.drop("VSS", x0 + column * PNP_PITCH + 3.35, y0 + 0.38, start="li1")
     return width
 
@@ -231,13 +234,17 @@ def draw_resistor_group(drawing, x0, y0, strips, chains, ends, dummies):
         end = "bottom"
         for here, there in zip(chain, chain[1:]):
             end = "top" if end == "bottom" else "bottom"
-            (x1, y1), (x2, y2) = centre(here, end), centre(there, end)
+            (x1, y1), (x2, _) = centre(here, end), centre(there, end)
             if abs(there - here) == 1:
                 drawing.box("met1", min(x1, x2), y1 - 0.5, max(x1, x2), y1 + 0.5)
-            else:
-                drawing.via1(x1, y1)
-                drawing.via1(x2, y2)
-                drawing.box("met2", min(x1, x2), y1 - 0.165, max(x1, x2), y1 + 0.165)
+                continue
+
+            # Jumpers run 0.6 um outboard of the heads' centres, because an end drop on a head
+            # they pass sits on the centre line and would short to them.
+            y = y1 - 0.6 if end == "bottom" else y1 + 0.6
+            drawing.via1(x1, y)
+            drawing.via1(x2, y)
+            drawing.box("met2", min(x1, x2), y - 0.165, max(x1, x2), y + 0.165)
 
     # ends: bottom heads drop beside the centre line, top heads beside the other edge
     for (strip, end), net in ends.items():
@@ -252,13 +259,13 @@ def draw_resistor_group(drawing, x0, y0, strips, chains, ends, dummies):
 
 
 def group_a():
-    """R1 (4) spread among R2 (36), a dummy at each end: strips 0 to 41."""
-    r1 = [10, 11, 30, 31]
-    r2 = [index for index in range(1, 41) if index not in r1]
-    strips = [R_U] * 42
+    """R1 (3) in the middle of R2 (36), a dummy at each end: strips 0 to 40."""
+    r1 = [19, 20, 21]
+    r2 = [index for index in range(1, 40) if index not in r1]
+    strips = [R_U] * 41
     chains = [r1, r2]
-    ends = {(10, "bottom"): "EB", (31, "bottom"): "E2", (1, "bottom"): "OBOT", (40, "bottom"): "E3"}
-    return strips, chains, ends, [0, 41]
+    ends = {(19, "bottom"): "EB", (21, "top"): "E2", (1, "bottom"): "OBOT", (39, "bottom"): "E3"}
+    return strips, chains, ends, [0, 40]
 
 
 def group_b():

@@ -123,16 +123,20 @@ class ResidualOffset(unittest.TestCase):
             measure.residual_offset(0.0, 0.0, 0.0, 0.0)
 
 
+# The drops on R1 below were read with a 1:8 pnp ratio, and scale with ln N to the core's ratio
+RATIO_SCALE = math.log(measure.DENSITY_RATIO) / math.log(8)
+
+
 class Operating(unittest.TestCase):
     def test_design_current(self):
         kelvin = 300.15
-        self.assertAlmostEqual(measure.core_current_ratio(0.0537732, kelvin), 1.0, places=3)
-        self.assertTrue(measure.operating(1.2, 0.0537732, kelvin))
+        self.assertAlmostEqual(measure.core_current_ratio(0.0537732 * RATIO_SCALE, kelvin), 1.0, places=3)
+        self.assertTrue(measure.operating(1.2, 0.0537732 * RATIO_SCALE, kelvin))
 
     def test_dead_or_runaway(self):
         self.assertFalse(measure.operating(1.2, 0.0, 300.15))
-        self.assertFalse(measure.operating(1.2, 0.08, 300.15))
-        self.assertFalse(measure.operating(0.6, 0.0537, 300.15))
+        self.assertFalse(measure.operating(1.2, 0.08 * RATIO_SCALE, 300.15))
+        self.assertFalse(measure.operating(0.6, 0.0537 * RATIO_SCALE, 300.15))
 
 
 class StaticPoints(unittest.TestCase):
@@ -140,8 +144,8 @@ class StaticPoints(unittest.TestCase):
 
     # sf, -40 C, 1.62 V, res high: the true point and the one that a plain deck converged to
     COLD = 233.15
-    TRUE = {"vref": 1.19573, "r1": 42.26e-3, "bypass": 0.0, "idd": 14.09e-6}
-    FALSE = {"vref": 1.19848, "r1": 39.66e-3, "bypass": 2.35e-3, "idd": 8.37e-6}
+    TRUE = {"vref": 1.19573, "r1": 42.26e-3 * RATIO_SCALE, "bypass": 0.0, "idd": 14.09e-6}
+    FALSE = {"vref": 1.19848, "r1": 39.66e-3 * RATIO_SCALE, "bypass": 2.35e-3, "idd": 8.37e-6}
 
     def test_true_point_passes(self):
         self.assertEqual(measure.point_faults(self.TRUE, self.COLD), [])
@@ -161,13 +165,13 @@ class StaticPoints(unittest.TestCase):
         self.assertTrue(measure.pair_faults([quiet, self.TRUE], self.COLD))
 
     def test_core_current_off_in_both_phases_fails(self):
-        design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(8)
+        design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(measure.DENSITY_RATIO)
         for ratio, fails in ((0.95, True), (1.05, True), (0.98, False), (1.02, False)):
             point = {**self.TRUE, "r1": ratio * design}
             self.assertEqual(bool(measure.pair_faults([point, point], self.COLD)), fails, ratio)
 
     def test_raw_offset_of_4_mv_passes_in_each_phase(self):
-        design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(8)
+        design = measure.BOLTZMANN_OVER_Q * self.COLD * math.log(measure.DENSITY_RATIO)
         per_volt = self.TRUE["idd"] / self.TRUE["r1"]
         high = {**self.TRUE, "r1": design + 4e-3, "idd": per_volt * (design + 4e-3)}
         low = {**self.TRUE, "r1": design - 4e-3, "idd": per_volt * (design - 4e-3)}
@@ -178,8 +182,8 @@ class StaticPoints(unittest.TestCase):
 
     def test_supply_currents_that_follow_r1_pass(self):
         # tt sample 12 of CI at -40 C and 1.62 V: a raw offset of 2.3 mV sets the phases 11% apart
-        points = [{"vref": 1.17021, "r1": 39.911e-3, "bypass": -7.7e-9, "idd": 15.934e-6},
-                  {"vref": 1.21997, "r1": 44.485e-3, "bypass": -6.2e-9, "idd": 17.708e-6}]
+        points = [{"vref": 1.17021, "r1": 39.911e-3 * RATIO_SCALE, "bypass": -7.7e-9, "idd": 15.934e-6},
+                  {"vref": 1.21997, "r1": 44.485e-3 * RATIO_SCALE, "bypass": -6.2e-9, "idd": 17.708e-6}]
         self.assertEqual(measure.pair_faults(points, self.COLD), [])
         self.assertEqual(measure.pair_faults(points[::-1], self.COLD), [])
         # the same drops with a branch starved in either phase
@@ -194,8 +198,8 @@ class StaticPoints(unittest.TestCase):
     def test_large_raw_offset_part_started_on_the_mean(self):
         # a part with a 2.6 mV raw offset at tt: code 16 reads 1.2386 and 1.1852 V, R1 57.0 and 51.9 mV
         kelvin = 300.15
-        points = [{"vref": 1.2386, "r1": 57.0e-3, "bypass": 0.0, "idd": 22.2e-6},
-                  {"vref": 1.1852, "r1": 51.9e-3, "bypass": 0.0, "idd": 20.2e-6}]
+        points = [{"vref": 1.2386, "r1": 57.0e-3 * RATIO_SCALE, "bypass": 0.0, "idd": 22.2e-6},
+                  {"vref": 1.1852, "r1": 51.9e-3 * RATIO_SCALE, "bypass": 0.0, "idd": 20.2e-6}]
         self.assertFalse(measure.operating(points[0]["vref"], points[0]["r1"], kelvin))
         self.assertTrue(measure.started(points, kelvin))
         self.assertTrue(measure.started(points[::-1], kelvin))
