@@ -19,6 +19,7 @@ breset reset_drive 0 v=v(VDD)*v(reset_unit)
 rreset reset_drive RST_N 1k
 rchop VDD CHOP_EN 1k
 rphase 0 PHASE 1k
+rcurve_en 0 CURVE_EN 1k
 
 * centre code 16
 rtrim4 VDD TRIM4 1k
@@ -27,7 +28,7 @@ rtrim2 0 TRIM2 1k
 rtrim1 0 TRIM1 1k
 rtrim0 0 TRIM0 1k
 
-xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top
+xtop VDD 0 CLK RST_N CHOP_EN PHASE CURVE_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top
 cload VREF 0 2p
 
 .control

@@ -147,9 +147,10 @@ def inputs(reset="pwl(0 0 {release} 0 {release+2n} {supply})"):
              f"vreset reset_drive 0 {reset}", "rreset reset_drive RST_N 1k",
              "vchop chop_drive 0 {supply*chop_select}", "rchop chop_drive CHOP_EN 1k",
              "vphase phase_drive 0 {supply*phase_select}", "rphase phase_drive PHASE 1k",
+             "rcurve_en 0 CURVE_EN 1k",
              "vhigh high_drive 0 {supply}", "vlow low_drive 0 0", "rtrim4 high_drive TRIM4 1k"]
     lines += [f"rtrim{bit} low_drive TRIM{bit} 1k" for bit in range(3, -1, -1)]
-    lines += ["xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top", "cload VREF 0 2p",
+    lines += ["xtop VDD 0 CLK RST_N CHOP_EN PHASE CURVE_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top", "cload VREF 0 2p",
               # Small-signal gain from EB - EA to the tap
               # A current into EAS drops across the balancing resistor, which the loop sees as a change of
               # EB - EA; the same current into EA shows what it does to Q1 alone. Both sources are 0 A at DC.

@@ -15,9 +15,11 @@ CODES = 32
 CENTRE = 16
 
 # Units of each device, as drawn
-Q1_UNITS, Q2_UNITS, Q3_UNITS = 2, 16, 2
-R1_UNITS, R2_UNITS, RS_UNITS = 4, 36, 30
+Q1_UNITS, Q2_UNITS, Q3_UNITS = 2, 45, 2
+R1_UNITS, R2_UNITS, RS_UNITS = 3, 36, 30
 STEPS = CODES - 1
+# Curvature correction: R0 from EA and from EB in units, Rc one unit each
+R0_UNITS = 15
 
 # Parameter tables that a parameter file must hold, with their shape in terms of
 # (temperatures, currents, supplies)
@@ -32,6 +34,15 @@ TABLES = {
     "p1_ratio": ("supplies", "temperatures"),
     "p3_ratio": ("supplies", "temperatures"),
     "amplifier_offset": ("supplies", "temperatures"),
+}
+
+# The curvature correction's tables, needed only with the correction on: one unit of R0 and of Rc, and the
+# voltages at R0's sensed end (sink) and at Rc's join, from a run of the correction block
+CORRECTION_TABLES = {
+    "r0_resistance": ("temperatures",),
+    "rc_resistance": ("temperatures",),
+    "sink_voltage": ("temperatures",),
+    "join_voltage": ("temperatures",),
 }
 
 
@@ -57,6 +68,10 @@ class Parameters:
     amplifier_offset: numpy.ndarray
     chopped_offset: float = 0.0
     corner: str = ""
+    r0_resistance: numpy.ndarray = None
+    rc_resistance: numpy.ndarray = None
+    sink_voltage: numpy.ndarray = None
+    join_voltage: numpy.ndarray = None
     _vbe: object = field(default=None, repr=False, compare=False)
 
     def __post_init__(self):
@@ -69,6 +84,16 @@ class Parameters:
             if not numpy.all(numpy.isfinite(table)):
                 raise MeasurementError(f"parameter {name} holds a value that is not finite")
             setattr(self, name, table)
+        given = [name for name in CORRECTION_TABLES if getattr(self, name) is not None]
+        if given and len(given) != len(CORRECTION_TABLES):
+            raise MeasurementError(f"the correction's tables are not all given: only {', '.join(given)}")
+        for name in given:
+            table = numpy.asarray(getattr(self, name), float)
+            if table.shape != (sizes["temperatures"],) or not numpy.all(numpy.isfinite(table)):
+                raise MeasurementError(f"parameter {name} is not a finite table over the temperatures")
+            setattr(self, name, table)
+        if given and (numpy.any(self.r0_resistance <= 0) or numpy.any(self.rc_resistance <= 0)):
+            raise MeasurementError("a resistance of the correction is not positive")
         if len(self.temperature) < 4 or numpy.any(numpy.diff(self.temperature) <= 0):
             raise MeasurementError("the temperatures are not four or more rising points")
         if numpy.any(numpy.diff(self.pnp_current) <= 0) or self.pnp_current[0] <= 0:
@@ -100,8 +125,13 @@ class Parameters:
             return float(by_supply[0])
         return float(numpy.interp(supply, self.supply, by_supply))
 
+    @property
+    def has_correction(self):
+        return self.r0_resistance is not None
+
     def to_json(self):
-        found = {name: numpy.asarray(getattr(self, name)).tolist() for name in TABLES}
+        names = list(TABLES) + (list(CORRECTION_TABLES) if self.has_correction else [])
+        found = {name: numpy.asarray(getattr(self, name)).tolist() for name in names}
         return json.dumps({**found, "chopped_offset": self.chopped_offset, "corner": self.corner}, indent=1)
 
 
@@ -119,11 +149,13 @@ def load(path):
     missing = [name for name in TABLES if name not in found]
     if missing:
         raise MeasurementError(f"{path} has no {', '.join(missing)}")
-    unknown = [name for name in found if name not in TABLES and name not in ("chopped_offset", "corner", "generated_by")]
+    known = list(TABLES) + list(CORRECTION_TABLES) + ["chopped_offset", "corner", "generated_by"]
+    unknown = [name for name in found if name not in known]
     if unknown:
         raise MeasurementError(f"{path} has unknown entries {', '.join(unknown)}")
     try:
-        tables = {name: numpy.array(found[name], float) for name in TABLES}
+        tables = {name: numpy.array(found[name], float) for name in list(TABLES) + list(CORRECTION_TABLES)
+                  if name in found}
         chopped = float(found.get("chopped_offset", 0.0))
     except (TypeError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from None
@@ -167,12 +199,14 @@ def thermal_voltage(temperature):
     return BOLTZMANN_OVER_Q * (temperature + 273.15)
 
 
-def operating_point(parameters, temperature, supply, code=CENTRE, part=NOMINAL_PART):
+def operating_point(parameters, temperature, supply, code=CENTRE, part=NOMINAL_PART, corrected=False):
     """The core's currents and node voltages at one temperature (C), supply and trim code.
 
-    The amplifier holds V(EB) - V(EA) at its residual offset:
-        VBE1(r1 I2) = VBE2(I2) + I2 R1 - offset
-    P3 carries I3 = r3 I2 into the string, and Q3 shares it with Rs:
+    The amplifier holds V(EB) - V(EA) at its residual offset, P2 carries I2 and P1 r1 I2:
+        VBE1(r1 I2 - Ic(EA)) = VBE2(IQ2) + IQ2 R1 - offset,  I2 = IQ2 + Ic(EB)
+    With the curvature correction on, the block draws from each of EA and EB
+        Ic(V) = (V - Vsink) / R0 + (V - Vjoin) / Rc
+    and with it off, nothing. P3 carries I3 = r3 I2 into the string, and Q3 shares it with Rs:
         I3 = IQ3(VE3) + VE3 / Rs
         Vtap = VE3 + I3 (R2 + code R_step)
     """
@@ -199,15 +233,37 @@ def operating_point(parameters, temperature, supply, code=CENTRE, part=NOMINAL_P
     def q3(current):
         return parameters.vbe(current / Q3_UNITS, temperature) + deviation("q3_vbe")
 
-    # PTAT loop, bracketed inside the pnp table
+    if corrected and not parameters.has_correction:
+        raise MeasurementError("the parameters hold no tables of the curvature correction")
+    if corrected:
+        r0 = R0_UNITS * parameters.at("r0_resistance", temperature)
+        rc = parameters.at("rc_resistance", temperature)
+        sink = parameters.at("sink_voltage", temperature)
+        join = parameters.at("join_voltage", temperature)
+
+        def drawn(volts):
+            return (volts - sink) / r0 + (volts - join) / rc
+    else:
+        def drawn(volts):
+            return 0.0
+
+    # PTAT loop in Q2's current, bracketed inside the pnp table
+    def q1_current(current):
+        eb = q2(current) + current * r1
+        return p1_ratio * (current + drawn(eb)) - drawn(eb - offset)
+
     def loop(current):
-        return q2(current) + current * r1 - offset - q1(p1_ratio * current)
+        return q2(current) + current * r1 - offset - q1(q1_current(current))
 
     low = parameters.pnp_current[0] * Q2_UNITS * 1.0001
-    high = min(parameters.pnp_current[-1] * Q1_UNITS / p1_ratio, parameters.pnp_current[-1] * Q2_UNITS) * 0.9999
-    if not loop(low) < 0 < loop(high):
+    high = parameters.pnp_current[-1] * Q2_UNITS * 0.9999
+    while high > low and q1_current(high) > parameters.pnp_current[-1] * Q1_UNITS:
+        high *= 0.98
+    if not high > low or not loop(low) < 0 < loop(high):
         raise MeasurementError(f"no core current within the pnp table at {temperature:g} C")
-    i2 = optimize.brentq(loop, low, high, xtol=1e-15, rtol=1e-12)
+    q2_current = optimize.brentq(loop, low, high, xtol=1e-15, rtol=1e-12)
+    eb = q2(q2_current) + q2_current * r1
+    i2 = q2_current + drawn(eb)
     i3 = p3_ratio * i2
 
     # Q3 and its shunt
@@ -220,18 +276,18 @@ def operating_point(parameters, temperature, supply, code=CENTRE, part=NOMINAL_P
     e3 = optimize.brentq(branch, 1e-9, top, xtol=1e-12, rtol=1e-12)
     tap = e3 + i3 * (r2 + code * step)
     return {
-        "i2": i2, "i1": p1_ratio * i2, "i3": i3, "q3_current": i3 - e3 / shunt,
-        "ea": q1(p1_ratio * i2), "eb": q2(i2) + i2 * r1, "e3": e3,
+        "i2": i2, "i1": p1_ratio * i2, "i3": i3, "q3_current": i3 - e3 / shunt, "q2_current": q2_current,
+        "ea": eb - offset, "eb": eb, "e3": e3,
         "obot": e3 + i3 * r2, "otop": e3 + i3 * (r2 + STEPS * step), "vref": tap,
         "step": i3 * step,
     }
 
 
-def curve(parameters, code=CENTRE, supply=None, temperatures=None, part=NOMINAL_PART):
+def curve(parameters, code=CENTRE, supply=None, temperatures=None, part=NOMINAL_PART, corrected=False):
     """Vref at each temperature (the parameters' grid by default), at one supply and code."""
     supply = parameters.supply[len(parameters.supply) // 2] if supply is None else supply
     temperatures = parameters.temperature if temperatures is None else numpy.asarray(temperatures, float)
-    return numpy.array([operating_point(parameters, t, supply, code, part)["vref"] for t in temperatures])
+    return numpy.array([operating_point(parameters, t, supply, code, part, corrected)["vref"] for t in temperatures])
 
 
 def box_ppm(temperatures, volts):

@@ -10,12 +10,17 @@ from bgr import measure, model, ngspice, trim
 
 TEMPERATURES = numpy.arange(-40.0, 125.0 + 1e-6, 15.0)
 SUPPLIES = (1.62, 1.8, 1.98)
-# One pnp unit's emitter current: Q2's units carry 0.15 uA at -40 C and Q1's 2.1 uA at 125 C
-PNP_CURRENTS = numpy.arange(0.05e-6, 3.0e-6 + 1e-12, 0.05e-6)
+# One pnp unit's emitter current: Q2's units carry 0.1 uA at -40 C and Q1's about 4.5 uA at 125 C with the
+# correction's share
+PNP_CURRENTS = numpy.arange(0.05e-6, 6.0e-6 + 1e-12, 0.05e-6)
+# P1's and P3's currents over P2's as drawn: P1 and P2 have two legs each, P3 one
+DRAWN_P1_RATIO = 1.0
+DRAWN_P3_RATIO = 0.5
 # Units drawn alone for the mismatch spread, each its own instance
 PNP_SPREAD_UNITS = 8
-RESISTOR_SPREAD_UNITS = {"unit": 8, "shunt": 4, "step": 4}
-RESISTOR_SIZES = {"unit": "w=1.41 l=18", "shunt": "w=1.41 l=76.4", "step": "w=8.71 l=19.655"}
+RESISTOR_SPREAD_UNITS = {"unit": 8, "shunt": 4, "step": 4, "r0": 4, "rc": 2}
+RESISTOR_SIZES = {"unit": "w=1.41 l=18", "shunt": "w=1.41 l=76.4", "step": "w=8.71 l=19.655", "r0": "w=0.35 l=98",
+                  "rc": "w=0.35 l=46.6"}
 # Transresistance from P2's current error to the amplifier's input, in place of the core
 SERVO_OHMS = 1e8
 # The chopped run: a servo near R1 keeps the loop near its 50 kHz, which settles in 30 us
@@ -141,6 +146,39 @@ def amplifier_parameters(points):
     return numpy.array(offsets), numpy.array(p1_ratios), numpy.array(p3_ratios)
 
 
+def correction_deck(supply, points):
+    """The correction block, switched on, with EA and EB held where the core puts them.
+
+    The mirror and amplifier close the loop on P2 as in the amplifier run, so GATE feeds the block's
+    follower and replica as in the whole circuit. The block hangs on sources of its own at EA's and EB's
+    voltages, so its currents do not enter the servo.
+    """
+    _, lines = amplifier_deck(supply, 0, points)
+    lines = [line for line in lines if line != ".control"]
+    body = lines[:lines.index(next(line for line in lines if line.startswith("dc temp")))]
+    body += ["xcurve VDD 0 GATE CA CB CURVE_EN bgr_curve", "vca CA ea_drive dc 0", "vcb CB eb_drive dc 0",
+             f"vcurve_en CURVE_EN 0 dc {supply}"]
+    return body + [".control", f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}",
+                   "set filetype=ascii", "write correction.raw v(xcurve.sink) v(xcurve.join) i(vca) i(vcb)", ".endc"]
+
+
+def correction_tables(points, supply):
+    """The voltages at R0's sensed end and at Rc's join over temperature, from the correction block's run."""
+    _, _, folder = ngspice.environment()
+    measure.check_converged(ngspice.run("correction", correction_deck(supply, points), top=""))
+    return correction_read(measure.read_solution(folder / "correction.raw"))
+
+
+def correction_read(solution):
+    """The sink and join voltages of the correction run, one at each temperature; a missing one fails."""
+    found = {}
+    for key, name in (("sink_voltage", "v(xcurve.sink)"), ("join_voltage", "v(xcurve.join)")):
+        if name not in solution or len(solution[name]) != len(TEMPERATURES):
+            raise measure.MeasurementError(f"the correction run wrote no {name} at {len(TEMPERATURES)} temperatures")
+        found[key] = numpy.asarray(solution[name], float)
+    return found
+
+
 def chopped_deck(supply, points):
     """The amplifier with its mirror and start-up chopping at 27 C, the input chopper and core in a servo.
 
@@ -185,16 +223,17 @@ def chopped_offset(points, supply):
     return float(numpy.mean(means))
 
 
-def core_points(parameters, supply):
+def core_points(parameters, supply, corrected=False):
     """The core's currents and node voltages at each temperature, from the model."""
-    found = [model.operating_point(parameters, temperature, supply, CODE) for temperature in TEMPERATURES]
+    found = [model.operating_point(parameters, temperature, supply, CODE, corrected=corrected)
+             for temperature in TEMPERATURES]
     return {name: numpy.array([point[name] for point in found]) for name in found[0]}
 
 
-def transistor_curve(supply):
+def transistor_curve(supply, curve=0):
     """Vref of the whole circuit at the centre code over temperature, the mean of both static phases."""
     _, _, folder = ngspice.environment()
-    printed, faults, places = trim.solve_taps()
+    printed, faults, places = trim.solve_taps(curve)
     kelvin = trim.TRIM_TEMPERATURE + 273.15
     if not measure.started(trim.tap_points(printed), kelvin):
         raise measure.MeasurementError("the reference did not start at 27 C")
@@ -207,13 +246,13 @@ def transistor_curve(supply):
     swept = [{}, {}]
     for phase in (0, 1):
         raw, point = places[phase]
-        lines, names = trim.hot_deck(CODE, phase, supply, measure.read_solution(folder / raw), point)
-        swept[phase].update(trim.solved_values(f"hot_phase{phase}", lines, names))
+        lines, names = trim.hot_deck(CODE, phase, supply, measure.read_solution(folder / raw), point, curve)
+        swept[phase].update(trim.solved_values(f"{trim.prefix(curve)}hot_phase{phase}", lines, names))
         for index in range(trim.middle(supply) - 1, -1, -1):
-            lines, names = trim.walk_deck(CODE, phase, supply,
-                                          measure.read_solution(folder / trim.point_file(supply, index + 1, phase)), index)
-            swept[phase].update(trim.solved_values(f"walk_{index}_phase{phase}", lines, names))
-    faults = trim.mend(CODE, swept, folder, [supply])
+            start = measure.read_solution(folder / trim.point_file(supply, index + 1, phase, curve))
+            lines, names = trim.walk_deck(CODE, phase, supply, start, index, curve=curve)
+            swept[phase].update(trim.solved_values(f"{trim.prefix(curve)}walk_{index}_phase{phase}", lines, names))
+    faults = trim.mend(CODE, swept, folder, [supply], curve)
     if faults:
         raise measure.MeasurementError(f"false operating point in the sweep: {'; '.join(faults)}")
     volts = [[swept[phase][trim.point_name("vref", supply, index)] for index in range(len(grid))] for phase in (0, 1)]
@@ -232,7 +271,7 @@ def characterised(corner):
         temperature=TEMPERATURES, pnp_current=PNP_CURRENTS, pnp_vbe=vbe[0],
         unit_resistance=resistances["unit"][0], shunt_resistance=resistances["shunt"][0],
         step_resistance=resistances["step"][0], supply=numpy.array(SUPPLIES),
-        p1_ratio=flat, p3_ratio=flat, amplifier_offset=0 * flat, corner=corner)
+        p1_ratio=flat * DRAWN_P1_RATIO, p3_ratio=flat * DRAWN_P3_RATIO, amplifier_offset=0 * flat, corner=corner)
 
     # The mirror's drains sit where the model with ideal ratios puts them; P1 to P3 are
     # self-cascodes, so a few mV there moves their ratio by far less than the model's error.
@@ -241,6 +280,16 @@ def characterised(corner):
     chopped = chopped_offset(points, SUPPLIES[1])
     parameters = model.Parameters(**{**parameters.__dict__, "_vbe": None, "p1_ratio": p1_ratios,
                                      "p3_ratio": p3_ratios, "amplifier_offset": offsets, "chopped_offset": chopped})
+
+    # The correction's run holds P2 at the core's current without the correction, which its own current
+    # moves by a few tenths of a percent; a second run from the corrected point takes that back.
+    tables = {"r0_resistance": resistances["r0"][0], "rc_resistance": resistances["rc"][0]}
+    found = correction_tables(points, SUPPLIES[1])
+    for _ in range(2):
+        parameters = model.Parameters(**{**parameters.__dict__, "_vbe": None, **tables, **found})
+        corrected = core_points(parameters, SUPPLIES[1], corrected=True)
+        found = correction_tables(corrected, SUPPLIES[1])
+    parameters = model.Parameters(**{**parameters.__dict__, "_vbe": None, **tables, **found})
     return parameters, vbe, resistances
 
 
@@ -269,7 +318,16 @@ def measured():
     numpy.savetxt(folder / "agreement.csv", numpy.column_stack([TEMPERATURES, transistors, predicted]),
                   delimiter=",", header="temperature_c,transistors_v,model_v", comments="")
     worst = int(numpy.argmax(numpy.abs(error)))
+
+    predicted_on = model.curve(parameters, CODE, supply, TEMPERATURES, corrected=True)
+    transistors_on = transistor_curve(supply, curve=1)
+    error_on = predicted_on - transistors_on
+    numpy.savetxt(folder / "curve_agreement.csv", numpy.column_stack([TEMPERATURES, transistors_on, predicted_on]),
+                  delimiter=",", header="temperature_c,transistors_v,model_v", comments="")
     return {
+        "curve_vref_err_mv": numpy.abs(error_on).max() * 1e3,
+        "curve_model_box_ppm": model.box_ppm(TEMPERATURES, predicted_on),
+        "curve_transistor_box_ppm": model.box_ppm(TEMPERATURES, transistors_on),
         "vref_err_mv": abs(error[worst]) * 1e3,
         "worst_temperature_c": TEMPERATURES[worst],
         "model_box_ppm": model.box_ppm(TEMPERATURES, predicted),

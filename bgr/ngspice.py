@@ -19,6 +19,7 @@ SCHEMATIC_FILES = {
     "bgr_startup": [ROOT / "design" / "bgr_startup.spice"],
     "bgr_trim": [ROOT / "design" / "bgr_trim.spice"],
     "bgr_filter": [ROOT / "design" / "bgr_filter.spice"],
+    "bgr_curve": [ROOT / "design" / "bgr_curve.spice"],
     "chopgen": [KIT_CELLS, ROOT / "build" / "chopgen.spice"],
 }
 schematic_blocks = []
@@ -35,15 +36,15 @@ def environment():
         raise MeasurementError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0", nodeset=True):
+def inputs(code=16, supply="supply", phase="phase_select", chop="0", reset="0", curve="0", nodeset=True):
     """Supply and digital inputs for a DC point, each input through 1 kOhm, as the chip drives them."""
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     lines = [f"vdd VDD 0 {{{supply}}}"]
-    for name, level in [("CLK", "0"), ("RST_N", reset), ("CHOP_EN", chop), ("PHASE", phase)] + \
+    for name, level in [("CLK", "0"), ("RST_N", reset), ("CHOP_EN", chop), ("PHASE", phase), ("CURVE_EN", curve)] + \
             [(f"TRIM{4 - index}", f"trim{4 - index}") for index in range(5)]:
         lines += [f"v{name.lower()} {name.lower()}_drive 0 {{{supply}*{level}}}", f"r{name.lower()} {name.lower()}_drive {name} 1k"]
     lines.append(".param " + " ".join(f"trim{4 - index}={bit}" for index, bit in enumerate(bits)))
-    lines.append("xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top")
+    lines.append("xtop VDD 0 CLK RST_N CHOP_EN PHASE CURVE_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top")
     lines.append("cload VREF 0 2p")
     # res_xhigh_po's body overflows in the first Newton steps from zero. A deck that sets its own nodesets
     # on these nodes leaves this line out, so that no node has two.

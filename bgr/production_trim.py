@@ -1,4 +1,4 @@
-"""Production trim: the code that centres a part's box, from Vref read at 27 C and 1.8 V."""
+"""Production trim: the code that centres a part's box, from Vref read at 27 C and 1.8 V, in either mode."""
 
 import argparse
 import math
@@ -44,18 +44,19 @@ class Plan:
         return self.bottom + code * self.step
 
 
-def plan(parameters):
-    """The typical curves from the model's parameters."""
+def plan(parameters, corrected=False):
+    """The typical curves from the model's parameters, with the curvature correction on or off."""
     bottom, step = [], []
     for supply in parameters.supply:
-        points = [model.operating_point(parameters, temperature, supply, 0) for temperature in parameters.temperature]
+        points = [model.operating_point(parameters, temperature, supply, 0, corrected=corrected)
+                  for temperature in parameters.temperature]
         bottom.append([point["obot"] for point in points])
         step.append([point["step"] for point in points])
     return Plan(parameters.temperature, parameters.supply, numpy.array(bottom), numpy.array(step))
 
 
-def load_plan(path=PARAMETERS):
-    return plan(model.load(path))
+def load_plan(path=PARAMETERS, corrected=False):
+    return plan(model.load(path), corrected)
 
 
 def predicted(plan, readings):
@@ -158,12 +159,13 @@ def main(arguments=None):
     parser.add_argument("--parameters", type=Path, default=PARAMETERS, help="the model's parameters at typical")
     parser.add_argument("--meter-ohms", type=float, required=True,
                         help=f"the meter's input resistance, at least {LEAST_METER_OHMS:g} ohm")
+    parser.add_argument("--curve", action="store_true", help="the part is read and trimmed with CURVE_EN high")
     options = parser.parse_args(arguments)
     if len(dict(options.readings)) != len(options.readings):
         parser.error("a code is read twice")
     try:
         readings = {code: unloaded(volts, options.meter_ohms) for code, volts in options.readings}
-        trim_plan = load_plan(options.parameters)
+        trim_plan = load_plan(options.parameters, options.curve)
         code, error = choose(trim_plan, readings)
         anticipated = expected(trim_plan, readings, code)
     except MeasurementError as error:

@@ -14,9 +14,10 @@ GAIN = ["real_phase{phase}", "imaginary_phase{phase}"]
 def tied_inputs(supply, code=CODE):
     """The supply with its AC stimulus, and the digital inputs tied through 1 kOhm, as the chip ties them."""
     lines = [f"vdd VDD 0 dc {supply} ac 1", "rclock 0 CLK 1k", "rreset 0 RST_N 1k", "rchop 0 CHOP_EN 1k",
-             "vphase phase_drive 0 {supply*phase_select}", "rphase phase_drive PHASE 1k"]
+             "vphase phase_drive 0 {supply*phase_select}", "rphase phase_drive PHASE 1k",
+             "rcurve_en 0 CURVE_EN 1k"]
     lines += [f"rtrim{bit} {'VDD' if (code >> bit) & 1 else '0'} TRIM{bit} 1k" for bit in range(4, -1, -1)]
-    return lines + ["xtop VDD 0 CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top", "cload VREF 0 2p"]
+    return lines + ["xtop VDD 0 CLK RST_N CHOP_EN PHASE CURVE_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF bgr_top", "cload VREF 0 2p"]
 
 
 def deck(supply, code=CODE):

@@ -1,6 +1,7 @@
 """Trim yield: model parts drawn with the transistor samples' spread, trimmed by the production procedure."""
 
 import argparse
+import dataclasses
 import json
 import subprocess
 import sys
@@ -12,6 +13,7 @@ from bgr import model, production_trim
 from bgr.measure import MeasurementError
 
 LIMIT_PCT = 1.0
+MODES = {"CURVE_EN low": False, "CURVE_EN high": True}
 
 
 def read_json(path):
@@ -78,8 +80,22 @@ def block_deviations(nominal, samples):
     return numpy.array(rows)
 
 
+def correction_deviations(nominal, samples):
+    """Each sample's correction block against the typical run: its sensed voltages and its resistors' errors."""
+    parameters, _ = nominal
+    if not parameters.has_correction or not all(sample.has_correction for sample, _ in samples):
+        raise MeasurementError("a run holds no tables of the curvature correction")
+    return numpy.array([numpy.concatenate([sample.sink_voltage - parameters.sink_voltage,
+                                           sample.join_voltage - parameters.join_voltage,
+                                           sample.r0_resistance / parameters.r0_resistance - 1,
+                                           sample.rc_resistance / parameters.rc_resistance - 1])
+                        for sample, _ in samples])
+
+
 def drawer(observed, generator):
     """Draws with the observed vectors' covariance: random combinations of their deviations from the mean."""
+    if len(observed) < 2:
+        raise MeasurementError("a spread needs at least two samples")
     centred = observed - observed.mean(axis=0)
     scale = 1 / numpy.sqrt(len(observed) - 1)
 
@@ -93,7 +109,7 @@ def drawer(observed, generator):
 class Part:
     """One model part: the typical parameters with drawn unit and block deviations."""
 
-    def __init__(self, parameters, pnp_draw, resistor_draws, block_draw):
+    def __init__(self, parameters, pnp_draw, resistor_draws, block_draw, correction_draw=None):
         count = len(parameters.temperature)
         units = pnp_draw(model.Q1_UNITS + model.Q2_UNITS + model.Q3_UNITS).reshape(-1, 3, count)
         q1, q2, q3 = (units[:model.Q1_UNITS, 0], units[model.Q1_UNITS:model.Q1_UNITS + model.Q2_UNITS, 1],
@@ -102,6 +118,13 @@ class Part:
         block = block_draw().reshape(3, *shape)
         self.steps = resistor_draws["step"](model.STEPS)
         self.parameters = parameters
+        self.corrected = correction_draw is not None
+        if self.corrected:
+            sink, join, r0_error, rc_error = correction_draw().reshape(4, count)
+            self.parameters = dataclasses.replace(
+                parameters, sink_voltage=parameters.sink_voltage + sink, join_voltage=parameters.join_voltage + join,
+                r0_resistance=parameters.r0_resistance * (1 + r0_error),
+                rc_resistance=parameters.rc_resistance * (1 + rc_error))
         self.common = dict(
             q1_vbe=q1.mean(axis=0), q2_vbe=q2.mean(axis=0), q3_vbe=q3.mean(axis=0),
             r1_error=resistor_draws["unit"](model.R1_UNITS).mean(axis=0),
@@ -115,25 +138,30 @@ class Part:
         return model.Deviations(**self.common, step_error=step)
 
     def vref(self, code, temperature, supply):
-        return model.operating_point(self.parameters, temperature, supply, code, self.deviations(code))["vref"]
+        return model.operating_point(self.parameters, temperature, supply, code, self.deviations(code),
+                                     self.corrected)["vref"]
 
     def curves(self, code):
         return numpy.array([[self.vref(code, t, supply) for t in self.parameters.temperature]
                             for supply in self.parameters.supply])
 
 
-def simulate(nominal, samples, parts, seed):
+def simulate(nominal, samples, parts, seed, corrected=False):
+    """Parts trimmed in one mode; the same seed draws the same core mismatch in both modes."""
     parameters, _ = nominal
     generator = numpy.random.default_rng(seed)
     pnp, resistors = unit_deviations(nominal, samples)
     pnp_draw = drawer(pnp, generator)
     resistor_draws = {kind: drawer(values, generator) for kind, values in resistors.items()}
     block_draw = drawer(block_deviations(nominal, samples), generator)
-    plan = production_trim.plan(parameters)
+    # a generator of its own, so that the correction's draws leave the core's as in the other mode
+    correction_draw = (drawer(correction_deviations(nominal, samples), numpy.random.default_rng([seed, 1]))
+                       if corrected else None)
+    plan = production_trim.plan(parameters, corrected)
 
     results = []
     for _ in range(parts):
-        part = Part(parameters, pnp_draw, resistor_draws, block_draw)
+        part = Part(parameters, pnp_draw, resistor_draws, block_draw, correction_draw)
         trimmed = production_trim.procedure(plan, lambda code: part.vref(code, production_trim.TRIM_TEMPERATURE,
                                                                           production_trim.TRIM_SUPPLY))
         curves = part.curves(trimmed["code"])
@@ -163,42 +191,55 @@ def summary(results, temperatures, supplies):
     }
 
 
-def markdown(found, run):
+def markdown(modes, run):
+    """One table of figures with a column for each mode, then each mode's trimmed Vref over temperature."""
+    names = list(modes)
+
+    def row(label, text):
+        return f"| {label} | " + " | ".join(text(modes[name]) for name in names) + " |"
+
     lines = [f"Generated by `make yield` (bgr/trim_yield.py) from {run}.", "",
-             "| Figure | Value |", "|---|---|",
-             f"| Model parts | {found['parts']} |",
-             f"| Trim yield, error within {LIMIT_PCT:g}% from -40 to 125 C and 1.62 to 1.98 V | {found['yield_pct']:.1f}% |",
-             f"| Largest error after trim, mean / 99th percentile / worst | {found['error_mean_pct']:.3f}% / "
-             f"{found['error_p99_pct']:.3f}% / {found['error_worst_pct']:.3f}% |",
-             f"| Untrimmed Vref at code 16, 27 C and 1.8 V, mean and sigma from 1.200 V | "
-             f"{found['untrimmed_mean_pct']:+.3f}%, {found['untrimmed_sigma_pct']:.3f}% |",
-             f"| Codes chosen | {found['codes'][0]} to {found['codes'][1]} |",
-             f"| Check reading within half a step of its prediction | {found['checked_pct']:.1f}% |", "",
-             "| Temperature | Trimmed Vref mean, all supplies | Sigma | Lowest | Highest |", "|---|---|---|---|---|"]
-    for temperature, (mean, sigma, low, high) in found["by_temperature"].items():
-        lines.append(f"| {temperature:g} C | {mean:.5f} V | {sigma * 1e3:.3f} mV | {low:.5f} V | {high:.5f} V |")
+             "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names),
+             row("Model parts", lambda found: f"{found['parts']}"),
+             row(f"Trim yield, error within {LIMIT_PCT:g}% from -40 to 125 C and 1.62 to 1.98 V",
+                 lambda found: f"{found['yield_pct']:.1f}%"),
+             row("Largest error after trim, mean / 99th percentile / worst",
+                 lambda found: f"{found['error_mean_pct']:.3f}% / {found['error_p99_pct']:.3f}% / "
+                               f"{found['error_worst_pct']:.3f}%"),
+             row("Untrimmed Vref at code 16, 27 C and 1.8 V, mean and sigma from 1.200 V",
+                 lambda found: f"{found['untrimmed_mean_pct']:+.3f}%, {found['untrimmed_sigma_pct']:.3f}%"),
+             row("Codes chosen", lambda found: f"{found['codes'][0]} to {found['codes'][1]}"),
+             row("Check reading within half a step of its prediction", lambda found: f"{found['checked_pct']:.1f}%")]
+    for name in names:
+        lines += ["", f"{name}:", "", "| Temperature | Trimmed Vref mean, all supplies | Sigma | Lowest | Highest |",
+                  "|---|---|---|---|---|"]
+        for temperature, (mean, sigma, low, high) in modes[name]["by_temperature"].items():
+            lines.append(f"| {temperature:g} C | {mean:.5f} V | {sigma * 1e3:.3f} mV | {low:.5f} V | {high:.5f} V |")
     return "\n".join(lines) + "\n"
 
 
-def plot(found, temperatures, run, path):
+def plot(modes, temperatures, run, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    curves = found["curves"][:, 1, :]
-    for curve in curves[:200]:
-        left.plot(temperatures, curve * 1e3 - 1200, color="tab:blue", alpha=0.08, linewidth=0.8)
+    colours = ["tab:blue", "tab:orange"]
+    for (name, found), colour in zip(modes.items(), colours):
+        for curve in found["curves"][:200, 1, :]:
+            left.plot(temperatures, curve * 1e3 - 1200, color=colour, alpha=0.06, linewidth=0.8)
+        right.hist(found["errors"], bins=40, color=colour, alpha=0.6,
+                   label=f"{name}, yield {found['yield_pct']:.1f}%")
     for limit in (-12, 12):
         left.axhline(limit, color="tab:red", linewidth=1)
     left.set_xlabel("Temperature (C)")
     left.set_ylabel("Vref - 1.200 V at 1.8 V (mV)")
-    left.set_title("200 trimmed model parts", fontsize=10)
-    right.hist(found["errors"], bins=40, color="tab:blue")
+    left.set_title("200 trimmed model parts a mode", fontsize=10)
     right.axvline(LIMIT_PCT, color="tab:red", linewidth=1)
     right.set_xlabel("Largest |Vref - 1.200 V| after trim (%)")
     right.set_ylabel("Parts")
-    right.set_title(f"{found['parts']} parts, yield {found['yield_pct']:.1f}%", fontsize=10)
+    right.set_title(f"{next(iter(modes.values()))['parts']} parts a mode", fontsize=10)
+    right.legend(fontsize=8)
     figure.text(0.01, 0.01, f"Model, {run}", fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path)
@@ -220,18 +261,19 @@ def main(arguments=None):
         run = f"signoff sim model at tt with mismatch samples, extracted core, commit {commit or 'unknown'}"
     try:
         nominal, samples = runs(options.folder)
-        results = simulate(nominal, samples, options.parts, options.seed)
+        modes = {name: summary(simulate(nominal, samples, options.parts, options.seed, corrected),
+                               nominal[0].temperature, nominal[0].supply)
+                 for name, corrected in MODES.items()}
     except MeasurementError as error:
         print(f"trim_yield: {error}", file=sys.stderr)
         return 1
-    found = summary(results, nominal[0].temperature, nominal[0].supply)
-    found["samples"] = len(samples)
-    text = markdown(found, f"{run}, {len(samples)} transistor samples, {options.parts} model parts, seed {options.seed}")
+    text = markdown(modes, f"{run}, {len(samples)} transistor samples, {options.parts} model parts a mode, "
+                           f"seed {options.seed}")
     print(text)
     if options.markdown:
         options.markdown.write_text(text)
     if options.plot:
-        plot(found, nominal[0].temperature, f"{run}, seed {options.seed}", options.plot)
+        plot(modes, nominal[0].temperature, f"{run}, seed {options.seed}", options.plot)
     return 0
 
 

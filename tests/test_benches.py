@@ -12,7 +12,7 @@ from bgr import chop, measure, ngspice, noise, psrr, slowramp, startup, stabilit
 from bgr.phases import Point, Solution, faults_of
 
 KELVIN = 300.15
-DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
+DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(measure.DENSITY_RATIO)
 
 
 def square(time, intervals, supply=1.8, ramp=0.4e-9):

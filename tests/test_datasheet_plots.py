@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from bgr import measure
+from bgr import measure, trim
 from scripts import datasheet_plots
 
 PERIOD = 2e-6
@@ -73,6 +73,8 @@ class Readers(unittest.TestCase):
         self.assertEqual(len(volts), 32)
         # nearest to the 1.2027 V target: (1.2027 - 1.16) / 2.4 mV = 17.8
         self.assertEqual(code, 18)
+        # the corrected mode's 1.20056 V: 16.9
+        self.assertEqual(datasheet_plots.read_taps(self.folder / "taps.csv", trim.CURVE_TARGET)[1], 17)
 
     def test_startup(self):
         write_startup(self.folder / "startup_wave.txt")
@@ -132,6 +134,8 @@ class Drawing(unittest.TestCase):
             folder.mkdir(parents=True)
         write_curves(self.runs["trim"] / "curves.csv")
         write_taps(self.runs["trim"] / "taps.csv")
+        write_curves(self.runs["trim"] / "curve_curves.csv")
+        write_taps(self.runs["trim"] / "curve_taps.csv")
         write_startup(self.runs["startup"] / "startup_wave.txt")
         write_chop(self.runs["chop"] / "chop_wave.txt")
         self.output = self.folder / "doc"
@@ -147,6 +151,14 @@ class Drawing(unittest.TestCase):
             picture = (self.output / name).read_bytes()
             self.assertTrue(picture.startswith(b"\x89PNG"))
             self.assertLess(len(picture), 100_000)
+
+    def test_nothing_drawn_without_the_corrected_curves(self):
+        (self.runs["trim"] / "curve_curves.csv").unlink()
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            self.assertEqual(datasheet_plots.main(self.arguments()), 1)
+        self.assertIn("curve_curves.csv is missing", errors.getvalue())
+        self.assertFalse(self.output.exists())
 
     def test_nothing_drawn_on_a_missing_file(self):
         (self.runs["chop"] / "chop_wave.txt").unlink()

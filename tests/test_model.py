@@ -10,9 +10,11 @@ from bgr import model
 from bgr.measure import BOLTZMANN_OVER_Q, MeasurementError
 
 TEMPERATURES = numpy.arange(-40.0, 125.0 + 1e-6, 15.0)
-CURRENTS = numpy.geomspace(0.02e-6, 5e-6, 40)
+CURRENTS = numpy.geomspace(0.02e-6, 20e-6, 50)
 SATURATION = 1e-17
 UNIT = 4330.0
+# P3 has one leg to P1's and P2's two
+OUTPUT_SHARE = 0.5
 
 
 def ideal_parameters(**changes):
@@ -27,7 +29,7 @@ def ideal_parameters(**changes):
         "step_resistance": numpy.full(len(TEMPERATURES), UNIT * 3 / 17),
         "supply": numpy.array([1.62, 1.8, 1.98]),
         "p1_ratio": numpy.ones((3, len(TEMPERATURES))),
-        "p3_ratio": numpy.ones((3, len(TEMPERATURES))),
+        "p3_ratio": numpy.full((3, len(TEMPERATURES)), OUTPUT_SHARE),
         "amplifier_offset": numpy.zeros((3, len(TEMPERATURES))),
     }
     tables.update(changes)
@@ -35,7 +37,7 @@ def ideal_parameters(**changes):
 
 
 def ptat_current(temperature, offset=0.0):
-    return (BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(8) - offset) / (model.R1_UNITS * UNIT)
+    return (BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(model.Q2_UNITS / model.Q1_UNITS) - offset) / (model.R1_UNITS * UNIT)
 
 
 class CoreEquations(unittest.TestCase):
@@ -46,7 +48,7 @@ class CoreEquations(unittest.TestCase):
 
     def test_output_is_vbe3_plus_ptat_drop(self):
         point = model.operating_point(ideal_parameters(), 27.0, 1.8, code=10)
-        current = ptat_current(27.0)
+        current = OUTPUT_SHARE * ptat_current(27.0)
         vbe3 = BOLTZMANN_OVER_Q * 300.15 * math.log(current / 2 / SATURATION)
         self.assertAlmostEqual(point["vref"], vbe3 + current * UNIT * (36 + 10 * 3 / 17), delta=2e-6)
 
@@ -58,24 +60,25 @@ class CoreEquations(unittest.TestCase):
 
     def test_p3_ratio_scales_the_output_branch(self):
         nominal = model.operating_point(ideal_parameters(), 27.0, 1.8)
-        doubled = model.operating_point(ideal_parameters(p3_ratio=numpy.full((3, 12), 2.0)), 27.0, 1.8)
+        doubled = model.operating_point(ideal_parameters(p3_ratio=numpy.full((3, 12), 2 * OUTPUT_SHARE)), 27.0, 1.8)
         self.assertAlmostEqual(doubled["i3"], 2 * nominal["i3"], delta=1e-12)
         self.assertAlmostEqual(doubled["vref"] - doubled["e3"], 2 * (nominal["vref"] - nominal["e3"]), delta=1e-7)
 
     def test_q2_units_set_the_ratio(self):
-        eight = model.operating_point(ideal_parameters(), 27.0, 1.8)
+        drawn = model.operating_point(ideal_parameters(), 27.0, 1.8)
         original = model.Q2_UNITS
         try:
-            model.Q2_UNITS = 15
-            seven_and_a_half = model.operating_point(ideal_parameters(), 27.0, 1.8)
+            model.Q2_UNITS = original - 1
+            fewer = model.operating_point(ideal_parameters(), 27.0, 1.8)
         finally:
             model.Q2_UNITS = original
-        self.assertAlmostEqual(eight["i2"] / seven_and_a_half["i2"], math.log(8) / math.log(7.5), delta=1e-6)
+        expected = math.log(original / model.Q1_UNITS) / math.log((original - 1) / model.Q1_UNITS)
+        self.assertAlmostEqual(drawn["i2"] / fewer["i2"], expected, delta=1e-6)
 
     def test_code_adds_one_step_each(self):
         low = model.operating_point(ideal_parameters(), 27.0, 1.8, code=3)["vref"]
         high = model.operating_point(ideal_parameters(), 27.0, 1.8, code=4)["vref"]
-        self.assertAlmostEqual(high - low, ptat_current(27.0) * UNIT * 3 / 17, delta=1e-9)
+        self.assertAlmostEqual(high - low, OUTPUT_SHARE * ptat_current(27.0) * UNIT * 3 / 17, delta=1e-9)
 
     def test_shunt_takes_vbe3_over_rs(self):
         shunt = 500e3 / model.RS_UNITS
@@ -94,6 +97,50 @@ class CoreEquations(unittest.TestCase):
         self.assertAlmostEqual(model.box_ppm(TEMPERATURES, volts), 1.65e-3 / (volts.mean() * 165) * 1e6, delta=1e-9)
 
 
+def corrected_parameters(join=0.5, sink=0.075, **changes):
+    """Ideal parameters with the correction's tables: R0 and Rc without tempco, fixed sink and join."""
+    flat = numpy.ones(len(TEMPERATURES))
+    tables = {"r0_resistance": 82e3 * flat, "rc_resistance": 43e3 * flat, "sink_voltage": sink * flat,
+              "join_voltage": join * flat}
+    return ideal_parameters(**{**tables, **changes})
+
+
+class CorrectionEquations(unittest.TestCase):
+    def drawn(self, volts, join=0.5, sink=0.075):
+        return (volts - sink) / (model.R0_UNITS * 82e3) + (volts - join) / 43e3
+
+    def test_correction_adds_its_current_to_p2(self):
+        point = model.operating_point(corrected_parameters(), 27.0, 1.8, corrected=True)
+        # P1 = P2 and EA = EB, so Q1 and Q2 carry the same current and the loop stays VT ln(ratio) / R1
+        self.assertAlmostEqual(point["q2_current"], ptat_current(27.0), delta=1e-12)
+        self.assertAlmostEqual(point["i2"] - point["q2_current"], self.drawn(point["eb"]), delta=1e-13)
+        self.assertAlmostEqual(point["i3"], OUTPUT_SHARE * point["i2"], delta=1e-13)
+
+    def test_join_above_the_emitters_returns_current(self):
+        high = model.operating_point(corrected_parameters(join=0.9), 27.0, 1.8, corrected=True)
+        self.assertLess(high["i2"] - high["q2_current"], self.drawn(high["eb"], join=0.5))
+        self.assertAlmostEqual(high["i2"] - high["q2_current"], self.drawn(high["eb"], join=0.9), delta=1e-13)
+
+    def test_correction_off_ignores_its_tables(self):
+        off = model.operating_point(corrected_parameters(), 27.0, 1.8)
+        plain = model.operating_point(ideal_parameters(), 27.0, 1.8)
+        self.assertAlmostEqual(off["vref"], plain["vref"], delta=1e-12)
+        self.assertGreater(model.operating_point(corrected_parameters(), 27.0, 1.8, corrected=True)["vref"],
+                           plain["vref"] + 1e-3)
+
+    def test_correction_needs_its_tables(self):
+        with self.assertRaises(MeasurementError):
+            model.operating_point(ideal_parameters(), 27.0, 1.8, corrected=True)
+
+    def test_tables_come_all_or_none(self):
+        with self.assertRaises(MeasurementError):
+            ideal_parameters(r0_resistance=numpy.full(len(TEMPERATURES), 82e3))
+
+    def test_resistance_must_be_positive(self):
+        with self.assertRaises(MeasurementError):
+            corrected_parameters(rc_resistance=numpy.zeros(len(TEMPERATURES)))
+
+
 class ParameterFile(unittest.TestCase):
     def write(self, text):
         folder = Path(tempfile.mkdtemp())
@@ -105,6 +152,13 @@ class ParameterFile(unittest.TestCase):
         parameters = ideal_parameters()
         loaded = model.load(self.write(parameters.to_json()))
         self.assertAlmostEqual(model.curve(loaded, 16, 1.8)[5], model.curve(parameters, 16, 1.8)[5], delta=1e-12)
+
+    def test_round_trip_keeps_the_correction(self):
+        parameters = corrected_parameters()
+        loaded = model.load(self.write(parameters.to_json()))
+        self.assertTrue(loaded.has_correction)
+        self.assertAlmostEqual(model.curve(loaded, 16, 1.8, corrected=True)[5],
+                               model.curve(parameters, 16, 1.8, corrected=True)[5], delta=1e-12)
 
     def test_missing_file_fails(self):
         with self.assertRaises(MeasurementError):
@@ -134,7 +188,7 @@ class ParameterFile(unittest.TestCase):
 
     def test_current_outside_the_table_fails(self):
         with self.assertRaises(MeasurementError):
-            ideal_parameters().vbe(10e-6, 27.0)
+            ideal_parameters().vbe(30e-6, 27.0)
 
 
 if __name__ == "__main__":

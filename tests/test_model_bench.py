@@ -67,5 +67,30 @@ class Units(unittest.TestCase):
             model_bench.read_units(solution)
 
 
+class Correction(unittest.TestCase):
+    def solution(self):
+        return {"v(xcurve.sink)": numpy.linspace(0.07, 0.08, COUNT), "v(xcurve.join)": numpy.linspace(0.75, 0.45, COUNT)}
+
+    def test_sink_and_join_in_order(self):
+        found = model_bench.correction_read(self.solution())
+        self.assertAlmostEqual(found["sink_voltage"][0], 0.07, delta=1e-12)
+        self.assertAlmostEqual(found["join_voltage"][-1], 0.45, delta=1e-12)
+
+    def test_missing_or_short_run_fails(self):
+        solution = self.solution()
+        del solution["v(xcurve.join)"]
+        with self.assertRaises(MeasurementError):
+            model_bench.correction_read(solution)
+        with self.assertRaises(MeasurementError):
+            model_bench.correction_read({name: values[:-1] for name, values in self.solution().items()})
+
+    def test_deck_switches_the_block_on(self):
+        points = {name: numpy.full(COUNT, value) for name, value in (("ea", 0.7), ("eb", 0.7), ("otop", 1.3), ("i2", 6e-6))}
+        deck = "\n".join(model_bench.correction_deck(1.8, points))
+        self.assertIn("xcurve VDD 0 GATE CA CB CURVE_EN bgr_curve", deck)
+        self.assertIn("vcurve_en CURVE_EN 0 dc 1.8", deck)
+        self.assertEqual(deck.count(".control"), 1)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -7,10 +7,10 @@ from unittest import mock
 from bgr import measure, ngspice, phases
 
 KELVIN = 300.15
-DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
+DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(measure.DENSITY_RATIO)
 GOOD = {"vref": 1.2038, "r1": DROP, "bypass": 1e-8, "idd": 20.6e-6}
 # a false point of the filter: millivolts across the closed bypass
-FALSE = {"vref": 1.2065, "r1": DROP - 2e-3, "bypass": 2.35e-3, "idd": 12e-6}
+FALSE = {"vref": 1.2065, "r1": DROP - 2e-3 * math.log(measure.DENSITY_RATIO) / math.log(8), "bypass": 2.35e-3, "idd": 12e-6}
 
 
 def raw_text(nodes):

@@ -8,7 +8,7 @@ import numpy
 
 from bgr import production_trim
 from bgr.measure import MeasurementError
-from tests.test_model import ideal_parameters
+from tests.test_model import corrected_parameters, ideal_parameters
 
 TEMPERATURES = numpy.arange(-40.0, 125.0 + 1e-6, 15.0)
 STEP = 2.5e-3
@@ -103,6 +103,24 @@ class Command(unittest.TestCase):
         plan = production_trim.load_plan(folder / "parameters.json")
         self.assertAlmostEqual(plan.at_trim(plan.step), ideal_parameters().step_resistance[0]
                                * production_trim.model.operating_point(ideal_parameters(), 27.0, 1.8)["i3"], delta=1e-9)
+
+    def test_corrected_plan_follows_the_correction(self):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "parameters.json").write_text(corrected_parameters().to_json())
+        corrected = production_trim.load_plan(folder / "parameters.json", corrected=True)
+        plain = production_trim.load_plan(folder / "parameters.json")
+        point = production_trim.model.operating_point(corrected_parameters(), 27.0, 1.8, corrected=True)
+        # the plan interpolates between 20 and 35 C
+        self.assertAlmostEqual(corrected.at_trim(corrected.bottom), point["obot"], delta=5e-5)
+        self.assertGreater(corrected.at_trim(corrected.bottom), plain.at_trim(plain.bottom) + 1e-3)
+
+    def test_corrected_plan_needs_the_correction(self):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "parameters.json").write_text(ideal_parameters().to_json())
+        with self.assertRaises(MeasurementError):
+            production_trim.load_plan(folder / "parameters.json", corrected=True)
+        code, _ = self.run_main("16=1.2", "--meter-ohms", "1e10", "--curve", "--parameters", str(folder / "parameters.json"))
+        self.assertEqual(code, 1)
 
     def test_missing_parameter_file_fails(self):
         code, _ = self.run_main("16=1.2", "--meter-ohms", "1e10", "--parameters", str(Path(tempfile.mkdtemp()) / "none.json"))

@@ -5,7 +5,7 @@ from bgr import measure, startup_margin
 from bgr.phases import Point, Solution
 
 KELVIN = 233.15
-DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
+DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(measure.DENSITY_RATIO)
 
 
 def printed(sense=(540e-9, 520e-9), pull_up=(540e-9, 416e-9), pull_down=(2e-15, 3e-12), decide=(0.017, 0.021),

@@ -9,7 +9,9 @@ import numpy
 from bgr import measure, ngspice, phases, trim
 
 KELVIN = 300.15
-DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(8)
+DROP = measure.BOLTZMANN_OVER_Q * KELVIN * math.log(measure.DENSITY_RATIO)
+# drops read with a 1:8 pnp ratio, scaled with ln N to the core's ratio
+SCALE = math.log(measure.DENSITY_RATIO) / math.log(8)
 
 # two points of four vectors, as ngspice writes them with filetype=ascii
 RAW = """Title: * taps
@@ -42,12 +44,12 @@ def solution(**extra):
 
 
 def printed(shift=0.0):
-    """Values as the sweep decks print them: Vref rising with the grid index, the drop on R1 at VT ln 8."""
+    """Values as the sweep decks print them: Vref rising with the grid index, the drop on R1 at VT ln N."""
     values = {}
     for supply in trim.SUPPLIES:
         for index, temperature in enumerate(trim.temperatures(supply)):
             values[trim.point_name("vref", supply, index)] = 1.19 + 1e-4 * index + shift
-            values[trim.point_name("r1", supply, index)] = measure.BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(8)
+            values[trim.point_name("r1", supply, index)] = measure.BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(measure.DENSITY_RATIO)
     return values
 
 
@@ -65,7 +67,7 @@ class Trim(unittest.TestCase):
     def test_figures(self):
         temperatures = numpy.arange(-40, 126, 5.0)
         curve = 1.2 + 3e-3 * (1 - ((temperatures - 45) / 85) ** 2)
-        drops = measure.BOLTZMANN_OVER_Q * (temperatures + 273.15) * math.log(8)
+        drops = measure.BOLTZMANN_OVER_Q * (temperatures + 273.15) * math.log(measure.DENSITY_RATIO)
         swept = {supply: (temperatures, curve + shift, drops) for supply, shift in ((1.62, -1e-3), (1.8, 0.0), (1.98, 6e-3))}
         taps = 1.16 + 0.0024 * numpy.arange(32)
         found = trim.figures(taps, DROP, 17, swept)
@@ -75,6 +77,18 @@ class Trim(unittest.TestCase):
         self.assertEqual(found["code"], 17)
         self.assertAlmostEqual(found["trimmed_v"], taps[17], places=12)
         self.assertAlmostEqual(found["step_pct"], 0.2, places=9)
+
+    def test_each_mode_has_its_target(self):
+        temperatures = numpy.arange(-40, 126, 5.0)
+        drops = measure.BOLTZMANN_OVER_Q * (temperatures + 273.15) * math.log(measure.DENSITY_RATIO)
+        swept = {supply: (temperatures, numpy.full(len(temperatures), 1.2), drops) for supply in trim.SUPPLIES}
+        taps = 1.16 + 0.0024 * numpy.arange(32)
+        self.assertAlmostEqual(trim.figures(taps, DROP, 17, swept)["trim_target_v"], trim.TARGET, places=12)
+        self.assertAlmostEqual(trim.figures(taps, DROP, 17, swept, curve=1)["trim_target_v"], trim.CURVE_TARGET, places=12)
+        # the off mode's target sits 2.1 mV above the corrected one's, nearly one step
+        taps = 1.2002 + 0.0024 * (numpy.arange(32) - 16)
+        self.assertEqual(trim.choose(taps, trim.CURVE_TARGET), 16)
+        self.assertEqual(trim.choose(taps, trim.TARGET), 17)
 
     def test_steps(self):
         taps = 1.16 + 0.0024 * numpy.arange(32)
@@ -157,7 +171,8 @@ class Started(unittest.TestCase):
 
     def test_large_raw_offset_part_is_judged_on_the_mean(self):
         # a 2.6 mV raw offset: 1.2386 and 1.1852 V at code 16, 57.0 and 51.9 mV on R1, mean 1.2119 V
-        for points in (self.taps(1.2386, 1.1852, (57.0e-3, 51.9e-3)), self.taps(1.1852, 1.2386, (51.9e-3, 57.0e-3))):
+        for points in (self.taps(1.2386, 1.1852, (57.0e-3 * SCALE, 51.9e-3 * SCALE)),
+                       self.taps(1.1852, 1.2386, (51.9e-3 * SCALE, 57.0e-3 * SCALE))):
             self.assertTrue(measure.started(points, KELVIN))
             self.assertEqual(measure.pair_faults(points, KELVIN), [])
 
@@ -217,7 +232,7 @@ class Curves(unittest.TestCase):
         grid, volts, drops = found[1.8]
         self.assertEqual(list(grid), list(range(-40, 126, 15)))
         numpy.testing.assert_allclose(volts, 1.191 + 1e-4 * numpy.arange(12))
-        numpy.testing.assert_allclose(drops, measure.BOLTZMANN_OVER_Q * (grid + 273.15) * math.log(8))
+        numpy.testing.assert_allclose(drops, measure.BOLTZMANN_OVER_Q * (grid + 273.15) * math.log(measure.DENSITY_RATIO))
         self.assertEqual(len(found[1.62][1]), 6)
 
     def test_order_follows_the_index(self):

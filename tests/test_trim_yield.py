@@ -7,9 +7,15 @@ import numpy
 
 from bgr import trim_yield
 from bgr.measure import MeasurementError
-from tests.test_model import ideal_parameters
+from tests.test_model import corrected_parameters, ideal_parameters
 
 COUNT = 12
+
+
+def light_correction(**changes):
+    """The correction's tables with resistors 30 times the drawn ones, so that Vref stays near 1.2 V."""
+    flat = numpy.ones(COUNT)
+    return corrected_parameters(**{"r0_resistance": 30 * 82e3 * flat, "rc_resistance": 30 * 43e3 * flat, **changes})
 
 
 def write_run(folder, name, parameters, units=None):
@@ -42,6 +48,33 @@ class Runs(unittest.TestCase):
         results = trim_yield.simulate(*trim_yield.runs(folder), parts=3, seed=1)
         self.assertEqual(len({result["code"] for result in results}), 1)
         self.assertAlmostEqual(results[0]["error_pct"], results[2]["error_pct"], delta=1e-9)
+
+    def test_no_spread_gives_the_typical_part_in_each_mode(self):
+        folder = Path(tempfile.mkdtemp())
+        for name in ("tt", "tt_sample_1", "tt_sample_2"):
+            write_run(folder, name, light_correction())
+        nominal, samples = trim_yield.runs(folder)
+        for corrected in (False, True):
+            results = trim_yield.simulate(nominal, samples, parts=2, seed=1, corrected=corrected)
+            self.assertAlmostEqual(results[0]["error_pct"], results[1]["error_pct"], delta=1e-9)
+
+    def test_sink_spread_moves_only_the_corrected_parts(self):
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", light_correction())
+        write_run(folder, "tt_sample_1", light_correction(sink=0.065))
+        write_run(folder, "tt_sample_2", light_correction(sink=0.085))
+        nominal, samples = trim_yield.runs(folder)
+        off = trim_yield.simulate(nominal, samples, parts=4, seed=1)
+        on = trim_yield.simulate(nominal, samples, parts=4, seed=1, corrected=True)
+        self.assertEqual(len({round(result["untrimmed"], 12) for result in off}), 1)
+        self.assertGreater(len({round(result["untrimmed"], 9) for result in on}), 1)
+
+    def test_corrected_mode_without_the_tables_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", light_correction())
+        write_run(folder, "tt_sample_1", ideal_parameters())
+        with self.assertRaises(MeasurementError):
+            trim_yield.simulate(*trim_yield.runs(folder), parts=1, seed=1, corrected=True)
 
     def test_missing_samples_fail(self):
         folder = Path(tempfile.mkdtemp())

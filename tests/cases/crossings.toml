@@ -60,7 +60,7 @@ cap = "high"
 [[bench]]
 name = "startup_margin"
 command = "python3 -m bgr.startup_margin"
-cell = ["bgr_core", "bgr_mirror", "bgr_amp", "bgr_startup", "bgr_trim", "bgr_filter", "chopgen"]
+cell = ["bgr_core", "bgr_mirror", "bgr_amp", "bgr_startup", "bgr_trim", "bgr_filter", "bgr_curve", "chopgen"]
 
 # The start-up's decision at the working point of every crossing; the 20 samples at the worst one
 # are tests/cases/startup_margin.toml

@@ -2,7 +2,7 @@
 include = "signoff/bandgap.limits.toml"
 
 [library]
-cells = ["bgr_core", "bgr_mirror", "bgr_amp", "bgr_startup", "bgr_trim", "bgr_filter", "chopgen"]
+cells = ["bgr_core", "bgr_mirror", "bgr_amp", "bgr_startup", "bgr_trim", "bgr_filter", "bgr_curve", "chopgen"]
 schematic = "design/{cell}.spice"
 
 [[cell]]
