@@ -26,6 +26,7 @@ NAMES = {
     "code": "datasheet_vref_code.png",
     "startup": "datasheet_startup.png",
     "ripple": "datasheet_ripple.png",
+    "modes": "datasheet_vref_curvature.png",
 }
 COLOURS = {1.62: "tab:blue", 1.8: "tab:green", 1.98: "tab:red"}
 RIPPLE_PERIODS = chop.PERIODS
@@ -67,13 +68,13 @@ def read_curves(path):
     return curves
 
 
-def read_taps(path):
+def read_taps(path, target=trim.TARGET):
     """Vref at each trim code, 27 C and 1.8 V, and the code the trim bench picks from them."""
     table = read_csv(path, ["code", "vref_v"])
     if not numpy.array_equal(table[:, 0], numpy.arange(trim.CODES)):
         raise measure.MeasurementError(f"{path}: the codes are not 0 to {trim.CODES - 1} in order")
     volts = table[:, 1]
-    return volts, trim.choose(volts)
+    return volts, trim.choose(volts, target)
 
 
 def read_startup(path):
@@ -164,6 +165,27 @@ def draw_temperature(curves, code, folder, view, run, path):
                    fontsize=10)
     axes.grid(color="0.9")
     axes.legend(loc="lower center", fontsize=8, frameon=False, ncol=3)
+    footer(figure, "trim", folder, view, run)
+    figure.savefig(path)
+
+
+def draw_modes(modes, folder, view, run, path):
+    """Vref against temperature with the curvature correction off and on, each trimmed on its own."""
+    figure, panels = new_figure(rows=2, sharex=True)
+    figure.subplots_adjust(hspace=0.3)
+    for axes, (title, (curves, code)) in zip(panels, modes.items()):
+        for supply, (temperatures, volts) in curves.items():
+            axes.plot(temperatures, volts, marker="o", markersize=3, color=COLOURS.get(supply),
+                      label=f"VDD {supply:.2f} V")
+        axes.axhline(trim.NOMINAL, color="0.6", linestyle=":", linewidth=1)
+        axes.set_ylim(trim.NOMINAL - 0.004, trim.NOMINAL + 0.006)
+        axes.set_ylabel("Vref (V)")
+        axes.set_title(f"{title}, code {code}", fontsize=9)
+        axes.grid(color="0.9")
+    panels[0].legend(loc="upper right", fontsize=8, frameon=False, ncol=3)
+    panels[-1].set_xlim(-50, 135)
+    panels[-1].set_xticks(numpy.arange(-40, 126, 20))
+    panels[-1].set_xlabel("Temperature (C)")
     footer(figure, "trim", folder, view, run)
     figure.savefig(path)
 
@@ -276,6 +298,8 @@ def main(arguments=None):
     try:
         curves = read_curves(options.trim / "curves.csv")
         taps, code = read_taps(options.trim / "taps.csv")
+        corrected = read_curves(options.trim / "curve_curves.csv")
+        _, corrected_code = read_taps(options.trim / "curve_taps.csv", trim.CURVE_TARGET)
         started = read_startup(options.startup / "startup_wave.txt")
         ripple = read_ripple(options.chop / "chop_wave.txt")
     except measure.MeasurementError as error:
@@ -286,6 +310,9 @@ def main(arguments=None):
     common = (options.view, options.run)
     draw_temperature(curves, code, options.trim, *common, options.output / NAMES["temperature"])
     draw_code(taps, code, options.trim, *common, options.output / NAMES["code"])
+    modes = {"curvature correction off (CURVE_EN low)": (curves, code),
+             "curvature correction on (CURVE_EN high)": (corrected, corrected_code)}
+    draw_modes(modes, options.trim, *common, options.output / NAMES["modes"])
     draw_startup(started, options.startup, *common, options.output / NAMES["startup"])
     draw_ripple(ripple, options.chop, *common, options.output / NAMES["ripple"])
     for name in NAMES.values():
