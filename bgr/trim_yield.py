@@ -171,6 +171,35 @@ def simulate(nominal, samples, parts, seed, corrected=False):
     return results
 
 
+# each group of the part's mismatch, by its field in model.Deviations
+SOURCES = {"Q1's units": "q1_vbe", "Q2's units": "q2_vbe", "Q3's units": "q3_vbe", "R1": "r1_error",
+           "R2": "r2_error", "Rs": "shunt_error", "trim steps below code 16": "step_error",
+           "P1 against P2": "p1_ratio_error", "P3 against P2": "p3_ratio_error", "amplifier offset": "offset"}
+
+
+def untrimmed_sources(nominal, samples, parts, seed):
+    """The sigma of the untrimmed Vref at code 16, 27 C and 1.8 V that each source gives alone, in %.
+
+    The parts are those that simulate() draws with the same seed, correction off; each source keeps its
+    own deviation and the others are set to nominal.
+    """
+    parameters, _ = nominal
+    generator = numpy.random.default_rng(seed)
+    pnp, resistors = unit_deviations(nominal, samples)
+    pnp_draw = drawer(pnp, generator)
+    resistor_draws = {kind: drawer(values, generator) for kind, values in resistors.items()}
+    block_draw = drawer(block_deviations(nominal, samples), generator)
+    readings = {name: [] for name in SOURCES}
+    for _ in range(parts):
+        part = Part(parameters, pnp_draw, resistor_draws, block_draw)
+        deviations = part.deviations(model.CENTRE)
+        for name, field in SOURCES.items():
+            alone = model.Deviations(**{field: getattr(deviations, field)})
+            readings[name].append(model.operating_point(parameters, production_trim.TRIM_TEMPERATURE,
+                                                        production_trim.TRIM_SUPPLY, model.CENTRE, alone)["vref"])
+    return {name: float(numpy.std(values, ddof=1) / model.NOMINAL * 100) for name, values in readings.items()}
+
+
 def summary(results, temperatures, supplies):
     errors = numpy.array([result["error_pct"] for result in results])
     curves = numpy.array([result["curves"] for result in results])
@@ -191,8 +220,9 @@ def summary(results, temperatures, supplies):
     }
 
 
-def markdown(modes, run):
-    """One table of figures with a column for each mode, then each mode's trimmed Vref over temperature."""
+def markdown(modes, run, sources=None):
+    """One table of figures with a column for each mode, the untrimmed sigma by source, then each mode's
+    trimmed Vref over temperature."""
     names = list(modes)
 
     def row(label, text):
@@ -210,6 +240,13 @@ def markdown(modes, run):
                  lambda found: f"{found['untrimmed_mean_pct']:+.3f}%, {found['untrimmed_sigma_pct']:.3f}%"),
              row("Codes chosen", lambda found: f"{found['codes'][0]} to {found['codes'][1]}"),
              row("Check reading within half a step of its prediction", lambda found: f"{found['checked_pct']:.1f}%")]
+    if sources:
+        total = modes[names[0]]["untrimmed_sigma_pct"]
+        lines += ["", f"Untrimmed sigma by source, {names[0]}, each source alone (sum of squares "
+                      f"{numpy.sqrt(sum(value ** 2 for value in sources.values())):.3f}% against {total:.3f}% "
+                      "for all together):", "", "| Source | Sigma | Share of the variance |", "|---|---|---|"]
+        for name, value in sorted(sources.items(), key=lambda item: -item[1]):
+            lines.append(f"| {name} | {value:.3f}% | {value ** 2 / total ** 2 * 100:.0f}% |")
     for name in names:
         lines += ["", f"{name}:", "", "| Temperature | Trimmed Vref mean, all supplies | Sigma | Lowest | Highest |",
                   "|---|---|---|---|---|"]
@@ -264,11 +301,12 @@ def main(arguments=None):
         modes = {name: summary(simulate(nominal, samples, options.parts, options.seed, corrected),
                                nominal[0].temperature, nominal[0].supply)
                  for name, corrected in MODES.items()}
+        sources = untrimmed_sources(nominal, samples, options.parts, options.seed)
     except MeasurementError as error:
         print(f"trim_yield: {error}", file=sys.stderr)
         return 1
     text = markdown(modes, f"{run}, {len(samples)} transistor samples, {options.parts} model parts a mode, "
-                           f"seed {options.seed}")
+                           f"seed {options.seed}", sources)
     print(text)
     if options.markdown:
         options.markdown.write_text(text)

@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by reading it against the specif
 models; no simulation was part of either review. The first cut was then reviewed by rerunning its benches
 (rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). The signed-off
 design was reviewed once more with short decks at corners, crossings and mismatch draws outside CI (R13 to
-R18). Each finding
+R18). The curvature correction's first cuts failed in its own benches (R19 to R21), and the production
+trim was held to the trim bench's limit once the correction gave it a second code (R22). Each finding
 below gives the case that fails, its severity, the fix taken into the design, and the bench or run that
 covers it. "Status" is what the circuit shows today, from the runs named in the README's results table,
 with the core extracted from its layout.
@@ -303,4 +304,37 @@ with the core extracted from its layout.
        on raw currents). The production trim reads the mean and accepts the part.
      - ``tests/test_trim.py``, ``tests/test_measure.py`` and ``tests/test_production_trim.py`` with the
        draw's numbers and CI's sample 12; trim over the 20 samples in CI
+     - Fixed.
+   * - R19
+     - The first sensor of R0's current was a common-gate nfet with R0's far end on its source. With no
+       current in R0 its gate held the source where R0 carries none, and the reference started with the
+       correction off.
+     - Option fails at start-up
+     - A flipped voltage follower: its cascode carries a standing I_u / 20 and its feedback device takes
+       R0's current, so the loop has one state.
+     - startup and trim with CURVE_EN high
+     - Fixed.
+   * - R20
+     - The copy of R0's current had its drain at Qb's emitter and its sink's drain near 1 V, so the copy
+       ratio, and Vref with it, moved by 11 mV/V of supply at tt.
+     - Fails curve_vref_trimmed over supply
+     - A cascode on the copy's sink, biased as the follower's, so both sinks sit at the same drain voltage;
+       about 3 mV/V remains.
+     - trim ``curve_err_pct`` at 1.62, 1.8 and 1.98 V
+     - Fixed.
+   * - R21
+     - Tuned for the flattest curve at code 16, the correction put Vref at 1.2071 V there. The trim took code
+       13, whose three steps of PTAT voltage tilted the curve to 21.9 ppm/C.
+     - Fails curve_tempco_box
+     - R0, Rc and the copy ratio fitted in the model for the flattest curve whose box is centred on 1.200 V
+       at code 16.
+     - trim ``curve_box_ppm`` and ``curve_code`` at tt
+     - Fixed.
+   * - R22
+     - With two modes the production procedure chose its own code for each, and nothing measured Vref at
+       that code: at slow_cold it took code 15 with the correction on where the trim bench took 16.
+     - A tested part's error unknown
+     - The trim bench prints the error at the production procedure's code in both modes, held to each
+       mode's limit at the three corners and over the 20 samples.
+     - trim ``production_err_pct`` and ``curve_production_err_pct``
      - Fixed.

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy
 
-from bgr import trim_yield
-from bgr.measure import MeasurementError
-from tests.test_model import corrected_parameters, ideal_parameters
+from bgr import model, trim_yield
+from bgr.measure import BOLTZMANN_OVER_Q, MeasurementError
+from tests.test_model import OUTPUT_SHARE, corrected_parameters, ideal_parameters
 
 COUNT = 12
 
@@ -100,3 +100,28 @@ class Runs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Sources(unittest.TestCase):
+    def test_mirror_spread_lands_on_p3_alone(self):
+        # with no shunt, Vref = VBE3 + I3 R, so a ratio error d moves it by (I3 R + VT) d
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", ideal_parameters())
+        for name, scale in (("tt_sample_1", 1.01), ("tt_sample_2", 0.99)):
+            write_run(folder, name, ideal_parameters(p3_ratio=numpy.full((3, COUNT), OUTPUT_SHARE * scale)))
+        nominal, samples = trim_yield.runs(folder)
+        sources = trim_yield.untrimmed_sources(nominal, samples, parts=1000, seed=1)
+        point = model.operating_point(nominal[0], 27.0, 1.8)
+        vt = BOLTZMANN_OVER_Q * 300.15
+        expected = (point["vref"] - point["e3"] + vt) / model.NOMINAL * 0.01 * numpy.sqrt(2) * 100
+        self.assertAlmostEqual(sources["P3 against P2"] / expected, 1.0, delta=0.08)
+        for name, sigma in sources.items():
+            if name != "P3 against P2":
+                self.assertLess(sigma, 1e-9, name)
+
+    def test_one_sample_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        write_run(folder, "tt", ideal_parameters())
+        write_run(folder, "tt_sample_1", ideal_parameters())
+        with self.assertRaises(MeasurementError):
+            trim_yield.untrimmed_sources(*trim_yield.runs(folder), parts=10, seed=1)
