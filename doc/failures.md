@@ -296,10 +296,36 @@ stability at the three corners, chop), and adopted none of them.
 
 The pnp units alone still give 33 uVrms after attempt 3, ahead of the input chopper where chopping cannot
 remove them. By estimate a 1:64 ratio and twice the current again would come near 24 uVrms, at three times
-the pnp array and about twice the supply current. We take 20 uVrms as out of reach for this core. Attempt 3
-would need a redrawn core for 6 uA more, for a row that gates nothing, so the design keeps 86.9 uVrms.
+the pnp array and about twice the supply current. We take 20 uVrms as out of reach for this core. The design
+now carries attempt 3 with its core redrawn (Q2 at 45 units, R1 at 3 units), for the project's own target
+of 40 uVrms at no more than 30 uA.
 Note that the sinks and the load mirror sit inside the output and load choppers, so their flicker leaves
 the band in chopped operation; only the estimate as defined keeps it.
+
+## Curvature correction
+
+- **The first current sensor had a state with no current.** R0's current was taken by a common-gate nfet
+  whose source was R0's far end. With no current in R0 the gate's bias held the source at the level that R0
+  needed to carry none, and the reference started with the correction off. A flipped voltage follower
+  replaces it: its cascode carries a standing I_u / 20 and its feedback device takes R0's current too, so
+  the loop has one state.
+- **The copy of R0's current followed the supply.** With the copy's drain at Qb's emitter and its sink's
+  drain near 1 V, the copy ratio moved with VDD and Vref with it, by 11 mV/V at tt. The copy's sink got a
+  cascode biased as the follower's, so both sinks sit at the same drain voltage; the residue is about
+  3 mV/V.
+- **A VT ln T term alone costs level.** The correction current through R2 adds VT ln T with the sign that
+  flattens the curve, and with it a level of about VT per unit of curvature removed. R0 from EA and EB adds
+  VBE1 / R0 to the core's current, raising the weight of VBE so that the level returns near 1.2 V.
+- **The first tuning was flat at the wrong level.** R0, Rc and the copy ratio were first tuned for the
+  flattest curve at code 16 (5.6 ppm/C on the schematic at tt), where Vref sat at 1.2071 V. The trim then
+  took code 13, and three steps of the string's PTAT voltage tilted the curve to 21.9 ppm/C (trim bench at
+  tt, extracted core). The tuning now asks for the flattest curve whose box is centred on 1.200 V at code
+  16: we fitted R0, Rc and the copy ratio in the model with the correction's tables from the model bench
+  (R0 x 1.20, Rc x 1.08, copy x 1.19, model box 4.2 ppm/C), and the trim bench at tt on the extracted core
+  then read 5.7 ppm/C at code 16.
+- **The model's pnp table ended at 3 uA a unit.** With Q1 and Q2 at twice the current and the correction's
+  share, Q1's units carry about 4.5 uA at 125 C, and the model bench found no core current within its table.
+  The table now runs to 6 uA.
 
 ## Crossings
 
@@ -311,3 +337,11 @@ the band in chopped operation; only the estimate as defined keeps it.
   with 40.8 units and P3 narrowed by 0.4%, but 40 and 42 units read 44.3 and 39.0 dB, so the rejection hung
   on a match that moves with the code and the temperature, and 41 units pushed untrimmed_spread to +1.61%.
   Mended by the regulated cascode above.
+- **The cascode loop lost its gain at sf, -40 C, 1.62 V.** After Q1 and Q2 took twice the current,
+  `make crossings` read psrr_dc 43.2 to 44.3 dB at sf_cold_low_supply_rc_high over codes 0 to 31, against
+  50.6 to 51.7 dB before. With slow NMOS and fast PMOS, GATE sat at 0.78 V and the aux pair's common source
+  at 0.71 V, so the sensing device had 0.07 V of VDS, the cascode loop 7 dB of gain, and P3's drain stood
+  2.5 mV off P2's. The aux pair is now the thick-oxide nfet_g5v0d10v5 at the same size, whose higher VT
+  lowers the common source; at the crossing the loop's gain is 43 dB and psrr reads 71.9 dB at code 16
+  (psrr and stability benches at the crossing, extracted core), and at tt the trim figures moved by less
+  than 0.01%.
