@@ -39,12 +39,19 @@ xpb_cascode IBIAS GATE pb_drain VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=69.
 xaux_tail aux_common IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * aux pair and load
-* Its inputs sit near VDD - 0.2 V, so the pair is NMOS, at W/L 0.25 for a large VGS. It is the
+* Its inputs sit near VDD - 0.2 V, so the pair is NMOS, at W/L 0.4 for a large VGS. It is the
 * thick-oxide nfet, whose higher VT holds aux_common low enough that the sensing device stays
 * saturated with boost near GATE. As nfet_01v8 it kept 0.07 V of VDS at sf, -40 C, 1.62 V, the loop's
 * gain fell to 7 dB and psrr read 43.2 dB. The drawing must give the pair the thick-oxide rules.
-xaux_ref aux_mirror p2_drain aux_common VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xaux_sense boost p3_drain aux_common VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each side is two 4/20 in parallel, because its offset moves P3's lower drain against P2's: at one
+* 4/16 a side it added 0.16% of sigma to the untrimmed Vref (make yield). The kit bins this device only
+* to L = 20 um; with a series stack of 4/16 pairs one mismatch sample's chopped block run stopped with
+* a timestep too small.
+xaux_ref aux_mirror p2_drain aux_common VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux_ref_2 aux_mirror p2_drain aux_common VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux_sense boost p3_drain aux_common VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux_sense_2 boost p3_drain aux_common VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 xaux_diode aux_mirror aux_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2's density, so aux_mirror sits at GATE like boost and the pair is balanced
 xaux_load boost aux_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

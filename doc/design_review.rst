@@ -6,7 +6,8 @@ models; no simulation was part of either review. The first cut was then reviewed
 (rows R1 to R11), and the drawn core by running the benches on its extracted netlist (R12). The signed-off
 design was reviewed once more with short decks at corners, crossings and mismatch draws outside CI (R13 to
 R18). The curvature correction's first cuts failed in its own benches (R19 to R21), and the production
-trim was held to the trim bench's limit once the correction gave it a second code (R22). Each finding
+trim was held to the trim bench's limit once the correction gave it a second code (R22). The crossings,
+run again after the noise change, found R23. Each finding
 below gives the case that fails, its severity, the fix taken into the design, and the bench or run that
 covers it. "Status" is what the circuit shows today, from the runs named in the README's results table,
 with the core extracted from its layout.
@@ -28,7 +29,7 @@ with the core extracted from its layout.
      - Output chopper between the folding nodes and the NMOS cascode sources, and a load chopper on the
        output phases at the PMOS cascode sources. Only the cascodes stay outside the choppers.
      - chop ``offset_uv`` over 20 samples
-     - Met. offset_uv 65.5 uV in the worst of 20 samples.
+     - Met. offset_uv 104.2 uV in the worst of 20 samples (sample 13).
    * - 2
      - Settling was budgeted at nominal R and C. At slow_cold the filter's time constant is 20.5 us, and
        0.1% alone takes 142 us of the 200 us.
@@ -36,8 +37,8 @@ with the core extracted from its layout.
      - The generator bypasses the filter while RST_N is low and for 128 clocks after, and opens the bypass
        in the middle of a half-period. Loop unity-gain frequency 40 to 80 kHz. The start-up pulls GATE low.
      - startup ``settle_us`` at the three corners; stability prints the unity-gain frequency
-     - Met. Unity-gain frequency 38.6, 54.5 and 72.9 kHz at slow_cold, tt and fast_hot; settle_us 70.5 us
-       at slow_cold.
+     - Met. Unity-gain frequency 44.2, 60.7 and 78.5 kHz at slow_cold, tt and fast_hot; settle_us 83.4 us
+       at fast_hot.
    * - 3
      - The kit's pnp model has NF(T) and IKF(T) terms that the zero-TC argument left out; the small
        W0p68L0p68 unit alone gives about 50 ppm/C.
@@ -45,20 +46,20 @@ with the core extracted from its layout.
      - W3p40L3p40 units for Q1 to Q3, a res_high_po shunt Rs across Q3 (537 kOhm, 41% of the branch
        current) and a trim target centred on the box.
      - trim ``box_ppm`` at tt
-     - Met. 29.4 ppm/C at tt.
+     - Met. 31.0 ppm/C at tt.
    * - 4
      - Mismatch that one trim cannot remove (XTI drawn with IS, mirror gm/I over temperature) had no budget.
      - Risk to vref_trimmed_mismatch
      - Q1:Q2 as 2:16 units, mirror devices of 320 um2, a 2.4 mV budget line.
      - trim ``err_pct`` over 20 samples, with ``error_125c_mv`` printed alone
-     - Met. err_pct 0.78% in the worst of 20 samples.
+     - Met. err_pct 0.48% in the worst of 20 samples.
    * - 5
      - The residual offset reaches Vref with a gain near 10, and EA and EB saw injected charge through
        different impedances.
      - Risk to vref_trimmed and chopped_matches_dc
      - A 17.7 kOhm res_high_po (four R_U units, no DC current) between EA and its chopper switches.
      - chop ``offset_uv`` and ``dc_gap_mv``
-     - Met at the three corners (dc_gap_mv 0.18 to 0.27). Runs at other temperatures and supplies are
+     - Met at the three corners (dc_gap_mv 0.03 to 0.45). Runs at other temperatures and supplies are
        not made.
    * - 6
      - A reference that never started is flat, settled and supply-independent, so settle and psrr_dc pass
@@ -131,8 +132,8 @@ with the core extracted from its layout.
        one unit; a chop run of 78 us, and since CI of commit 92a0670 (66 min) one of 30 us that starts 95
        CLK edges after reset with the generator's flops preset.
      - chop at tt, timed; CI's time
-     - Fixed. A chop run takes 4.2 to 7.0 minutes with eight runs sharing the machine, and CI 52 minutes
-       (commit 2e469b9), above the 35 minutes we aim for because the startup runs come last.
+     - Fixed. A chop run takes 1.0 to 1.5 minutes with eight runs sharing the machine, and CI 20 min 45 s
+       (commit 7fc2d00).
    * - R3
      - The filter's chain of eight res_xhigh_po units ran away: in slowramp at fast_hot its inner nodes went
        from 8 mV to -11 kV in one step, and in trim operating points of mismatch samples they sat at up to
@@ -140,7 +141,7 @@ with the core extracted from its layout.
      - startup_slow_ramp, loop_phase_margin and the trim rows failed
      - One unit of l = 253.6 um, with no inner node. The 1e14 ohm node shunt came out with it.
      - slowramp, stability and trim at the three corners, trim over 20 samples
-     - Fixed. slowramp 1.1936, 1.1979 and 1.1906 V, phase margin 87 to 88 deg, every trim point on the
+     - Fixed. slowramp 1.1983, 1.2031 and 1.1971 V, phase margin 82.7 to 84.3 deg, every trim point on the
        working point.
    * - R4
      - chop and startup ran at reltol 1e-3, which allows 1.2 mV at 1.2 V.
@@ -155,8 +156,8 @@ with the core extracted from its layout.
      - Supply ramps of 1 us, 10 us, 100 us and 1 ms from 0 V at fast_hot, 1.98 V, 125 C in static phase 2,
        with the clock held and RST_N low.
      - ``make ramp_phase2`` (outside CI)
-     - No second state. All four ramps end at the working point: drop on R1 72.4 mV (1.014 times
-       VT ln 8), 29.8 uA. The claim is taken out of the open items.
+     - No second state. All four ramps end at the working point: drop on R1 108.5 mV (1.016 times
+       VT ln 22.5), 40.5 uA (commit 32bef66). The claim is taken out of the open items.
    * - R6
      - Each phase came through buf_1 and its complement through inv_1, a stage apart (skew up to 457 ps at
        slow_cold).
@@ -164,7 +165,7 @@ with the core extracted from its layout.
      - Equal clkinv_2 drivers fed from a NOR and a NAND, with the arrival order of their inputs set so that
        the NOR's slow rise and the drivers' unequal edges cancel.
      - chop ``skew_ps``
-     - Fixed. 12, 19 and 35 ps at tt, slow_cold and fast_hot.
+     - Fixed. 14, 30 and 33 ps at tt, slow_cold and fast_hot.
    * - R7
      - offset_uv divided by the large-signal ratio (VTAP - VE3) / (VEB - VE2) of 9.57, where the
        small-signal gain from EB - EA to VTAP is 10.3.
@@ -172,7 +173,7 @@ with the core extracted from its layout.
      - The chop bench measures the small-signal gain by two AC current injections, at EAS and at EA, in
        each static phase.
      - ``tests/test_benches.py``; chop ``tap_gain``
-     - Fixed. tap_gain 10.15 to 10.65 over the corners.
+     - Fixed. tap_gain 8.47 to 9.03 over the corners.
    * - R8
      - slowramp ran in reset and printed Vref without judging the core current.
      - A wrong state could pass
@@ -188,7 +189,7 @@ with the core extracted from its layout.
      - The shunt is gone and the filter is one unit. The noise, psrr and chop posts now fail a run whose
        operating point fell back to ngspice's transient op, which happened to the noise bench at slow_cold.
      - noise at tt
-     - Fixed. 85.9 uVrms at tt, as in the first cut's README; the stretch row is still missed.
+     - Fixed. 38.7 uVrms at tt; the stretch row is still missed.
    * - R9
      - The trim step was 2.25 mV (0.187%) and the string spanned -2.99% to +2.81% from code 16. The
        1.2031 V target took code 18 at tt, which left +2.4% for mismatch.
@@ -198,8 +199,8 @@ with the core extracted from its layout.
        given a half step of 1.23 mV.
      - trim ``step_pct``, ``range_down_pct``, ``range_up_pct`` and ``code`` at the three corners;
        ``tests/test_trim.py``
-     - Fixed. Step 0.198 to 0.201% over the corners and code 16 at tt in the CI run of 3d098cd; the
-       string spans 6.1% in its 31 steps.
+     - Fixed. Step 0.198 to 0.201% over the corners and code 16 at tt; the string spans 6.2% in its 31
+       steps.
    * - R10
      - DC PSRR at slow_cold was 46.4 dB against 45 dB, 1.72 mV over the supply range against the plan's
        1 mV. With every VDD terminal on its own source, the mirror's output conductance gave 105% of the
@@ -213,9 +214,9 @@ with the core extracted from its layout.
        gds/I does not fall with L from 8 to 20 um. C_GATE went from 25 to 21 units to hold the unity-gain
        frequency.
      - psrr at the three corners; stability at the three corners
-     - Fixed. 57.8 dB at slow_cold in the CI run of 3d098cd. At 125 C and 1.62 V, outside the row's
+     - Fixed. 76.9 dB at slow_cold. At 125 C and 1.62 V, outside the row's
        condition, the crossings then read 34 dB; P3 is now a regulated cascode, and every crossing reads
-       50.6 dB or more at codes 0, 16 and 31 (doc/crossings.md).
+       63.8 dB or more at codes 0, 16 and 31 (doc/crossings.md, commit 32bef66).
    * - R12
      - In the first drawing of the core every bus track ran the core's whole width, with PI1 beside INN.
        The extracted netlist gave 11 fF from PI1 to INN, and the chop bench at tt read 1.2057 V against
@@ -224,7 +225,7 @@ with the core extracted from its layout.
      - Each track is only as long as its drops need, and the phases run below VDD, away from INP, INN, EB
        and EAS. The four phase couplings to INP and INN are now 1.5 to 1.7 fF each.
      - chop on the extracted core (models configuration)
-     - Fixed. dc_gap_mv 0.13, offset_uv 27.8 and 6.8 uVpp at tt without mismatch.
+     - Fixed. dc_gap_mv 0.13, offset_uv 30.9 and 2.8 uVpp at tt without mismatch.
    * - R12a
      - RST_N releases the generator's flops with no synchroniser. A release near a CLK edge can leave one
        divider flop a cycle late, and the ripple stages see the release with the clock latency that builds
@@ -245,8 +246,8 @@ with the core extracted from its layout.
        follows the core's R and moves only linearly with the supply. The over-current guard is unchanged.
      - ``make startup_margin`` (20 samples at that point); startup_margin in ``make crossings``;
        ``tests/test_startup_margin.py``; startup and slowramp at every corner in CI
-     - Fixed. Margin 3.80 at worst over the samples and 4.0 to 7.6 over the corners and crossings, DECIDE
-       18 mV, pull-down 2 fA (doc/crossings.md).
+     - Fixed. Margin 3.81 at worst over the samples and 4.0 to 7.6 over the crossings, DECIDE 18 mV,
+       pull-down 1.4 fA (doc/crossings.md, commit 32bef66).
    * - R14
      - The routes between the drawn core and the blocks not yet drawn had no load. bgr_top estimated
        GATE, IBIAS, SENSE, OTOP, VTAP, the output phases and BYPASS_N, but not INP, INN, EA, EB, OBOT or
@@ -257,9 +258,10 @@ with the core extracted from its layout.
        crossing them only at right angles on another layer, at most 0.5 fF of unbalance a phase.
      - every bench in CI with the loads; ``make coupling_stress`` (2 fF from PI1 to INP and from PO1 to
        fold_p, 20 samples at tt), outside CI
-     - Loads in. Under 2 fF of planted coupling offset_residual holds (152.2 and 182.9 uV in the worst
-       sample) and chopped_matches_dc misses (1.560 and 1.565 mV), so the drawing of the level must keep
-       each phase's unbalance under about 1.4 fF (doc/crossings.md).
+     - Loads in. Under 2 fF of planted coupling offset_residual holds (75.3 and 192.4 uV in the worst
+       sample); chopped_matches_dc holds with PI1 to INP (0.666 mV) and misses in 6 samples with PO1 to
+       fold_p (1.340 mV), so the drawing of the level must keep each phase's unbalance under about 1.5 fF
+       (doc/crossings.md, commit 32bef66).
    * - R15
      - At sf, -40 C, 1.62 V with res and cap high, a plain deck at ngspice's defaults converged in static
        phase 2 to Vref 1.19848 V with 2.35 mV across the closed bypass, 39.66 mV on R1 and 8.37 uA, against
@@ -279,8 +281,8 @@ with the core extracted from its layout.
        Vref moves by the raw offset times the gain to the tap, 18.5 mV (1.54%) for the sample of largest
        raw offset.
      - Functional safety
-     - The datasheet's operation section states it with the figure of CI (22.3 mV, 1.86%, sample 13 of
-       the run of commit 2e469b9), so that the system supervises CLK.
+     - The datasheet's operation section states it with the figure of CI (10.8 mV, 0.90%, sample 1), so
+       that the system supervises CLK.
        The chop bench prints the shift of every run as ``stopped_clock_mv``.
      - chop ``stopped_clock_mv`` over the 20 samples
      - Stated. A clock monitor is later work.
@@ -338,3 +340,12 @@ with the core extracted from its layout.
        mode's limit at the three corners and over the 20 samples.
      - trim ``production_err_pct`` and ``curve_production_err_pct``
      - Fixed.
+   * - R23
+     - After Q1 and Q2 took twice the current, psrr_dc read 43.2 to 44.3 dB at sf_cold_low_supply_rc_high
+       (sf, -40 C, 1.62 V, high passives): the aux pair's sensing device had 0.07 V of VDS, and the loop
+       that holds P3's drain on P2's had 7 dB of gain.
+     - Fails psrr_dc's limit at a crossing outside the row's corner
+     - The aux pair as the thick-oxide nfet_g5v0d10v5, whose higher VT lowers the pair's common source.
+     - ``make crossings`` (psrr at codes 0, 16 and 31, stability); stability ``cascode_pm_deg`` in CI
+     - Fixed. psrr_dc 71.4 to 72.5 dB there, the cascode loop at 43.4 dB of gain (``make crossings`` on
+       commit 32bef66).

@@ -23,5 +23,6 @@ cload VREF 0 2p
 .tran 0.1u {ramp+300u} 0 1u uic
 .meas tran vref_final avg v(vref) from={ramp+280u} to={ramp+300u}
 .meas tran r1_final avg par('v(xtop.eb)-v(xtop.xcore.e2)') from={ramp+280u} to={ramp+300u}
+.meas tran bypass_final avg par('v(xtop.vtap)-v(vref)') from={ramp+280u} to={ramp+300u}
 .meas tran idd_final avg par('-i(vsupply)') from={ramp+280u} to={ramp+300u}
 .end

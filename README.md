@@ -21,32 +21,34 @@ bench in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is th
    | EA       | EB        | OTOP          |
    |          R1          bgr_trim: 31 steps, 5-level PMOS tree -- VTAP -- bgr_filter -- VREF (2 pF)
   Q1 (2)      |           |                                      (0.8 MOhm res_xhigh_po, 20 pF, bypass)
-   |         Q2 (16)      R2 -- Q3 (2) || Rs
+   |         Q2 (45)      R2 -- Q3 (2) || Rs
    |                      |
  EA, EB -- input chopper (bgr_core) -- bgr_amp (lvt pair, output and load choppers) -- GATE
  bgr_startup: pulls GATE down while the core current is small, up while it is far too large
  CLK RST_N CHOP_EN PHASE -- chopgen (sky130_fd_sc_hd) -- input, output and load phases, BYPASS_N
  TRIM[4:0] -- bgr_trim
+ CURVE_EN -- bgr_curve: R0 from EA and EB, VBE1 - VBEb through Rc into the output branch
 ```
 
-A PTAT current I = VT ln 8 / R1 (about 3.1 uA at 27 C) flows in each of three branches. The amplifier holds EA
-equal to EB. The output branch adds I times R2 and the tapped part of the string to the VBE of Q3, whose
+A PTAT current I = VT ln 22.5 / R1 (about 6.2 uA at 27 C) flows in Q1's and Q2's branches, and half of it in
+the output branch. The amplifier holds EA equal to EB. The output branch adds I times R2 and the tapped part of the string to the VBE of Q3, whose
 shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage near the trim target.
 
 | Block | File | Contents |
 |---|---|---|
-| bgr_core | design/bgr_core.spice, drawn by scripts/draw_core.py | Q1 (2 units) and Q2 (16 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (4) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
-| bgr_mirror | design/bgr_mirror.spice | P1, P2 and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3; P3 as a regulated cascode, whose NMOS-input amplifier holds P3's lower drain on P2's; the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
+| bgr_core | design/bgr_core.spice, drawn by scripts/draw_core.py | Q1 (2 units) and Q2 (45 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (3) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
+| bgr_mirror | design/bgr_mirror.spice | P1 and P2 (two legs each) and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3; P3 as a regulated cascode, whose NMOS-input amplifier holds P3's lower drain on P2's; the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
 | bgr_amp | design/bgr_amp.spice | folded cascode, lvt pair with its n-well on the common source, output chopper at the folding nodes, load chopper at the PMOS cascode sources |
 | bgr_startup | design/bgr_startup.spice | start-up pull-down, released once four copies of the sensed I_u / 4 outweigh a 3.2 MOhm res_xhigh_po pull-up (13 to 25% of the working current over the corners), and the over-current guard |
 | bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 8.71, l 19.655) with the head and body of 3/17 of R_U (2.38 mV at 27 C), 62 lvt switches, well on OTOP |
 | bgr_filter | design/bgr_filter.spice | one 0.8 MOhm res_xhigh_po unit (l 253.6), four 5 pF MIM units, lvt bypass switch |
 | chopgen | rtl/chopgen.sv | Johnson divide-by-4, a NOR and a NAND for each phase behind equal drivers, output phases one inverter behind, ripple counter for the bypass; 37 cells, synthesised by `make` to build/chopgen.spice |
+| bgr_curve | design/bgr_curve.spice | curvature correction while CURVE_EN is high: R0 (15 units of res_high_po w 0.35, l 98, from EA and from EB) whose current a flipped voltage follower senses and copies 8.5 times into Qb (one pnp unit), and Rc (w 0.35, l 46.6, from EA and from EB) from Q1's emitter to Qb's through an lvt switch |
 | bgr_top | design/bgr_top.spice | the level, with estimated wire loads on the nets between the blocks that are not drawn |
 
 ## Ports
 
-`.subckt bgr_top VDD VSS CLK RST_N CHOP_EN PHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF`
+`.subckt bgr_top VDD VSS CLK RST_N CHOP_EN PHASE CURVE_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF`
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
@@ -55,6 +57,7 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 | RST_N | in | CMOS | generator reset, low while the supply ramps; it must rise within 50 us of VDD reaching its final value, because the chopper is static until then and Vref is off by the amplifier's raw offset times about 10 |
 | CHOP_EN | in | CMOS | 1: chopping; 0: phases held as PHASE says, for DC characterisation and trim |
 | PHASE | in | CMOS | static phase while CHOP_EN is 0 (0: phase 1) |
+| CURVE_EN | in | CMOS | 1: curvature correction on; 0: off, the mode that the specification's rows judge. Each mode has its own trim code |
 | TRIM[4:0] | in | CMOS | trim code, 16 is the centre, a higher code gives a higher Vref |
 | VREF | out | 1.200 V | filtered reference into a 2 pF high-impedance load |
 
@@ -68,11 +71,11 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (whole circuit, extracted core, CI run of 2e469b9) | tt | slow_cold | fast_hot |
+| Figure (whole circuit, extracted core, CI run of 7fc2d00) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Dead time, smallest over both pairs (chop) | 1.37 ns | 2.26 ns | 1.09 ns |
-| Output lag, smallest to largest (chop) | 0.15 to 0.16 ns | 0.26 to 0.27 ns | 0.10 to 0.13 ns |
-| Phase to complement skew, largest (chop) | 14 ps | 26 ps | 33 ps |
+| Output lag, smallest to largest (chop) | 0.15 to 0.16 ns | 0.26 to 0.28 ns | 0.10 to 0.13 ns |
+| Phase to complement skew, largest (chop) | 14 ps | 30 ps | 33 ps |
 | Bypass release after RST_N (startup) | 63.50 us | 63.50 us | 63.50 us |
 
 The startup bench raises RST_N on a CLK edge, which the flops take as the first of the 128, so its release
@@ -89,9 +92,9 @@ and carries the ports.
 
 | Part | Drawing |
 |---|---|
-| pnp array | the kit's pnp_05v5_W3p40L3p40 cell at 6.44 um pitch, 5 x 4 units point-symmetric about the centre (Q1 and Q3 two units each, cross-coupled in the middle rows, Q2 the other 16), in a ring of 22 dummies with every terminal on VSS; emitters on three met2 tracks a row, joined by met3 |
-| R1 and R2 | 40 units of R_U side by side at 1.71 um pitch under one implant, R1's four units in two pairs placed symmetrically among R2's, a dummy at each end |
-| Rs and balancing resistor | 30 units of l 76.4 and one of l 75.615 in one array, a dummy at each end, each unit one strip |
+| pnp array | the kit's pnp_05v5_W3p40L3p40 cell at 6.44 um pitch, 7 x 7 units point-symmetric about the centre (Q1 and Q3 two units each, cross-coupled around the centre unit, Q2 the other 45), in a ring of 32 dummies with every terminal on VSS; emitters on three met2 tracks a row, joined by met3 |
+| R1 and R2 | 39 units of R_U side by side at 1.71 um pitch under one implant, R1's three units in the middle of R2's, a dummy at each end |
+| Rs and balancing resistor | 30 units of l 76.4 and one of l 56.41 in one array, a dummy at each end, each unit one strip |
 | input chopper | four switches side by side, the two on EB mirrored against the two on EAS, each an lvt nfet and pfet with their own straps |
 | guard rings | a ptap ring around each resistor array and the chopper; the pnp array's collector rings form its own |
 
@@ -109,51 +112,99 @@ vias, so that what they pick up is common mode. No phase (PI1 to PI2B, PO1 to PO
 an input on the same or the next layer. A phase crosses an input only at a right angle on another layer,
 and it crosses INP and INN, or EB and EAS, the same number of times. The same holds for the output phases
 against the amplifier's folding nodes. Each phase's coupling to one input of a pair must stay within 0.5 fF
-of its coupling to the other, because one femtofarad of unbalance moves the chopped Vref by about 0.6 mV and
-2 fF failed chopped_matches_dc in 13 of 20 samples (`make coupling_stress`). The drawn core balances its
+of its coupling to the other, because one femtofarad of unbalance moves the chopped Vref by about 0.3 mV
+(PI1 to INP) to 0.5 mV (PO1 to a folding node), and 2 fF from PO1 failed chopped_matches_dc in 6 of 20
+samples (`make coupling_stress`, doc/crossings.md). The drawn core balances its
 own couplings within 0.1 fF (PI1 couples 1.61 fF to INP and 1.70 fF to INN).
 
 ## Results
 
 Every figure comes from the whole `signoff run signoff/bandgap.toml` that `.ci/run` made on a clean clone of
-commit 2e469b9, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
-the mismatch rows. Both configurations signed off (SIGNOFF PASS), and every binding row is met. The items
-left in signoff/pending are the blocks still to be drawn and the two missed stretch rows, noise and the
-untrimmed spread. doc/datasheet.md gives the same figures with their conditions.
+commit 7fc2d00, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
+the mismatch rows. Both configurations signed off (SIGNOFF PASS), and every binding row is met with the
+curvature correction off. The items left in signoff/pending are the blocks still to be drawn and the missed
+noise stretch row. doc/datasheet.md gives the same figures with their conditions.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| tempco_box | at most 50 ppm/C | 30.9 ppm/C, code 16 (30.9 ppm/C also in signoff/core.toml) | tt |
-| vref_trimmed | at most 1.0% | 0.26% (slow_cold, code 15), 0.32% (tt, code 16), 0.30% (fast_hot, code 16) | all three |
-| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.28 to 0.68% (sample 7), codes 12 to 20 | tt |
-| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -1.11 to +1.54% (mean +0.21%, sigma 0.44%); missed | tt |
-| offset_residual (offset_uv, 20 samples) | at most 200 uV | 4.4 to 56.0 uV (sample 1) | tt |
-| ripple | at most 1 mVpp | 7.0 uVpp (slow_cold), 7.1 uVpp (tt), 12.9 uVpp (fast_hot) | all three |
-| ripple_mismatch (20 samples) | at most 1 mVpp | 3.2 to 140.3 uVpp (sample 13) | tt |
-| supply_current | at most 60 uA | 21.8 uA (15.5 uA at slow_cold, 31.9 uA at fast_hot) | tt |
-| vref_chopped | 1.164 to 1.236 V | 1.1992 V (slow_cold), 1.2038 V (tt), 1.1974 V (fast_hot) | all three |
-| chopped_matches_dc | at most 1.2 mV | 0.07 uV (0.15 mV at slow_cold, 0.03 mV at fast_hot) | tt |
-| psrr_dc | at least 45 dB | 80.8 dB | slow_cold |
-| settle | at most 200 us | 73.6 us (slow_cold), 56.1 us (tt), 59.7 us (fast_hot) | all three |
-| startup_slow_ramp | 1.164 to 1.236 V | 1.1991 V (slow_cold), 1.2038 V (tt), 1.1975 V (fast_hot) | all three |
-| loop_phase_margin | at least 45 deg | 87.7 deg at 40.5 kHz (slow_cold), 87.4 deg at 56.3 kHz (tt), 86.5 deg at 73.6 kHz (fast_hot) | all three |
-| noise_0p1_10hz (stretch) | at most 20 uVrms | 87.3 uVrms, an estimate from .noise in static phase 1; missed | tt |
-| model_agreement | at most 2 mV | 0.025 mV, the model's Vref against the whole circuit's at code 16 | tt |
+| tempco_box | at most 50 ppm/C | 31.0 ppm/C, code 16 (31.0 ppm/C also in signoff/core.toml) | tt |
+| vref_trimmed | at most 1.0% | 0.31% (slow_cold, code 15), 0.26% (tt, code 16), 0.35% (fast_hot, code 16) | all three |
+| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.30 to 0.48% (sample 2), codes 14 to 20 | tt |
+| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.91 to +1.07% (mean +0.08%, sigma 0.33%) | tt |
+| offset_residual (offset_uv, 20 samples) | at most 200 uV | 0.5 to 104.2 uV (sample 13) | tt |
+| ripple | at most 1 mVpp | 25.5 uVpp (slow_cold), 2.8 uVpp (tt), 11.7 uVpp (fast_hot) | all three |
+| ripple_mismatch (20 samples) | at most 1 mVpp | 1.4 to 47.8 uVpp (sample 1) | tt |
+| supply_current | at most 60 uA | 27.9 uA (19.7 uA at slow_cold, 41.0 uA at fast_hot) | tt |
+| vref_chopped | 1.164 to 1.236 V | 1.1987 V (slow_cold), 1.2032 V (tt), 1.1971 V (fast_hot) | all three |
+| chopped_matches_dc | at most 1.2 mV | 0.13 mV (0.45 mV at slow_cold, 0.03 mV at fast_hot) | tt |
+| psrr_dc | at least 45 dB | 76.9 dB | slow_cold |
+| settle | at most 200 us | 76.9 us (slow_cold), 60.2 us (tt), 83.4 us (fast_hot) | all three |
+| startup_slow_ramp | 1.164 to 1.236 V | 1.1983 V (slow_cold), 1.2031 V (tt), 1.1971 V (fast_hot) | all three |
+| loop_phase_margin | at least 45 deg | 84.3 deg at 44.2 kHz (slow_cold), 83.8 deg at 60.7 kHz (tt), 82.7 deg at 78.5 kHz (fast_hot) | all three |
+| noise_0p1_10hz (stretch) | at most 20 uVrms | 38.7 uVrms, an estimate from .noise in static phase 1; missed | tt |
+| model_agreement | at most 2 mV | 0.059 mV, the model's Vref against the whole circuit's at code 16 | tt |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | one run |
 | flow_route | 0 | 0 routing violations | one run |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 294.1 ns, 0.53 ns (ss, -40 C, 1.60 V, 5% derate) | one run |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 297.8 ns, 0.13 ns (ff, -40 C, 1.95 V, 5% derate) | one run |
-| cascode_phase_margin (the project's own) | at least 45 deg | 77.0 deg at 550 kHz (slow_cold), 75.9 deg at 613 kHz (tt), 75.2 deg at 638 kHz (fast_hot) | all three |
+
+The project's own rows, in signoff/bandgap.toml, from the same run:
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| cascode_phase_margin | at least 45 deg | 77.7 deg at 502 kHz (slow_cold), 76.4 deg at 581 kHz (tt), 75.5 deg at 623 kHz (fast_hot) | all three |
+| noise_target | at most 40 uVrms | 38.7 uVrms | tt |
+| supply_current_target | at most 30 uA | 27.9 uA | tt |
+| untrimmed_spread_target | within 1.2%, 3 sigma | -0.91 to +1.07% | tt, 20 samples |
+| production_trimmed | at most 1.0% | 0.31% (slow_cold, code 15), 0.26% (tt, code 16), 0.35% (fast_hot, code 16) | all three |
+| production_trimmed_mismatch | at most 1.0% | 0.30 to 0.58% (sample 8), codes 14 to 20 | tt |
+| curve_tempco_box | at most 10 ppm/C | 5.7 ppm/C, code 16 | tt |
+| curve_vref_trimmed | at most 0.5% | 0.39% (slow_cold, code 16), 0.13% (tt, code 16), 0.14% (fast_hot, code 16) | all three |
+| curve_vref_trimmed_mismatch | at most 0.5% | 0.13 to 0.41% (sample 2), codes 13 to 21 | tt |
+| curve_model_agreement | at most 2 mV | 0.019 mV | tt |
+| curve_production_trimmed | at most 0.5% | 0.23% (slow_cold, code 15), 0.13% (tt, code 16), 0.14% (fast_hot, code 16) | all three |
+| curve_production_trimmed_mismatch | at most 0.5% | 0.13 to 0.40% (sample 8), codes 13 to 20 | tt |
 
 The planted faults are all caught in the same run: Q2's corner unit drawn without its emitter vias moves
-model_agreement to 23.1 mV, the start-up's pull-down off GATE leaves slowramp at 0 V at every corner, the
-bypass released on the 64th edge gives 130 logic failures, and signoff/core.toml's swapped chopper gates
-fail LVS. tests/cases/ holds their patches.
+model_agreement to 5.33 mV (one of 45 units now, against one of 16 before), the start-up's pull-down off
+GATE leaves slowramp at 0 V at every corner, the bypass released on the 64th edge gives 130 logic failures,
+and signoff/core.toml's swapped chopper gates fail LVS. tests/cases/ holds their patches.
 
-The drawn core (signoff/core.toml) has no DRC error in either deck, matches its schematic in LVS (99
-devices, 11 ports), adds 306 fF of wiring and takes 22,158 um2. In the noise estimate the flicker noise of
-the two Q1 units and of the amplifier's load mirror dominates. The specification's estimate keeps both,
-although chopping would move the load mirror's out of the band.
+The drawn core (signoff/core.toml) has no DRC error in either deck, matches its schematic in LVS (127
+devices, 11 ports), adds 407 fF of wiring and takes 23,334 um2.
+
+### Noise and supply current
+
+The noise estimate fell from 87.3 to 38.7 uVrms when Q1 and Q2 took twice the current (Q2 at 45 units, R1
+at 3 units) and the folding sinks and load mirror grew (doc/failures.md, Noise stretch row). The extra
+current is 6.1 uA at tt, from 21.8 to 27.9 uA in the CI runs of 2e469b9 and 7fc2d00. It lowers the flicker
+of the pnp units, which sits ahead of the input chopper, and with the 1:22.5 ratio the gain from the core's
+input to the tap fell from 10.4 to 8.7 (chop bench at tt). The pnp units alone still give about 33 uVrms, so
+20 uVrms would need a larger ratio and twice the current again. The specification's estimate keeps the load mirror's flicker, although
+chopping moves it out of the band.
+
+### Untrimmed spread
+
+The untrimmed Vref at code 16 spreads by 0.33% (sigma) over the 20 samples, against 0.44% in the run of
+2e469b9. P2's second leg lowers the sigma of P3's ratio to P2 by about 13%; the rest of the difference is
+within what 20 samples can tell, since a sigma from 20 samples is uncertain by about 16%. `make yield` splits the spread of 1000 model parts by source (doc/trim_yield.md): P3 against P2
+gives 79% of the variance and R1 20%; the pnp units, Rs, R2 and the trim string together about 2%. The 1000
+parts have a mean of +0.24% and a sigma of 0.31%, so 3 sigma from 1.200 V reaches 1.17%, close to the
+project's 1.2%; a larger P3 and P2 are the lever for more margin.
+
+### Curvature correction
+
+With CURVE_EN high the box tempco at tt falls from 31.0 to 5.7 ppm/C, and the trimmed error from 0.26% to
+0.13% (CI run of 7fc2d00). Under mismatch the trim at 27 C leaves each sample's own tilt, so the corrected
+box ranges from 8.2 to 40.3 ppm/C over the 20 samples, and the trimmed error from 0.13 to 0.41%. With the
+correction on Vref moves by about 3 mV/V of supply at tt, because the copy of R0's current still follows
+the supply a little (doc/failures.md), and the largest corner error, 0.39% at slow_cold, lies at 1.62 V and
+-40 C. The trim bench and the production procedure trim each mode on its own. The production procedure
+picked the bench's code in 22 of 23 runs with the correction off and in 19 of 23 with it on, one step
+lower in the others. With the correction on its own code had the smaller error in each of those four runs;
+with it off, sample 8 (box 51.3 ppm/C) read 0.58% at the procedure's code 19 against 0.43% at the bench's
+code 20. `make yield` gives both modes: with the
+correction on, 1000 model parts trim to a largest error of 0.16% on average and 0.47% at worst.
 
 ## Commands
 
@@ -174,7 +225,7 @@ doc/trim_yield.md the yield.
 | `make startup_margin` | the start-up's decision at ff, -40 C, 1.98 V with high passives over 20 mismatch samples: the sensed current against the pull-up's, DECIDE and the pull-down's current |
 | `make coupling_stress` | the chop bench at tt over 20 samples with 2 fF planted from PI1 to INP, then from PO1 to the folding node fold_p (tests/cases/coupling_*.toml) |
 | `make settle_late_reset_mismatch` | the startup bench with RST_N at its latest release on the mismatch sample of largest raw offset, with the samples before it |
-| `make yield` | the model bench over 20 mismatch samples, then 1000 model parts drawn with their spread and trimmed by the production procedure (bgr/trim_yield.py) |
+| `make yield` | the model bench over 20 mismatch samples, then 1000 model parts drawn with their spread and trimmed by the production procedure in each mode, and the untrimmed sigma that each source of mismatch gives alone (bgr/trim_yield.py) |
 | `make typical_parameters` | the model bench at tt, whose parameters the production trim uses (bgr/typical_parameters.json, generated) |
 | `make datasheet_plots` | trim, chop and startup at tt, and the datasheet's plots drawn from them (scripts/datasheet_plots.py) |
 
@@ -191,7 +242,7 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
-| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V, every point started from nodesets of the 27 C solution | box_ppm, err_pct, untrimmed_pct, code, production_code |
+| trim | command (bgr/trim.py) | reads all 32 taps at 27 C and 1.8 V in both static phases, picks the code nearest the target, then sweeps -40 to 125 C in 15 C steps at 1.8 V and in 33 C steps at 1.62 and 1.98 V, every point started from nodesets of the 27 C solution; then the same with CURVE_EN high, to its own target; in each mode also the code that the production procedure picks from the taps, and the error there | box_ppm, err_pct, untrimmed_pct, code, production_code, production_err_pct, and each with curve_ in front for CURVE_EN high |
 | chop | command (bgr/chop.py) | static operating points and the small-signal gain from EB - EA to VTAP in both phases, then 30 us of chopping from their mean at reltol 1e-4, started 95 CLK edges after reset with the generator's flops set there by `.ic`, so that the bypass opens at 16 us; figures from the last five chop periods, which start 4 us after the bypass opens | vref_v, dc_gap_mv, ripple_mvpp, offset_uv, idd_ua, dead_time_ns, lag_ns, skew_ps, stopped_clock_mv |
 | startup | deck and post | 10 us ramp from 0 V at reltol 1e-4, clock running, RST_N released 50 us after the ramp, 210 us in all | settle_us, bypass_us (the bypass's release after RST_N) |
 | slowramp | deck and post | 1 ms ramp, clock held and RST_N low, so the figure is static phase 1 seen through the bypass | vref_v |
@@ -203,7 +254,7 @@ signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages in
 | flow | command (bgr/flow.py), no corners | the stock OpenROAD flow on sky130hd (flow/chopgen/) to a finished layout, then OpenSTA on the routed design at each corner alone with 5% derate | route_violations, setup and hold slack at slow and fast |
 
 Every bench first checks that the reference started, on the mean of the two static phases (Vref within
-1.164 to 1.236 V and the drop on R1 within 30% of VT ln 8), and prints a failing value for its figure
+1.164 to 1.236 V and the drop on R1 within 30% of VT ln 22.5), and prints a failing value for its figure
 otherwise. DC figures are the mean of the two static phases. The residual offset `offset_uv` is the magnitude of the static-phase mean of V(EB) - V(EA) plus the
 shift of the chopped tap voltage from its static mean, referred back through the gain from EB - EA to the
 tap, so that an offset which sits in both static phases and one that only chopping adds both count. The
@@ -213,10 +264,10 @@ alone. A clocked bench fails unless PI1 rose every 2 us over its record.
 
 A started reference can still sit at a false operating point, so every bench that reads one also judges
 each static phase's point (bgr/phases.py, bgr/measure.py). A point is false when more than 5 uV lie across
-the closed filter bypass, which carries no DC current, when the drop on R1 is off VT ln 8 by more than
+the closed filter bypass, which carries no DC current, when the drop on R1 is off VT ln 22.5 by more than
 4 mV plus 3% (4 mV is the largest raw offset we allow for, which the loop adds to the drop in one phase),
 or when ngspice reached it only by its transient fallback. A pair of points is false when the mean of
-their drops on R1 is off VT ln 8 by more than 3%, or when their supply currents per volt on R1 differ by
+their drops on R1 is off VT ln 22.5 by more than 3%, or when their supply currents per volt on R1 differ by
 more than 10% (the raw offset moves both with the drop). A false point is solved once more at ngspice's
 default tolerance and then at 1e-5 from there, and then from nodesets on the other phase's point, leaving
 out the generator, the phases and the amplifier's nodes, which the phase sets. What no second solve mends
@@ -236,22 +287,24 @@ release after RST_N, and the logic bench checks the count edge by edge.
 
 ## Run times
 
-Measured in the CI run of commit 2e469b9, with eight runs sharing the machine's 8 cores, one core a run.
+Measured in the CI run of commit 7fc2d00, with eight runs sharing the machine's 8 cores, one core a run,
+from the first and last file times of each run's folder.
 
 | Bench | One run |
 |---|---|
-| startup (210 us) | 19.1 to 21.1 min |
-| chop (30 us) | 4.2 to 7.0 min, 5.2 min on average |
-| trim | 2.9 to 4.8 min, 4.0 min on average |
-| model | 3.2 min |
-| flow | 2.6 min |
-| stability | 1.0 to 1.6 min |
-| psrr, slowramp, noise | 0.3 to 0.6 min |
-| logic | 6 s |
+| startup (210 us) | 4.6 to 5.1 min |
+| trim (both modes) | 2.2 to 4.1 min, 2.8 min on average |
+| model | 2.0 min |
+| chop (30 us) | 1.0 to 1.5 min, 1.3 min on average |
+| flow | 0.9 min |
+| stability | 0.2 to 0.4 min |
+| psrr, slowramp, noise | 0.1 min |
+| logic | under 0.1 min |
 
 A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each, startup, slowramp and
-stability three times and the others once, about 285 minutes of one core at that sharing, in 2771 s; its
-three planted faults add 147 s. signoff/core.toml adds one trim run and the layout checks, 197 s. `.ci/run`
-on a clean clone of commit 2e469b9 took 51 min 54 s on 8 cores, with nothing else running. signoff starts
-the three startup runs after the chop and trim runs, so for most of their 20 minutes little else runs beside
-them; that tail keeps CI above the 35 minutes we aim for.
+stability three times and the others once, about 113 minutes of one core, in 1000 s; its three planted
+faults add 97 s. signoff/core.toml adds one trim run and the layout checks, 143 s. `.ci/run` on a clean
+clone of commit 7fc2d00 took 20 min 45 s on 8 cores, with nothing else running. Each run took about a
+quarter of its time in the CI run of 2e469b9 (51 min 54 s then), although the trim bench now sweeps both
+modes; nothing in the benches explains it, so we time CI again before we count on the margin to the 35
+minutes we aim for.

@@ -6,7 +6,7 @@ specification's ranges allow other combinations, so we run each block's shortest
 outside CI. This page also records the start-up's margin, the routes between the core and the other
 blocks, and the start-up with RST_N released as late as it may be.
 
-Unless a section names another run, every figure here comes from `make crossings` on commit 28d899a, with
+Unless a section names another run, every figure here comes from `make crossings` on commit 32bef66, with
 the core extracted from its layout and the other blocks as schematic, as the models configuration
 simulates them.
 
@@ -14,7 +14,7 @@ simulates them.
 
 `make crossings` runs every bench below at every crossing, one run at a time on one core, with the case
 configuration tests/cases/crossings.toml, and the psrr bench at codes 0, 16 and 31. Each run leaves its deck,
-log and table in build/crossings/CROSSING/BENCH. One crossing takes about 25 minutes on one core while other
+log and table in build/crossings/CROSSING/BENCH. One crossing took about 15 minutes on one core while other
 simulations share the machine; we ran the six side by side (`make crossings CROSSINGS=NAME`).
 
 | Crossing | Process | Temperature | Supply | Res and cap | What it stresses |
@@ -44,26 +44,38 @@ it, and crossings with the same process and passives give the same trim run.
 
 | Figure | Limit | slow_cold_rc_low | fast_hot_low_supply | fast_hot_rc_high | slow_hot_rc_low | fast_cold_high_supply_rc_high | sf_cold_low_supply_rc_high |
 |---|---|---|---|---|---|---|---|
-| Vref, static phase 1 (psrr) | 1.164 to 1.236 V | 1.1980 V | 1.1977 V | 1.1982 V | 1.1993 V | 1.1975 V | 1.1952 V |
-| dc_db at codes 0, 16, 31 (psrr) | at least 45 dB | 84.5, 84.0, 83.4 | 80.6, 73.9, 64.2 | 103.1, 102.4, 101.5 | 76.3, 75.7, 74.9 | 82.2, 81.6, 81.1 | 51.7, 51.1, 50.6 |
-| pm_deg, unity gain (stability) | at least 45 deg | 87.2, 57.7 kHz | 86.9, 59.8 kHz | 86.8, 52.7 kHz | 86.6, 76.9 kHz | 87.9, 40.2 kHz | 88.0, 40.7 kHz |
-| cascode_pm_deg, unity gain (stability) | at least 45 deg | 76.8, 654 kHz | 76.4, 541 kHz | 75.7, 531 kHz | 76.8, 604 kHz | 76.3, 579 kHz | 103.0, 348 kHz |
-| vref_v, r1_ratio (slowramp) | 1.164 to 1.236 V | 1.1980 V, 1.012 | 1.1977 V, 1.014 | 1.1982 V, 1.014 | 1.1993 V, 1.015 | 1.1975 V, 1.012 | 1.1952 V, 1.012 |
-| margin_ratio (startup_margin) | at least 3 | 4.80 | 7.60 | 6.29 | 7.60 | 4.01 | 4.81 |
-| box_ppm (trim) | at most 50 ppm/C | 28.9 | 30.5 | 30.4 | 28.9 | 30.4 | 33.0 |
-| err_pct, code (trim) | at most 1.0% | 0.32%, 15 | 0.26%, 16 | 0.29%, 16 | 0.32%, 15 | 0.29%, 16 | 0.40%, 16 |
-| ripple_mvpp (chop) | at most 1 mV | 6.2 uV | 10.0 uV | 6.8 uV | 9.5 uV | 4.9 uV | 2.8 uV |
-| vref_v (chop) | 1.164 to 1.236 V | 1.1982 V | 1.1977 V | 1.1982 V | 1.1993 V | 1.1975 V | 1.1954 V |
-| dc_gap_mv (chop) | at most 1.2 mV | 0.18 | 0.011 | 0.041 | 0.003 | 0.059 | 0.18 |
-| offset_uv (chop) | at most 200 uV | 36.2 | 20.3 | 15.4 | 8.8 | 31.6 | 40.4 |
-| idd_ua (chop) | at most 60 uA | 20.5 | 27.0 | 24.1 | 31.9 | 15.6 | 15.3 |
-| dead time, output lag (chop) | | 2.26 ns, 0.27 ns | 1.50 ns, 0.17 ns | 1.09 ns, 0.13 ns | 2.07 ns, 0.24 ns | 0.95 ns, 0.12 ns | 2.09 ns, 0.23 ns |
-| bypass release (chop, 78 us run) | 64 us | 64.004 us | 64.003 us | 64.002 us | 64.004 us | 64.002 us | 64.004 us |
+| Vref, static phase 1 (psrr) | 1.164 to 1.236 V | 1.1974 V | 1.1971 V | 1.1975 V | 1.1990 V | 1.1968 V | 1.1950 V |
+| dc_db at codes 0, 16, 31 (psrr) | at least 45 dB | 74.0, 73.4, 72.9 | 78.3, 72.8, 63.8 | 92.5, 91.9, 91.2 | 77.5, 76.8, 76.1 | 83.4, 82.8, 82.3 | 72.5, 71.9, 71.4 |
+| pm_deg, unity gain (stability) | at least 45 deg | 83.6, 61.5 kHz | 83.3, 64.6 kHz | 83.0, 57.6 kHz | 83.2, 81.2 kHz | 84.0, 44.2 kHz | 84.5, 44.6 kHz |
+| cascode_pm_deg, unity gain, loop gain (stability) | at least 45 deg | 82.6, 457 kHz, 45.9 dB | 82.7, 332 kHz, 39.3 dB | 82.0, 332 kHz, 40.0 dB | 83.1, 361 kHz, 42.2 dB | 81.7, 401 kHz, 50.4 dB | 82.9, 382 kHz, 43.4 dB |
+| vref_v, r1_ratio (slowramp) | 1.164 to 1.236 V | 1.1974 V, 1.012 | 1.1971 V, 1.015 | 1.1975 V, 1.015 | 1.1990 V, 1.016 | 1.1968 V, 1.012 | 1.1950 V, 1.012 |
+| margin_ratio (startup_margin) | at least 3 | 4.79 | 7.60 | 6.28 | 7.60 | 4.00 | 4.80 |
+| box_ppm (trim) | at most 50 ppm/C | 32.0 | 30.6 | 30.4 | 32.0 | 30.4 | 35.7 |
+| err_pct, code (trim) | at most 1.0% | 0.31%, 16 | 0.31%, 16 | 0.27%, 16 | 0.31%, 16 | 0.27%, 16 | 0.33%, 17 |
+| production_err_pct, code (trim) | at most 1.0% | 0.31%, 16 | 0.31%, 16 | 0.27%, 16 | 0.31%, 16 | 0.27%, 16 | 0.33%, 17 |
+| curve_box_ppm (trim) | at most 10 ppm/C, at tt | **10.7** | **10.8** | **11.3** | **10.7** | **11.3** | 5.6 |
+| curve_err_pct, code (trim) | at most 0.5% | 0.35%, 16 | 0.20%, 16 | 0.28%, 16 | 0.35%, 16 | 0.28%, 16 | 0.22%, 17 |
+| curve_production_err_pct, code (trim) | at most 0.5% | 0.35%, 16 | 0.20%, 16 | 0.16%, 15 | 0.35%, 16 | 0.16%, 15 | 0.23%, 16 |
+| ripple_mvpp (chop) | at most 1 mV | 3.7 uV | 6.7 uV | 4.9 uV | 8.7 uV | 15.2 uV | 32.1 uV |
+| vref_v (chop) | 1.164 to 1.236 V | 1.1978 V | 1.1972 V | 1.1976 V | 1.1991 V | 1.1971 V | 1.1955 V |
+| dc_gap_mv (chop) | at most 1.2 mV | 0.38 | 0.11 | 0.056 | 0.052 | 0.36 | 0.55 |
+| offset_uv (chop) | at most 200 uV | 62.7 | 32.9 | 26.1 | 15.0 | 71.8 | 93.8 |
+| idd_ua (chop) | at most 60 uA (at most 30 uA at tt, the project's own) | 26.2 | **34.7** | **31.0** | **40.9** | 19.8 | 19.6 |
+| dead time, output lag (chop) | | 2.26 ns, 0.28 ns | 1.50 ns, 0.17 ns | 1.09 ns, 0.13 ns | 2.07 ns, 0.24 ns | 0.95 ns, 0.12 ns | 2.09 ns, 0.22 ns |
 
 The specification binds DC PSRR at the slow corner, 1.62 V and -40 C only. The other rows bind at every
-corner or at typical alone (supply current, the chopped-to-static gap and the box), and we hold them to
-the same limits here. Every row is met at every crossing, and every static point of these runs was found
-from scratch, none solved again from the other phase.
+corner or at typical alone (supply current, the chopped-to-static gap and the box), and we hold the
+specification's rows to the same limits here; every one of them is met at every crossing, and every static
+point of these runs was found from scratch, none solved again from the other phase. Two of the project's
+own rows bind at tt alone and are printed in bold where a crossing exceeds them: the box with the curvature
+correction on (10.7 to 11.3 ppm/C at five crossings, as at the fast_hot sign-off corner) and the supply-current
+target of 30 uA, which the hot crossings pass as the PTAT current grows. signoff sim judges every row at
+the corner it runs, so `make crossings` names those trim and chop runs as missed and exits 1; they are
+recorded misses, not faults of the design.
+
+Before the aux pair of the cascode loop became a thick-oxide device (commit 32bef66), the run of the
+commit before it read psrr_dc 44.3, 43.8 and 43.2 dB at sf_cold_low_supply_rc_high, with the cascode loop
+at 7.0 dB of gain (doc/failures.md, Crossings).
 
 ## Supply rejection at 125 C and 1.62 V
 
@@ -85,13 +97,13 @@ copy judged by the psrr bench.
 | 4 | attempt 3 with the amplifier's tail mirrored from the amplifier's IBIAS diode, so it starts with the legs | 73.9 dB at fast_hot_low_supply, 91.3 dB at tt, 80.8 dB at slow_cold |
 
 Attempt 4 is the design. P3's lower device now sees P2's VSD at every corner, supply and code, so the
-rejection rests on the cascode loop's gain (30 to 41 dB at the sign-off corners, 7.5 dB at
-sf_cold_low_supply_rc_high, where psrr still reads 50.6 dB) and not on a match of two drain voltages. P3 is
+rejection rests on the cascode loop's gain (39 to 50 dB at the crossings above, since its aux pair became
+a thick-oxide device) and not on a match of two drain voltages. P3 is
 0.3% narrower than P2 (39.88/8), because the self-cascode's lower VSD had given 0.3% less current and the
 untrimmed Vref at code 16 was centred with it. The cascode loop has its own row, cascode_phase_margin, in
 signoff/bandgap.toml, read by the stability bench with the loop broken at P3's upper gate.
 
-Over 20 mismatch samples at 125 C and 1.62 V, `signoff sim tests/cases/crossings.toml psrr --corner
+On the design of commit 28d899a, over 20 mismatch samples at 125 C and 1.62 V, `signoff sim tests/cases/crossings.toml psrr --corner
 fast_hot_low_supply --samples 20 -j 2` reads 60.4 to 112.1 dB (73.9 dB nominal), and the same at
 slow_hot_rc_low reads 59.1 dB in its worst sample (7). Each static phase alone reads down to 47.3 dB in a
 sample at fast_hot_low_supply, because its raw offset times the tap's gain moves with the supply, but the
@@ -106,16 +118,16 @@ decision now sinks four copies of the sensed I_u / 4 against a 3.2 MOhm res_xhig
 follows the core's resistor corner and moves only linearly with the supply. The over-current guard is
 unchanged. `make startup_margin` runs tests/cases/startup_margin.toml over 20 samples at that point:
 
-| Figure | Former pfet pull-up (bd515d4), worst and range | Resistor pull-up, worst and range |
+| Figure | Former pfet pull-up (bd515d4), worst and range | Resistor pull-up (32bef66), worst and range |
 |---|---|---|
-| margin_ratio (four copies of the sensed current over the pull-up's, worse phase) | 1.065 (sample 1), 1.065 to 1.136 | 3.795 (sample 2), 3.795 to 4.037 |
-| pull_down_pa | 1029 pA (sample 4, phase 1) | 0.0019 pA |
-| decide_mv | 449 mV (sample 4) | 18.4 mV, 16.9 to 18.4 mV |
+| margin_ratio (four copies of the sensed current over the pull-up's, worse phase) | 1.065 (sample 1), 1.065 to 1.136 | 3.813 (sample 6), 3.813 to 4.081 |
+| pull_down_pa | 1029 pA (sample 4, phase 1) | 0.0014 pA |
+| decide_mv | 449 mV (sample 4) | 18.1 mV, 16.2 to 18.1 mV |
 
 Sample 4's phase 1 Vref moved by -0.475 mV once its 1.03 nA of pull-down was gone, and every other sample by
 37 uV or less. These seeds did not reproduce the draw of 21.7 nA that first showed the fault. At the hot
-corners the pull-down's current is the off leakage of its nfet, 8 to 25 pA. The margin reads 5.43 at tt, 4.85
-at slow_cold and 6.23 at fast_hot, and the crossings' row above. With the 10 us ramp the start-up now lets
+corners the pull-down's current is the off leakage of its nfet, 8 to 25 pA. The margin reads 5.43 at tt, 4.84
+at slow_cold and 6.23 at fast_hot (commit 32bef66), and the crossings' row above. With the 10 us ramp the start-up now lets
 go during the ramp at the hot corners (6 to 7% of the final current) and the amplifier brings the core the
 rest of the way. Two other forms were tried first and are recorded in doc/failures.md.
 
@@ -141,29 +153,28 @@ With the loads, the chop bench at tt read 15.0 uV of offset, a 0.0019 mV gap and
 the chop bench at tt over the 20 samples each time. Each case configuration includes signoff/bandgap.toml
 and adds the capacitor on the flattened nodes through a [spice] include, so the product's netlist has no
 switch. The row chopped_matches_dc_mismatch there holds every sample's gap to 1.2 mV. These runs were made
-on commit bd515d4 with the loads added, before the start-up and mirror changes, and took 45 to 65 minutes a
-case on three cores; a nominal rerun of the first case on commit 28d899a gave the same 1.200 mV and 99.7 uV.
+on commit 32bef66, three cores a case; the shift is the chopped Vref against the chop bench's run at tt
+without the planted capacitor (1.20322 V).
 
 | Case | offset_uv (at most 200 uV) | dc_gap_mv (at most 1.2 mV) | Shift of the chopped Vref |
 |---|---|---|---|
-| PI1 to INP, nominal | 99.7 | **1.200, missed** | -1.20 mV |
-| PI1 to INP, 20 samples | 59.0 to 152.2 (sample 1) | **0.954 to 1.560 (sample 1), 13 missed** | -1.18 to -1.22 mV |
-| PO1 to fold_p, nominal | 134.7 | **1.249, missed** | +1.25 mV |
-| PO1 to fold_p, 20 samples | 89.4 to 182.9 (sample 15) | **0.964 to 1.565 (sample 15), 8 missed** | +1.24 to +1.35 mV |
+| PI1 to INP, nominal | 39.7 | 0.454 | -0.56 mV |
+| PI1 to INP, 20 samples | 2.7 to 75.3 (sample 1) | 0.248 to 0.666 (sample 1) | |
+| PO1 to fold_p, nominal | 151.2 | 1.118 | +0.99 mV |
+| PO1 to fold_p, 20 samples | 109.2 to 192.4 (sample 20) | **0.867 to 1.340 (sample 17), 6 missed** | |
 
-Each femtofarad of unbalanced coupling moves the chopped Vref by about 0.6 mV, or 58 uV at the amplifier's
-input. PI1 to INP lowers it and PO1 to fold_p raises it, so the worst sample differs between the cases. Both
-cases meet offset_residual and miss chopped_matches_dc, already at nominal, so the gap binds first, and
-the level must keep each phase's unbalance well under the 1.4 fF or so that the worst sample allows. The
-README's routing rule asks for 0.5 fF. The target fails (exit 1) for these recorded misses, which stand as
-the case that the drawing of the level must pass.
+On the design before the noise change (commit bd515d4) the same cases moved the chopped Vref by -1.20 and
++1.25 mV and missed chopped_matches_dc already at nominal. With Q2 at 45 units and the tap's gain down from
+10.4 to 8.7, PI1's coupling to INP now costs about 0.28 mV a femtofarad and passes in every sample, while
+PO1's coupling to the folding node costs about 0.5 mV a femtofarad and misses in 6 of 20 samples. So the folding node binds first, and the level must keep each phase's
+unbalance well under the 1.5 fF or so that the worst sample allows; the README's routing rule asks for
+0.5 fF. The target fails (exit 1) for these recorded misses, which stand as the case that the drawing of
+the level must pass.
 
 ## Start-up with a late reset
 
-These runs are of the design of commit 5167fa6 and were not repeated after the changes above.
-
 RST_N keeps the chopper static, so until it rises Vref is off by the amplifier's raw offset times the gain
-of about 10 from EB - EA to the tap. The latest release is 50 us after VDD reaches its final value, which
+of about 8.7 from EB - EA to the tap. The latest release is 50 us after VDD reaches its final value, which
 is 60 us in the startup bench's 10 us ramp. `make settle_late_reset_mismatch` runs the startup bench at tt
 with `--at release=60u` over the mismatch samples up to the chosen one, using
 tests/cases/settle_late_reset_mismatch.toml, whose row holds every sample to the settle limit of 200 us.
@@ -171,29 +182,27 @@ tests/cases/settle_late_reset_mismatch.toml, whose row holds every sample to the
 signoff numbers the samples from 1 and gives sample k the seed k. `--samples N` runs samples 1 to N with
 the nominal run and takes no N below 2, so the target runs every sample up to the chosen one.
 
-We chose the sample from the chop bench over the 20 samples of the mismatch rows,
-`signoff sim signoff/bandgap.toml chop --corner tt --samples 20 -j 4`, on the same design and extracted
-core. The raw offset is half the change of V(EB) - V(EA) between the two static phases. The extracted
-core draws its devices' mismatch in another order than the schematic, so the choice holds for the
-extracted core only (on the schematic core, sample 16 was largest at 1.70 mV).
+We chose the sample from the chop bench's 20 samples in the CI run of commit 7fc2d00, extracted core. The
+raw offset is the stopped-clock shift over the tap's gain. Sample 12, the largest on the design before the
+noise change, is the chosen one; sample 1 is the largest now, so the run holds both.
 
 | Sample | Raw offset | tap_gain | Chopped residual (offset_uv) |
 |---|---|---|---|
-| 12 | 1.78 mV | 10.42 | 10.0 uV |
-| 13 | 1.55 mV | 10.50 | 5.9 uV |
-| 19 | 1.20 mV | 10.50 | 10.7 uV |
-| 16 | 1.18 mV | 10.39 | 2.3 uV |
-| 1 | 1.13 mV | 10.46 | 35.6 uV |
+| 1 | 1.24 mV | 8.70 | 14.9 uV |
+| 9 | 1.13 mV | 8.63 | 4.2 uV |
+| 10 | 1.06 mV | 8.65 | 30.2 uV |
+| 3 | 0.98 mV | 8.67 | 13.1 uV |
 
-The run took about 26 minutes on six cores.
+The run, on commit 32bef66:
 
 | Run | settle_us | Limit | Final Vref |
 |---|---|---|---|
-| tt, nominal | 54.3 us | at most 200 us | 1.2038 V |
-| tt, sample 12 | 79.8 us | at most 200 us | 1.2009 V |
-| tt, samples 1 to 11 | 51.3 to 77.7 us | at most 200 us | 1.1952 to 1.2125 V |
+| tt, nominal | 60.3 us | at most 200 us | 1.2032 V |
+| tt, sample 1 | 72.6 us | at most 200 us | 1.2085 V |
+| tt, sample 12 | 54.7 us | at most 200 us | 1.2065 V |
+| tt, samples 1 to 12 | 54.7 to 75.3 us (sample 7) | at most 200 us | 1.1953 to 1.2085 V |
 
-Every sample settles within 80 us, 20 us after RST_N rises, and so sits well inside the limit.
+Every sample settles within 76 us, 16 us after RST_N rises, and so sits well inside the limit.
 
 Two things failed on the way, both in the benches. In the first run, on the schematic core, samples 1, 4
 and 15 gave no value because PI1 rose every 1.5 us after 101 to 111 us. bgr/clock.py wrote the PWL times

@@ -344,4 +344,10 @@ the band in chopped operation; only the estimate as defined keeps it.
   2.5 mV off P2's. The aux pair is now the thick-oxide nfet_g5v0d10v5 at the same size, whose higher VT
   lowers the common source; at the crossing the loop's gain is 43 dB and psrr reads 71.9 dB at code 16
   (psrr and stability benches at the crossing, extracted core), and at tt the trim figures moved by less
-  than 0.01%.
+  than 0.01%. The thick-oxide pair's offset, which moves P3's lower drain against P2's, then raised the
+  untrimmed sigma of `make yield` from 0.311% to 0.358% (P3 against P2 from 0.277% to 0.322%). A series
+  stack of 4/16 pairs, 8/32 a side, stopped one mismatch sample's chopped block run with a timestep too
+  small; two 4/20 in parallel a side give 0.306% (P3 against P2 0.272%) and 71.6 dB at the crossing.
+- **`make ramp_phase2` stopped reading.** The slowramp post had come to judge the voltage across the closed
+  bypass, and the case deck tests/cases/ramp_phase2.sp did not measure it, so every ramp failed with no
+  value for bypass_final. The deck now measures it as benches/slowramp.sp does.
