@@ -62,10 +62,9 @@ startup_margin: all
 	signoff sim tests/cases/startup_margin.toml startup_margin --corner fast_cold_high_supply_rc_high --samples 20 \
 		-j 2 --out build/startup_margin
 
-# Sample 1 has the largest raw amplifier offset of the 20 mismatch samples, and sample 12 had it before
-# the noise change (doc/crossings.md). signoff gives sample k the seed k and has no option for one
-# sample alone, so samples 1 to 12 run, which holds both.
-LATE_RESET_SAMPLE := 12
+# Sample 20 has the largest raw amplifier offset of the 20 mismatch samples (doc/crossings.md).
+# signoff gives sample k the seed k and has no option for one sample alone, so samples 1 to 20 run.
+LATE_RESET_SAMPLE := 20
 
 settle_late_reset_mismatch: all
 	signoff sim tests/cases/settle_late_reset_mismatch.toml startup --corner tt --samples $(LATE_RESET_SAMPLE) \

@@ -29,7 +29,7 @@ with the core extracted from its layout.
      - Output chopper between the folding nodes and the NMOS cascode sources, and a load chopper on the
        output phases at the PMOS cascode sources. Only the cascodes stay outside the choppers.
      - chop ``offset_uv`` over 20 samples
-     - Met. offset_uv 104.2 uV in the worst of 20 samples (sample 13).
+     - Met. offset_uv 86.4 uV in the worst of 20 samples (sample 9).
    * - 2
      - Settling was budgeted at nominal R and C. At slow_cold the filter's time constant is 20.5 us, and
        0.1% alone takes 142 us of the 200 us.
@@ -37,7 +37,7 @@ with the core extracted from its layout.
      - The generator bypasses the filter while RST_N is low and for 128 clocks after, and opens the bypass
        in the middle of a half-period. Loop unity-gain frequency 40 to 80 kHz. The start-up pulls GATE low.
      - startup ``settle_us`` at the three corners; stability prints the unity-gain frequency
-     - Met. Unity-gain frequency 44.2, 60.7 and 78.5 kHz at slow_cold, tt and fast_hot; settle_us 83.4 us
+     - Met. Unity-gain frequency 44.2, 60.7 and 78.5 kHz at slow_cold, tt and fast_hot; settle_us 83.5 us
        at fast_hot.
    * - 3
      - The kit's pnp model has NF(T) and IKF(T) terms that the zero-TC argument left out; the small
@@ -132,8 +132,8 @@ with the core extracted from its layout.
        one unit; a chop run of 78 us, and since CI of commit 92a0670 (66 min) one of 30 us that starts 95
        CLK edges after reset with the generator's flops preset.
      - chop at tt, timed; CI's time
-     - Fixed. A chop run takes 1.0 to 1.5 minutes with eight runs sharing the machine, and CI 20 min 45 s
-       (commit 7fc2d00).
+     - Fixed. A chop run takes 1.7 to 2.8 minutes with eight runs sharing the machine, and CI 28 min 44 s
+       (commit 162bec7).
    * - R3
      - The filter's chain of eight res_xhigh_po units ran away: in slowramp at fast_hot its inner nodes went
        from 8 mV to -11 kV in one step, and in trim operating points of mismatch samples they sat at up to
@@ -141,7 +141,7 @@ with the core extracted from its layout.
      - startup_slow_ramp, loop_phase_margin and the trim rows failed
      - One unit of l = 253.6 um, with no inner node. The 1e14 ohm node shunt came out with it.
      - slowramp, stability and trim at the three corners, trim over 20 samples
-     - Fixed. slowramp 1.1983, 1.2031 and 1.1971 V, phase margin 82.7 to 84.3 deg, every trim point on the
+     - Fixed. slowramp 1.1984, 1.2031 and 1.1971 V, phase margin 82.7 to 84.3 deg, every trim point on the
        working point.
    * - R4
      - chop and startup ran at reltol 1e-3, which allows 1.2 mV at 1.2 V.
@@ -165,7 +165,7 @@ with the core extracted from its layout.
      - Equal clkinv_2 drivers fed from a NOR and a NAND, with the arrival order of their inputs set so that
        the NOR's slow rise and the drivers' unequal edges cancel.
      - chop ``skew_ps``
-     - Fixed. 14, 30 and 33 ps at tt, slow_cold and fast_hot.
+     - Fixed. 14, 29 and 33 ps at tt, slow_cold and fast_hot.
    * - R7
      - offset_uv divided by the large-signal ratio (VTAP - VE3) / (VEB - VE2) of 9.57, where the
        small-signal gain from EB - EA to VTAP is 10.3.
@@ -189,7 +189,7 @@ with the core extracted from its layout.
      - The shunt is gone and the filter is one unit. The noise, psrr and chop posts now fail a run whose
        operating point fell back to ngspice's transient op, which happened to the noise bench at slow_cold.
      - noise at tt
-     - Fixed. 38.7 uVrms at tt; the stretch row is still missed.
+     - Fixed. 38.6 uVrms at tt; the stretch row is still missed.
    * - R9
      - The trim step was 2.25 mV (0.187%) and the string spanned -2.99% to +2.81% from code 16. The
        1.2031 V target took code 18 at tt, which left +2.4% for mismatch.
@@ -214,7 +214,7 @@ with the core extracted from its layout.
        gds/I does not fall with L from 8 to 20 um. C_GATE went from 25 to 21 units to hold the unity-gain
        frequency.
      - psrr at the three corners; stability at the three corners
-     - Fixed. 76.9 dB at slow_cold. At 125 C and 1.62 V, outside the row's
+     - Fixed. 75.0 dB at slow_cold. At 125 C and 1.62 V, outside the row's
        condition, the crossings then read 34 dB; P3 is now a regulated cascode, and every crossing reads
        63.8 dB or more at codes 0, 16 and 31 (doc/crossings.md, commit 32bef66).
    * - R12
@@ -281,7 +281,7 @@ with the core extracted from its layout.
        Vref moves by the raw offset times the gain to the tap, 18.5 mV (1.54%) for the sample of largest
        raw offset.
      - Functional safety
-     - The datasheet's operation section states it with the figure of CI (10.8 mV, 0.90%, sample 1), so
+     - The datasheet's operation section states it with the figure of CI (15.2 mV, 1.27%, sample 20), so
        that the system supervises CLK.
        The chop bench prints the shift of every run as ``stopped_clock_mv``.
      - chop ``stopped_clock_mv`` over the 20 samples
@@ -345,7 +345,8 @@ with the core extracted from its layout.
        (sf, -40 C, 1.62 V, high passives): the aux pair's sensing device had 0.07 V of VDS, and the loop
        that holds P3's drain on P2's had 7 dB of gain.
      - Fails psrr_dc's limit at a crossing outside the row's corner
-     - The aux pair as the thick-oxide nfet_g5v0d10v5, whose higher VT lowers the pair's common source.
+     - The aux pair as the thick-oxide nfet_g5v0d10v5, whose higher VT lowers the pair's common source,
+       at two 4/20 a side so that its offset adds little to the untrimmed spread.
      - ``make crossings`` (psrr at codes 0, 16 and 31, stability); stability ``cascode_pm_deg`` in CI
-     - Fixed. psrr_dc 71.4 to 72.5 dB there, the cascode loop at 43.4 dB of gain (``make crossings`` on
-       commit 32bef66).
+     - Fixed. psrr_dc 71.4 to 72.5 dB there with one 4/16 a side (``make crossings`` on commit 32bef66);
+       71.6 dB at code 16 and 44.7 dB of cascode loop gain with two 4/20 a side (commit 2c35641).

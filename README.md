@@ -37,7 +37,7 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 | Block | File | Contents |
 |---|---|---|
 | bgr_core | design/bgr_core.spice, drawn by scripts/draw_core.py | Q1 (2 units) and Q2 (45 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (3) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
-| bgr_mirror | design/bgr_mirror.spice | P1 and P2 (two legs each) and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3; P3 as a regulated cascode, whose NMOS-input amplifier holds P3's lower drain on P2's; the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
+| bgr_mirror | design/bgr_mirror.spice | P1 and P2 (two legs each) and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3; P3 as a regulated cascode, whose amplifier, with a thick-oxide NMOS pair, holds P3's lower drain on P2's; the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
 | bgr_amp | design/bgr_amp.spice | folded cascode, lvt pair with its n-well on the common source, output chopper at the folding nodes, load chopper at the PMOS cascode sources |
 | bgr_startup | design/bgr_startup.spice | start-up pull-down, released once four copies of the sensed I_u / 4 outweigh a 3.2 MOhm res_xhigh_po pull-up (13 to 25% of the working current over the corners), and the over-current guard |
 | bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 8.71, l 19.655) with the head and body of 3/17 of R_U (2.38 mV at 27 C), 62 lvt switches, well on OTOP |
@@ -71,11 +71,11 @@ divider releases BYPASS_N on the 128th rising CLK edge after RST_N rises, which 
 phase 1, half a period from either phase edge. With CHOP_EN low every output is a combinational function of
 PHASE, and RST_N low clears every flop.
 
-| Figure (whole circuit, extracted core, CI run of 7fc2d00) | tt | slow_cold | fast_hot |
+| Figure (whole circuit, extracted core, CI run of 162bec7) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Dead time, smallest over both pairs (chop) | 1.37 ns | 2.26 ns | 1.09 ns |
 | Output lag, smallest to largest (chop) | 0.15 to 0.16 ns | 0.26 to 0.28 ns | 0.10 to 0.13 ns |
-| Phase to complement skew, largest (chop) | 14 ps | 30 ps | 33 ps |
+| Phase to complement skew, largest (chop) | 14 ps | 29 ps | 33 ps |
 | Bypass release after RST_N (startup) | 63.50 us | 63.50 us | 63.50 us |
 
 The startup bench raises RST_N on a CLK edge, which the flops take as the first of the 128, so its release
@@ -120,7 +120,7 @@ own couplings within 0.1 fF (PI1 couples 1.61 fF to INP and 1.70 fF to INN).
 ## Results
 
 Every figure comes from the whole `signoff run signoff/bandgap.toml` that `.ci/run` made on a clean clone of
-commit 7fc2d00, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
+commit 162bec7, with the core extracted from its layout, the other blocks as schematic, and 20 samples for
 the mismatch rows. Both configurations signed off (SIGNOFF PASS), and every binding row is met with the
 curvature correction off. The items left in signoff/pending are the blocks still to be drawn and the missed
 noise stretch row. doc/datasheet.md gives the same figures with their conditions.
@@ -128,20 +128,20 @@ noise stretch row. doc/datasheet.md gives the same figures with their conditions
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | tempco_box | at most 50 ppm/C | 31.0 ppm/C, code 16 (31.0 ppm/C also in signoff/core.toml) | tt |
-| vref_trimmed | at most 1.0% | 0.31% (slow_cold, code 15), 0.26% (tt, code 16), 0.35% (fast_hot, code 16) | all three |
-| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.30 to 0.48% (sample 2), codes 14 to 20 | tt |
-| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.91 to +1.07% (mean +0.08%, sigma 0.33%) | tt |
-| offset_residual (offset_uv, 20 samples) | at most 200 uV | 0.5 to 104.2 uV (sample 13) | tt |
-| ripple | at most 1 mVpp | 25.5 uVpp (slow_cold), 2.8 uVpp (tt), 11.7 uVpp (fast_hot) | all three |
-| ripple_mismatch (20 samples) | at most 1 mVpp | 1.4 to 47.8 uVpp (sample 1) | tt |
+| vref_trimmed | at most 1.0% | 0.31% (slow_cold, code 15), 0.27% (tt, code 16), 0.35% (fast_hot, code 16) | all three |
+| vref_trimmed_mismatch (err_pct, 20 samples) | at most 1.0% | 0.29 to 0.48% (sample 8), codes 13 to 21 | tt |
+| untrimmed_spread (stretch) | within 1.5%, 3 sigma | -0.97 to +1.11% (mean +0.07%, sigma 0.35%) | tt |
+| offset_residual (offset_uv, 20 samples) | at most 200 uV | 3.9 to 86.4 uV (sample 9) | tt |
+| ripple | at most 1 mVpp | 25.6 uVpp (slow_cold), 2.8 uVpp (tt), 11.7 uVpp (fast_hot) | all three |
+| ripple_mismatch (20 samples) | at most 1 mVpp | 4.5 to 70.7 uVpp (sample 20) | tt |
 | supply_current | at most 60 uA | 27.9 uA (19.7 uA at slow_cold, 41.0 uA at fast_hot) | tt |
-| vref_chopped | 1.164 to 1.236 V | 1.1987 V (slow_cold), 1.2032 V (tt), 1.1971 V (fast_hot) | all three |
+| vref_chopped | 1.164 to 1.236 V | 1.1988 V (slow_cold), 1.2032 V (tt), 1.1971 V (fast_hot) | all three |
 | chopped_matches_dc | at most 1.2 mV | 0.13 mV (0.45 mV at slow_cold, 0.03 mV at fast_hot) | tt |
-| psrr_dc | at least 45 dB | 76.9 dB | slow_cold |
-| settle | at most 200 us | 76.9 us (slow_cold), 60.2 us (tt), 83.4 us (fast_hot) | all three |
-| startup_slow_ramp | 1.164 to 1.236 V | 1.1983 V (slow_cold), 1.2031 V (tt), 1.1971 V (fast_hot) | all three |
+| psrr_dc | at least 45 dB | 75.0 dB | slow_cold |
+| settle | at most 200 us | 77.3 us (slow_cold), 60.4 us (tt), 83.5 us (fast_hot) | all three |
+| startup_slow_ramp | 1.164 to 1.236 V | 1.1984 V (slow_cold), 1.2031 V (tt), 1.1971 V (fast_hot) | all three |
 | loop_phase_margin | at least 45 deg | 84.3 deg at 44.2 kHz (slow_cold), 83.8 deg at 60.7 kHz (tt), 82.7 deg at 78.5 kHz (fast_hot) | all three |
-| noise_0p1_10hz (stretch) | at most 20 uVrms | 38.7 uVrms, an estimate from .noise in static phase 1; missed | tt |
+| noise_0p1_10hz (stretch) | at most 20 uVrms | 38.6 uVrms, an estimate from .noise in static phase 1; missed | tt |
 | model_agreement | at most 2 mV | 0.059 mV, the model's Vref against the whole circuit's at code 16 | tt |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | one run |
 | flow_route | 0 | 0 routing violations | one run |
@@ -152,18 +152,18 @@ The project's own rows, in signoff/bandgap.toml, from the same run:
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| cascode_phase_margin | at least 45 deg | 77.7 deg at 502 kHz (slow_cold), 76.4 deg at 581 kHz (tt), 75.5 deg at 623 kHz (fast_hot) | all three |
-| noise_target | at most 40 uVrms | 38.7 uVrms | tt |
+| cascode_phase_margin | at least 45 deg | 78.5 deg at 450 kHz (slow_cold), 77.6 deg at 471 kHz (tt), 77.3 deg at 475 kHz (fast_hot) | all three |
+| noise_target | at most 40 uVrms | 38.6 uVrms | tt |
 | supply_current_target | at most 30 uA | 27.9 uA | tt |
-| untrimmed_spread_target | within 1.2%, 3 sigma | -0.91 to +1.07% | tt, 20 samples |
-| production_trimmed | at most 1.0% | 0.31% (slow_cold, code 15), 0.26% (tt, code 16), 0.35% (fast_hot, code 16) | all three |
-| production_trimmed_mismatch | at most 1.0% | 0.30 to 0.58% (sample 8), codes 14 to 20 | tt |
-| curve_tempco_box | at most 10 ppm/C | 5.7 ppm/C, code 16 | tt |
-| curve_vref_trimmed | at most 0.5% | 0.39% (slow_cold, code 16), 0.13% (tt, code 16), 0.14% (fast_hot, code 16) | all three |
-| curve_vref_trimmed_mismatch | at most 0.5% | 0.13 to 0.41% (sample 2), codes 13 to 21 | tt |
+| untrimmed_spread_target | within 1.2%, 3 sigma | -0.97 to +1.11% | tt, 20 samples |
+| production_trimmed | at most 1.0% | 0.31% (slow_cold, code 15), 0.27% (tt, code 16), 0.35% (fast_hot, code 16) | all three |
+| production_trimmed_mismatch | at most 1.0% | 0.29 to 0.48% (sample 8), codes 13 to 21 | tt |
+| curve_tempco_box | at most 10 ppm/C | 5.6 ppm/C, code 16 | tt |
+| curve_vref_trimmed | at most 0.5% | 0.40% (slow_cold, code 16), 0.13% (tt, code 16), 0.14% (fast_hot, code 16) | all three |
+| curve_vref_trimmed_mismatch | at most 0.5% | 0.11 to 0.41% (sample 8), codes 12 to 21 | tt |
 | curve_model_agreement | at most 2 mV | 0.019 mV | tt |
-| curve_production_trimmed | at most 0.5% | 0.23% (slow_cold, code 15), 0.13% (tt, code 16), 0.14% (fast_hot, code 16) | all three |
-| curve_production_trimmed_mismatch | at most 0.5% | 0.13 to 0.40% (sample 8), codes 13 to 20 | tt |
+| curve_production_trimmed | at most 0.5% | 0.24% (slow_cold, code 15), 0.13% (tt, code 16), 0.14% (fast_hot, code 16) | all three |
+| curve_production_trimmed_mismatch | at most 0.5% | 0.11 to 0.41% (sample 8), codes 12 to 21 | tt |
 
 The planted faults are all caught in the same run: Q2's corner unit drawn without its emitter vias moves
 model_agreement to 5.33 mV (one of 45 units now, against one of 16 before), the start-up's pull-down off
@@ -175,36 +175,38 @@ devices, 11 ports), adds 407 fF of wiring and takes 23,334 um2.
 
 ### Noise and supply current
 
-The noise estimate fell from 87.3 to 38.7 uVrms when Q1 and Q2 took twice the current (Q2 at 45 units, R1
+The noise estimate fell from 87.3 to 38.6 uVrms when Q1 and Q2 took twice the current (Q2 at 45 units, R1
 at 3 units) and the folding sinks and load mirror grew (doc/failures.md, Noise stretch row). The extra
-current is 6.1 uA at tt, from 21.8 to 27.9 uA in the CI runs of 2e469b9 and 7fc2d00. It lowers the flicker
+current is 6.1 uA at tt, from 21.8 to 27.9 uA in the CI runs of 2e469b9 and 162bec7. It lowers the flicker
 of the pnp units, which sits ahead of the input chopper, and with the 1:22.5 ratio the gain from the core's
-input to the tap fell from 10.4 to 8.7 (chop bench at tt). The pnp units alone still give about 33 uVrms, so
-20 uVrms would need a larger ratio and twice the current again. The specification's estimate keeps the load mirror's flicker, although
-chopping moves it out of the band.
+input to the tap fell from 10.4 to 8.7 (chop bench at tt). The pnp units alone still give about 33 uVrms,
+so 20 uVrms would need a larger ratio and twice the current again. The specification's estimate keeps the
+load mirror's flicker, although chopping moves it out of the band.
 
 ### Untrimmed spread
 
-The untrimmed Vref at code 16 spreads by 0.33% (sigma) over the 20 samples, against 0.44% in the run of
+The untrimmed Vref at code 16 spreads by 0.35% (sigma) over the 20 samples, against 0.44% in the run of
 2e469b9. P2's second leg lowers the sigma of P3's ratio to P2 by about 13%; the rest of the difference is
-within what 20 samples can tell, since a sigma from 20 samples is uncertain by about 16%. `make yield` splits the spread of 1000 model parts by source (doc/trim_yield.md): P3 against P2
-gives 79% of the variance and R1 20%; the pnp units, Rs, R2 and the trim string together about 2%. The 1000
-parts have a mean of +0.24% and a sigma of 0.31%, so 3 sigma from 1.200 V reaches 1.17%, close to the
-project's 1.2%; a larger P3 and P2 are the lever for more margin.
+within what 20 samples can tell, since a sigma from 20 samples is uncertain by about 16%. `make yield`
+splits the spread of 1000 model parts by source (doc/trim_yield.md): P3 against P2 gives 79% of the
+variance and R1 20%; the pnp units, Rs, R2 and the trim string together about 2%. The 1000 parts have a
+mean of +0.24% and a sigma of 0.31%, so 3 sigma from 1.200 V reaches 1.16%, close to the project's 1.2%; a
+larger P3 and P2 are the lever for more margin. The offset of the cascode loop's aux pair reaches the same
+ratio through P3's lower drain, which is why that pair is two 4/20 devices a side (doc/failures.md,
+Crossings).
 
 ### Curvature correction
 
-With CURVE_EN high the box tempco at tt falls from 31.0 to 5.7 ppm/C, and the trimmed error from 0.26% to
-0.13% (CI run of 7fc2d00). Under mismatch the trim at 27 C leaves each sample's own tilt, so the corrected
-box ranges from 8.2 to 40.3 ppm/C over the 20 samples, and the trimmed error from 0.13 to 0.41%. With the
+With CURVE_EN high the box tempco at tt falls from 31.0 to 5.6 ppm/C, and the trimmed error from 0.27% to
+0.13% (CI run of 162bec7). Under mismatch the trim at 27 C leaves each sample's own tilt, so the corrected
+box ranges from 5.5 to 41.1 ppm/C over the 20 samples, and the trimmed error from 0.11 to 0.41%. With the
 correction on Vref moves by about 3 mV/V of supply at tt, because the copy of R0's current still follows
-the supply a little (doc/failures.md), and the largest corner error, 0.39% at slow_cold, lies at 1.62 V and
+the supply a little (doc/failures.md), and the largest corner error, 0.40% at slow_cold, lies at 1.62 V and
 -40 C. The trim bench and the production procedure trim each mode on its own. The production procedure
-picked the bench's code in 22 of 23 runs with the correction off and in 19 of 23 with it on, one step
-lower in the others. With the correction on its own code had the smaller error in each of those four runs;
-with it off, sample 8 (box 51.3 ppm/C) read 0.58% at the procedure's code 19 against 0.43% at the bench's
-code 20. `make yield` gives both modes: with the
-correction on, 1000 model parts trim to a largest error of 0.16% on average and 0.47% at worst.
+picked the bench's code in all 23 runs with the correction off and in 21 of 23 with it on. At slow_cold it
+took code 15 against the bench's 16 and left 0.24% against 0.40%; in sample 1 it took code 13 against 14
+and left 0.32% against 0.22%. `make yield` gives both modes: with the correction on, 1000 model parts trim
+to a largest error of 0.16% on average and 0.46% at worst.
 
 ## Commands
 
@@ -287,24 +289,24 @@ release after RST_N, and the logic bench checks the count edge by edge.
 
 ## Run times
 
-Measured in the CI run of commit 7fc2d00, with eight runs sharing the machine's 8 cores, one core a run,
+Measured in the CI run of commit 162bec7, with eight runs sharing the machine's 8 cores, one core a run,
 from the first and last file times of each run's folder.
 
 | Bench | One run |
 |---|---|
-| startup (210 us) | 4.6 to 5.1 min |
-| trim (both modes) | 2.2 to 4.1 min, 2.8 min on average |
-| model | 2.0 min |
-| chop (30 us) | 1.0 to 1.5 min, 1.3 min on average |
-| flow | 0.9 min |
-| stability | 0.2 to 0.4 min |
-| psrr, slowramp, noise | 0.1 min |
+| startup (210 us) | 7.0 to 7.9 min |
+| trim (both modes) | 2.6 to 4.4 min, 3.6 min on average |
+| chop (30 us) | 1.7 to 2.8 min, 2.2 min on average |
+| model | 2.1 min |
+| flow | 0.8 min |
+| stability | 0.4 to 0.6 min |
+| psrr, slowramp, noise | 0.2 to 0.3 min |
 | logic | under 0.1 min |
 
 A whole `signoff run` of signoff/bandgap.toml runs trim and chop 23 times each, startup, slowramp and
-stability three times and the others once, about 113 minutes of one core, in 1000 s; its three planted
-faults add 97 s. signoff/core.toml adds one trim run and the layout checks, 143 s. `.ci/run` on a clean
-clone of commit 7fc2d00 took 20 min 45 s on 8 cores, with nothing else running. Each run took about a
-quarter of its time in the CI run of 2e469b9 (51 min 54 s then), although the trim bench now sweeps both
-modes; nothing in the benches explains it, so we time CI again before we count on the margin to the 35
-minutes we aim for.
+stability three times and the others once, about 163 minutes of one core, in 1449 s; its three planted
+faults add 111 s. signoff/core.toml adds one trim run and the layout checks, 153 s. `.ci/run` on a clean
+clone of commit 162bec7 took 28 min 44 s on 8 cores, with nothing else running. The same benches on commit
+7fc2d00, the design before the cascode's aux pair changed, took 20 min 45 s earlier the same day, and
+51 min 54 s on commit 2e469b9; nothing in the benches explains so wide a spread, so the margin to the 35
+minutes we aim for is smaller than the last figure suggests.

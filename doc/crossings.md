@@ -75,7 +75,9 @@ recorded misses, not faults of the design.
 
 Before the aux pair of the cascode loop became a thick-oxide device (commit 32bef66), the run of the
 commit before it read psrr_dc 44.3, 43.8 and 43.2 dB at sf_cold_low_supply_rc_high, with the cascode loop
-at 7.0 dB of gain (doc/failures.md, Crossings).
+at 7.0 dB of gain (doc/failures.md, Crossings). Commit 2c35641 then made each side of the pair two 4/20 in
+parallel, for its offset; with it the psrr bench at that crossing reads 71.6 dB at code 16 and the
+stability bench 44.7 dB of cascode loop gain at 78.2 deg. The rest of the table was not run again.
 
 ## Supply rejection at 125 C and 1.62 V
 

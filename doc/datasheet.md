@@ -74,59 +74,59 @@ combinational function of PHASE, which the trim procedure uses.
 The chopper needs CLK. If CLK stops after RST_N has risen, or RST_N is held low, the chopper stands in one
 static phase and Vref moves away from its chopped value by the amplifier's raw offset times the gain of
 about 8.7 from the amplifier's input to the tap. For the mismatch sample of largest shift among the 20 of
-CI (sample 1, about 1.2 mV of raw offset) that is 10.8 mV, or 0.90% of 1.200 V, which leaves almost none of
-the 1% that the part holds while it chops. Nothing inside the IP detects a stopped clock, so the system must supervise CLK and RST_N
+CI (sample 20, about 1.8 mV of raw offset) that is 15.2 mV, or 1.27% of 1.200 V, outside the 1% that the
+part holds while it chops. Nothing inside the IP detects a stopped clock, so the system must supervise CLK and RST_N
 wherever Vref is used. The chop bench prints the shift for every run as stopped_clock_mv.
 
 ## Electrical characteristics
 
 Every figure below comes from the whole `signoff run signoff/bandgap.toml` of CI (`.ci/run`) on a clean clone
-of commit 7fc2d00. "Extracted" means the core from its layout with the other blocks as schematic, as every
+of commit 162bec7. "Extracted" means the core from its layout with the other blocks as schematic, as every
 whole-circuit bench runs. DC figures are the mean of the two static chopper phases. Mismatch rows take 20
 seeded samples at tt. CURVE_EN is low unless a row says otherwise.
 
 | Parameter | Condition | Limit | Figure | Corner | View |
 |---|---|---|---|---|---|
 | Box tempco after trim | -40 to 125 C, 1.8 V | at most 50 ppm/C | 31.0 ppm/C | tt | extracted |
-| Vref error after trim | -40 to 125 C, 1.62 to 1.98 V | at most 1.0% | 0.31% (code 15), 0.26% (code 16), 0.35% (code 16) | slow_cold, tt, fast_hot | extracted |
-| Vref error after trim, mismatch | as above | at most 1.0% | 0.30 to 0.48% (codes 14 to 20) | tt, 20 samples | extracted |
-| Untrimmed Vref at code 16 | 27 C, 1.8 V, 3 sigma about the mean | within 1.5% (within 1.2%, the project's own) | -0.91 to +1.07% (mean +0.08%, sigma 0.33%) | tt, 20 samples | extracted |
-| Residual input offset, chopped | untrimmed | at most 200 uV | 30.9 uV; 0.5 to 104.2 uV over the samples | tt | extracted |
-| Chopper ripple at VREF | peak to peak | at most 1 mV | 25.5 uV, 2.8 uV, 11.7 uV | slow_cold, tt, fast_hot | extracted |
-| Chopper ripple at VREF, mismatch | peak to peak | at most 1 mV | 1.4 to 47.8 uV | tt, 20 samples | extracted |
+| Vref error after trim | -40 to 125 C, 1.62 to 1.98 V | at most 1.0% | 0.31% (code 15), 0.27% (code 16), 0.35% (code 16) | slow_cold, tt, fast_hot | extracted |
+| Vref error after trim, mismatch | as above | at most 1.0% | 0.29 to 0.48% (codes 13 to 21) | tt, 20 samples | extracted |
+| Untrimmed Vref at code 16 | 27 C, 1.8 V, 3 sigma about the mean | within 1.5% (within 1.2%, the project's own) | -0.97 to +1.11% (mean +0.07%, sigma 0.35%) | tt, 20 samples | extracted |
+| Residual input offset, chopped | untrimmed | at most 200 uV | 30.9 uV; 3.9 to 86.4 uV over the samples | tt | extracted |
+| Chopper ripple at VREF | peak to peak | at most 1 mV | 25.6 uV, 2.8 uV, 11.7 uV | slow_cold, tt, fast_hot | extracted |
+| Chopper ripple at VREF, mismatch | peak to peak | at most 1 mV | 4.5 to 70.7 uV | tt, 20 samples | extracted |
 | Supply current | chopping | at most 60 uA (at most 30 uA, the project's own) | 27.9 uA (19.7 uA at slow_cold, 41.0 uA at fast_hot) | tt | extracted |
-| Chopped Vref at code 16 | chop-period average | 1.164 to 1.236 V | 1.1987 V, 1.2032 V, 1.1971 V | slow_cold, tt, fast_hot | extracted |
+| Chopped Vref at code 16 | chop-period average | 1.164 to 1.236 V | 1.1988 V, 1.2032 V, 1.1971 V | slow_cold, tt, fast_hot | extracted |
 | Chopped against static Vref | 27 C | at most 1.2 mV | 0.13 mV | tt | extracted |
-| DC PSRR | mean of the static phases | at least 45 dB | 76.9 dB | slow_cold | extracted |
-| Settling after a 10 us supply ramp | within 0.1% of final | at most 200 us | 76.9 us, 60.2 us, 83.4 us | slow_cold, tt, fast_hot | extracted |
-| Vref after a 1 ms supply ramp | static phase 1 | 1.164 to 1.236 V | 1.1983 V, 1.2031 V, 1.1971 V | slow_cold, tt, fast_hot | extracted |
+| DC PSRR | mean of the static phases | at least 45 dB | 75.0 dB | slow_cold | extracted |
+| Settling after a 10 us supply ramp | within 0.1% of final | at most 200 us | 77.3 us, 60.4 us, 83.5 us | slow_cold, tt, fast_hot | extracted |
+| Vref after a 1 ms supply ramp | static phase 1 | 1.164 to 1.236 V | 1.1984 V, 1.2031 V, 1.1971 V | slow_cold, tt, fast_hot | extracted |
 | Loop phase margin | worst static phase | at least 45 deg | 84.3 deg at 44.2 kHz, 83.8 deg at 60.7 kHz, 82.7 deg at 78.5 kHz | slow_cold, tt, fast_hot | extracted |
-| Output noise 0.1 to 10 Hz | .noise estimate in static phase 1, input pair's flicker removed | at most 20 uVrms, a stretch row, missed (at most 40 uVrms, the project's own, met) | 38.7 uVrms | tt | extracted |
+| Output noise 0.1 to 10 Hz | .noise estimate in static phase 1, input pair's flicker removed | at most 20 uVrms, a stretch row, missed (at most 40 uVrms, the project's own, met) | 38.6 uVrms | tt | extracted |
 | Model against transistors | largest Vref error, -40 to 125 C, code 16 | at most 2 mV | 0.059 mV | tt | model and extracted |
-| Vref error at the production procedure's code | -40 to 125 C, 1.62 to 1.98 V | at most 1.0% | 0.31%, 0.26%, 0.35%; 0.30 to 0.58% over the samples | slow_cold, tt, fast_hot; tt, 20 samples | extracted |
+| Vref error at the production procedure's code | -40 to 125 C, 1.62 to 1.98 V | at most 1.0% | 0.31%, 0.27%, 0.35%; 0.29 to 0.48% over the samples | slow_cold, tt, fast_hot; tt, 20 samples | extracted |
 
 With CURVE_EN high, each mode trimmed to its own code (the project's own rows):
 
 | Parameter | Condition | Limit | Figure | Corner | View |
 |---|---|---|---|---|---|
-| Box tempco after trim | -40 to 125 C, 1.8 V | at most 10 ppm/C | 5.7 ppm/C | tt | extracted |
-| Vref error after trim | -40 to 125 C, 1.62 to 1.98 V | at most 0.5% | 0.39% (code 16), 0.13% (code 16), 0.14% (code 16) | slow_cold, tt, fast_hot | extracted |
-| Vref error after trim, mismatch | as above | at most 0.5% | 0.13 to 0.41% (codes 13 to 21) | tt, 20 samples | extracted |
-| Vref error at the production procedure's code | as above | at most 0.5% | 0.23% (code 15), 0.13%, 0.14%; 0.13 to 0.40% over the samples | slow_cold, tt, fast_hot; tt, 20 samples | extracted |
-| Untrimmed Vref at code 16 | 27 C, 1.8 V | | +0.06% at tt; -0.84 to +0.56% over the samples | tt | extracted |
+| Box tempco after trim | -40 to 125 C, 1.8 V | at most 10 ppm/C | 5.6 ppm/C | tt | extracted |
+| Vref error after trim | -40 to 125 C, 1.62 to 1.98 V | at most 0.5% | 0.40% (code 16), 0.13% (code 16), 0.14% (code 16) | slow_cold, tt, fast_hot | extracted |
+| Vref error after trim, mismatch | as above | at most 0.5% | 0.11 to 0.41% (codes 12 to 21) | tt, 20 samples | extracted |
+| Vref error at the production procedure's code | as above | at most 0.5% | 0.24% (code 15), 0.13%, 0.14%; 0.11 to 0.41% over the samples | slow_cold, tt, fast_hot; tt, 20 samples | extracted |
+| Untrimmed Vref at code 16 | 27 C, 1.8 V | | +0.07% at tt; -0.95 to +0.87% over the samples | tt | extracted |
 | Model against transistors | largest Vref error, -40 to 125 C, code 16 | at most 2 mV | 0.019 mV | tt | model and extracted |
 
 The ripple figure is the peak-to-peak of VREF over the last five chop periods of the chop bench, which
-start 4 us after the filter's bypass opens. In the plot below (CI run of 7fc2d00, tt) most of it is the
+start 4 us after the filter's bypass opens. In the plot below (CI run of 162bec7, tt) most of it is the
 filter still settling from the bypass release; with that settling taken out by a quadratic fit, the ripple
 itself is 0.21 uVpp.
 
-The supply gain that the model derives from its block runs is -0.009 mV/V at 27 C, and the trim steps are
+The supply gain that the model derives from its block runs is -0.019 mV/V at 27 C, and the trim steps are
 2.39 mV (0.199% of 1.200 V) at tt, reaching -3.19% and +2.99% from code 16.
 
 With CURVE_EN high the curve is flat at 1.8 V, and Vref moves by about 3 mV/V of supply at tt, so that the
 largest corner error, at slow_cold, lies at 1.62 V and -40 C. A 27 C trim leaves each part's own tilt: over
-the 20 samples the corrected box ranges from 8.2 to 40.3 ppm/C, and the trimmed error stays within 0.41%.
+the 20 samples the corrected box ranges from 5.5 to 41.1 ppm/C, and the trimmed error stays within 0.41%.
 
 ## Phase generator
 
@@ -138,7 +138,7 @@ rises. Its figures come from the same CI run.
 |---|---|---|---|
 | Dead time, smallest over both pairs | | 2.26 ns, 1.37 ns, 1.09 ns (slow_cold, tt, fast_hot) | chop bench, transistors |
 | Output phase lag, smallest to largest | | 0.26 to 0.28 ns, 0.15 to 0.16 ns, 0.10 to 0.13 ns | chop bench, transistors |
-| Phase to complement skew, largest | | 30 ps, 14 ps, 33 ps | chop bench, transistors |
+| Phase to complement skew, largest | | 29 ps, 14 ps, 33 ps | chop bench, transistors |
 | Bypass release after RST_N | 128th CLK edge | 63.50 us at each corner; the bench raises RST_N on a CLK edge, which counts as the first | startup bench, transistors |
 | Failures of the self-checking logic bench | 0 | 0 | Icarus, SDF at tt |
 | Unknown outputs after reset | 0 | 0 | Icarus |
@@ -187,19 +187,18 @@ the PTAT term. Centring the box rather than the 27 C point matters because the t
 
 In the CI run the trim bench also ran the procedure on the transistors' own taps, in each mode, and
 measured Vref over temperature and supply at the procedure's code. With CURVE_EN low it chose the bench's
-code in 22 of 23 runs; in sample 8, whose box is the widest (51.3 ppm/C), it chose code 19 against the
-bench's 20 and left 0.58% against 0.43%. With CURVE_EN high it chose the bench's code in 19 of 23 runs and
-one step lower in the other four (slow_cold and samples 2, 12 and 18), where its own code had the smaller
-error. Every check passed.
+code in all 23 runs. With CURVE_EN high it chose the bench's code in 21 of 23 runs and one step lower in
+the other two: at slow_cold it left 0.24% against the bench's 0.40%, and in sample 1 0.32% against 0.22%.
+Every check passed.
 
 Over 1000 model parts a mode drawn with the spread of 20 transistor samples (`make yield`,
-doc/trim_yield.md, model bench at commit 6c6c389, the design of the CI run), the procedure trims every
+doc/trim_yield.md, model bench at commit 2c35641, the design of the CI run), the procedure trims every
 part within 1%:
 
-| Mode | Largest error after trim, mean | 99th percentile | Worst | Transistor samples, CI run of 7fc2d00 |
+| Mode | Largest error after trim, mean | 99th percentile | Worst | Transistor samples, CI run of 162bec7 |
 |---|---|---|---|---|
-| CURVE_EN low | 0.340% | 0.521% | 0.688% | 0.30 to 0.58% |
-| CURVE_EN high | 0.162% | 0.383% | 0.468% | 0.13 to 0.40% |
+| CURVE_EN low | 0.339% | 0.516% | 0.623% | 0.29 to 0.48% |
+| CURVE_EN high | 0.163% | 0.394% | 0.463% | 0.11 to 0.41% |
 
 ## Model
 
@@ -228,7 +227,7 @@ units, eight R_U, four Rs and four trim-step units, which `make yield` draws fro
 ## Plots
 
 Each plot is drawn by scripts/datasheet_plots.py from the benches' outputs (`make datasheet_plots`), and
-names its run in its footer: the CI run of commit 7fc2d00 at tt, extracted core.
+names its run in its footer: the CI run of commit 162bec7 at tt, extracted core.
 
 ![Vref against temperature after trim](datasheet_vref_temperature.png)
 
