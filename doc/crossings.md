@@ -184,27 +184,25 @@ tests/cases/settle_late_reset_mismatch.toml, whose row holds every sample to the
 signoff numbers the samples from 1 and gives sample k the seed k. `--samples N` runs samples 1 to N with
 the nominal run and takes no N below 2, so the target runs every sample up to the chosen one.
 
-We chose the sample from the chop bench's 20 samples in the CI run of commit 7fc2d00, extracted core. The
-raw offset is the stopped-clock shift over the tap's gain. Sample 12, the largest on the design before the
-noise change, is the chosen one; sample 1 is the largest now, so the run holds both.
+We chose the sample from the chop bench's 20 samples in the CI run of commit 162bec7, extracted core. The
+raw offset is the stopped-clock shift over the tap's gain.
 
 | Sample | Raw offset | tap_gain | Chopped residual (offset_uv) |
 |---|---|---|---|
-| 1 | 1.24 mV | 8.70 | 14.9 uV |
-| 9 | 1.13 mV | 8.63 | 4.2 uV |
-| 10 | 1.06 mV | 8.65 | 30.2 uV |
-| 3 | 0.98 mV | 8.67 | 13.1 uV |
+| 20 | 1.76 mV | 8.68 | 25.2 uV |
+| 7 | 0.99 mV | 8.66 | 43.2 uV |
+| 19 | 0.98 mV | 8.63 | 17.7 uV |
+| 15 | 0.98 mV | 8.66 | 22.4 uV |
 
-The run, on commit 32bef66:
+The run, on commit 854cb1a, took about 50 minutes on six cores while CI shared the machine:
 
 | Run | settle_us | Limit | Final Vref |
 |---|---|---|---|
-| tt, nominal | 60.3 us | at most 200 us | 1.2032 V |
-| tt, sample 1 | 72.6 us | at most 200 us | 1.2085 V |
-| tt, sample 12 | 54.7 us | at most 200 us | 1.2065 V |
-| tt, samples 1 to 12 | 54.7 to 75.3 us (sample 7) | at most 200 us | 1.1953 to 1.2085 V |
+| tt, nominal | 60.4 us | at most 200 us | 1.2032 V |
+| tt, sample 20 | 77.6 us | at most 200 us | 1.2097 V |
+| tt, samples 1 to 20 | 54.4 to 77.6 us (sample 20) | at most 200 us | 1.1923 to 1.2097 V |
 
-Every sample settles within 76 us, 16 us after RST_N rises, and so sits well inside the limit.
+Every sample settles within 78 us, 18 us after RST_N rises, and so sits well inside the limit.
 
 Two things failed on the way, both in the benches. In the first run, on the schematic core, samples 1, 4
 and 15 gave no value because PI1 rose every 1.5 us after 101 to 111 us. bgr/clock.py wrote the PWL times
