@@ -30,9 +30,9 @@ doc/bgr_core_layout.png: build/gds/bgr_core.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< -o $@ --width 1000
 
 # CLK for the clocked benches, as long as the longest of them
-build/clock.inc: bgr/clock.py
+build/clock.inc: bgr/clock.py Makefile
 	mkdir -p build
-	$(PYTHON) -m bgr.clock --stop-us 250 -o $@
+	$(PYTHON) -m bgr.clock --stop-us 450 -o $@
 
 # the whole circuit chopping at typical: Vref, ripple, residual offset and supply current
 chop: all
@@ -69,6 +69,12 @@ LATE_RESET_SAMPLE := 20
 settle_late_reset_mismatch: all
 	signoff sim tests/cases/settle_late_reset_mismatch.toml startup --corner tt --samples $(LATE_RESET_SAMPLE) \
 		--at release=60u -j 6 --out build/settle_late_reset_mismatch
+
+# The startup bench with RST_N at the ramp's end and 50 us after it, at the sign-off corners, the crossings
+# and ff, 125 C, 1.62 V with high passives (doc/crossings.md)
+.PHONY: settle_release
+settle_release: all
+	signoff sim tests/cases/settle_release.toml startup_long --samples 0 -j 6 --out build/settle_release
 
 # 2 fF planted from PI1 to INP, then from PO1 to the folding node fold_p, each over the chop bench's
 # 20 samples at tt (doc/crossings.md)

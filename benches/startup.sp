@@ -1,9 +1,10 @@
 * startup: 10 us supply ramp from 0 V with the clock running
 .include ../design/bgr_top.spice
 
-* RST_N rises at the latest time that the datasheet allows, 50 us after VDD settles, because a
-* late release keeps the chopper static and the output off by the raw offset times the gain.
-.param ramp=10u release=60u
+* RST_N rises 50 us after VDD settles, the latest time that the datasheet allows. The case
+* configuration tests/cases/settle_release.toml also raises it at the ramp's end, the earliest.
+.param ramp=10u release=60u stop=210u
+.csparam stop={stop}
 
 * Microvolt settling: reltol 1e-3 would allow 1.2 mV at 1.2 V.
 .option reltol=1e-4
@@ -33,8 +34,8 @@ cload VREF 0 2p
 
 .control
 save v(vref) v(xtop.eb) v(xtop.xcore.e2) v(xtop.pi1) v(rst_n) v(xtop.bypass_n)
-* 200 us is the limit, and the last 10 us give the final value
-tran 20n 210u 0 100n uic
+* 200 us is the limit, and the last 10 us of the 210 us give the final value
+tran 20n $&stop 0 100n uic
 set wr_singlescale
 set wr_vecnames
 let r1 = v(xtop.eb) - v(xtop.xcore.e2)

@@ -6,7 +6,7 @@ xgen VDD VSS CLK RST_N CHOP_EN PHASE PI1 PI1B PI2 PI2B PO1 PO1B PO2 PO2B BYPASS_
 xcore VDD VSS EA EB OBOT INP INN PI1 PI1B PI2 PI2B bgr_core
 xmirror VDD VSS GATE EA EB OTOP IBIAS SENSE bgr_mirror
 xamp VDD VSS INP INN GATE IBIAS PO1 PO1B PO2 PO2B bgr_amp
-xstart VDD VSS GATE SENSE bgr_startup
+xstart VDD VSS GATE SENSE IBIAS bgr_startup
 xtrim VDD VSS OTOP OBOT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTAP bgr_trim
 xfilter VDD VSS VTAP BYPASS_N VREF bgr_filter
 xcurve VDD VSS GATE EA EB CURVE_EN bgr_curve
@@ -19,6 +19,7 @@ xcurve VDD VSS GATE EA EB CURVE_EN bgr_curve
 * left of the core, beside the generator.
 cw_gate GATE VSS 30f
 cw_ibias IBIAS VSS 10f
+cw_start_ibias IBIAS VSS 12f  $ start-up to the amplifier's bias, 80 um
 cw_sense SENSE VSS 10f
 cw_otop OTOP VSS 15f
 cw_vtap VTAP VSS 10f
