@@ -246,8 +246,8 @@ with the core extracted from its layout.
        follows the core's R and moves only linearly with the supply. The over-current guard is unchanged.
      - ``make startup_margin`` (20 samples at that point); startup_margin in ``make crossings``;
        ``tests/test_startup_margin.py``; startup and slowramp at every corner in CI
-     - Fixed. Margin 3.81 at worst over the samples and 4.0 to 7.6 over the crossings, DECIDE 18 mV,
-       pull-down 1.4 fA (doc/crossings.md, commit 32bef66).
+     - Fixed. Margin 3.82 at worst over the samples and 4.0 to 7.6 over the crossings, DECIDE 18.5 mV,
+       pull-down 1.7 fA (doc/crossings.md, commit 933c47a).
    * - R14
      - The routes between the drawn core and the blocks not yet drawn had no load. bgr_top estimated
        GATE, IBIAS, SENSE, OTOP, VTAP, the output phases and BYPASS_N, but not INP, INN, EA, EB, OBOT or
@@ -350,3 +350,10 @@ with the core extracted from its layout.
      - ``make crossings`` (psrr at codes 0, 16 and 31, stability); stability ``cascode_pm_deg`` in CI
      - Fixed. psrr_dc 71.4 to 72.5 dB there with one 4/16 a side (``make crossings`` on commit 32bef66);
        71.6 dB at code 16 and 44.7 dB of cascode loop gain with two 4/20 a side (commit 2c35641).
+   * - R24
+     - At ff, 125 C, high passives and RST_N at the ramp's end, the core came up after the bypass opened
+       (257.3 us).
+     - Fails settle
+     - The start-up adds 2 to 4 uA to IBIAS until the core nears its working current.
+     - ``make settle_release``
+     - Fixed, 73.0 us.

@@ -24,7 +24,8 @@ bench in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is th
    |         Q2 (45)      R2 -- Q3 (2) || Rs
    |                      |
  EA, EB -- input chopper (bgr_core) -- bgr_amp (lvt pair, output and load choppers) -- GATE
- bgr_startup: pulls GATE down while the core current is small, up while it is far too large
+ bgr_startup: pulls GATE down while the core current is small, up while it is far too large, and
+   lends the amplifier bias until the core nears its working current
  CLK RST_N CHOP_EN PHASE -- chopgen (sky130_fd_sc_hd) -- input, output and load phases, BYPASS_N
  TRIM[4:0] -- bgr_trim
  CURVE_EN -- bgr_curve: R0 from EA and EB, VBE1 - VBEb through Rc into the output branch
@@ -39,7 +40,7 @@ shunt Rs takes about 41% of the branch current and so sets the zero-TC voltage n
 | bgr_core | design/bgr_core.spice, drawn by scripts/draw_core.py | Q1 (2 units) and Q2 (45 units) of pnp_05v5_W3p40L3p40, Q3 (2 units), R1 (3) and R2 (36) of one res_high_po unit R_U (w 1.41, l 18), Rs (30 units of l 76.4), the balancing resistor (one unit of R1's value), input chopper |
 | bgr_mirror | design/bgr_mirror.spice | P1 and P2 (two legs each) and the IBIAS copy, each a self-cascode of pfet_01v8_lvt 40/8 under 240/3; P3 as a regulated cascode, whose amplifier, with a thick-oxide NMOS pair, holds P3's lower drain on P2's; the start-up sense copy (I_u / 4), C_GATE of 21 MIM units |
 | bgr_amp | design/bgr_amp.spice | folded cascode, lvt pair with its n-well on the common source, output chopper at the folding nodes, load chopper at the PMOS cascode sources |
-| bgr_startup | design/bgr_startup.spice | start-up pull-down, released once four copies of the sensed I_u / 4 outweigh a 3.2 MOhm res_xhigh_po pull-up (13 to 25% of the working current over the corners), and the over-current guard |
+| bgr_startup | design/bgr_startup.spice | start-up pull-down, released once four copies of the sensed I_u / 4 outweigh a 3.2 MOhm res_xhigh_po pull-up (13 to 25% of the working current over the corners); a pfet that adds 2 to 4 uA to the amplifier's IBIAS until one more copy outweighs a 2.7 MOhm pull-up, about three times that threshold; the over-current guard |
 | bgr_trim | design/bgr_trim.spice | 31 steps, each one res_high_po unit (w 8.71, l 19.655) with the head and body of 3/17 of R_U (2.38 mV at 27 C), 62 lvt switches, well on OTOP |
 | bgr_filter | design/bgr_filter.spice | one 0.8 MOhm res_xhigh_po unit (l 253.6), four 5 pF MIM units, lvt bypass switch |
 | chopgen | rtl/chopgen.sv | Johnson divide-by-4, a NOR and a NAND for each phase behind equal drivers, output phases one inverter behind, ripple counter for the bypass; 37 cells, synthesised by `make` to build/chopgen.spice |
@@ -217,7 +218,7 @@ Two commands do all the set-up and the work; both build the phase generator from
 | `make chop` | the main job: the whole circuit chopping at typical, printing Vref, ripple, residual offset, supply current, dead time and output lag |
 | `make test` | the unit tests of the benches' measurements, then `signoff run` on every configuration in signoff/, then the open items |
 
-These targets run outside CI. doc/crossings.md records the crossings and the late reset, and
+These targets run outside CI. doc/crossings.md records the crossings, the early and late resets, and
 doc/trim_yield.md the yield.
 
 | Target | What it does |
@@ -226,6 +227,7 @@ doc/trim_yield.md the yield.
 | `make crossings` | each block's shortest bench at six crossings of process, temperature, supply and passives outside the sign-off corners (tests/cases/crossings.toml), psrr at codes 0, 16 and 31 |
 | `make startup_margin` | the start-up's decision at ff, -40 C, 1.98 V with high passives over 20 mismatch samples: the sensed current against the pull-up's, DECIDE and the pull-down's current |
 | `make coupling_stress` | the chop bench at tt over 20 samples with 2 fF planted from PI1 to INP, then from PO1 to the folding node fold_p (tests/cases/coupling_*.toml) |
+| `make settle_release` | the startup bench with RST_N at the ramp's end and 50 us after it, at the sign-off corners, the crossings, and ff, 125 C with high passives at 1.62 and 1.98 V (tests/cases/settle_release.toml) |
 | `make settle_late_reset_mismatch` | the startup bench with RST_N at its latest release on the mismatch sample of largest raw offset, with the samples before it |
 | `make yield` | the model bench over 20 mismatch samples, then 1000 model parts drawn with their spread and trimmed by the production procedure in each mode, and the untrimmed sigma that each source of mismatch gives alone (bgr/trim_yield.py) |
 | `make typical_parameters` | the model bench at tt, whose parameters the production trim uses (bgr/typical_parameters.json, generated) |

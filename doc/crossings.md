@@ -3,10 +3,11 @@
 The three sign-off corners move process, temperature, supply and the passives together: slow_cold is ss,
 -40 C, 1.62 V with res and cap high, and fast_hot is ff, 125 C, 1.98 V with res and cap low. The
 specification's ranges allow other combinations, so we run each block's shortest bench at six of them,
-outside CI. This page also records the start-up's margin, the routes between the core and the other
-blocks, and the start-up with RST_N released as late as it may be.
+outside CI. This page also records the start-up's margin, the start-up with RST_N released at the
+earliest and latest times, the routes between the core and the other blocks, and the late reset over the
+mismatch samples.
 
-Unless a section names another run, every figure here comes from `make crossings` on commit 32bef66, with
+Unless a section names another run, every figure here comes from `make crossings` on commit 933c47a, with
 the core extracted from its layout and the other blocks as schematic, as the models configuration
 simulates them.
 
@@ -44,23 +45,23 @@ it, and crossings with the same process and passives give the same trim run.
 
 | Figure | Limit | slow_cold_rc_low | fast_hot_low_supply | fast_hot_rc_high | slow_hot_rc_low | fast_cold_high_supply_rc_high | sf_cold_low_supply_rc_high |
 |---|---|---|---|---|---|---|---|
-| Vref, static phase 1 (psrr) | 1.164 to 1.236 V | 1.1974 V | 1.1971 V | 1.1975 V | 1.1990 V | 1.1968 V | 1.1950 V |
-| dc_db at codes 0, 16, 31 (psrr) | at least 45 dB | 74.0, 73.4, 72.9 | 78.3, 72.8, 63.8 | 92.5, 91.9, 91.2 | 77.5, 76.8, 76.1 | 83.4, 82.8, 82.3 | 72.5, 71.9, 71.4 |
-| pm_deg, unity gain (stability) | at least 45 deg | 83.6, 61.5 kHz | 83.3, 64.6 kHz | 83.0, 57.6 kHz | 83.2, 81.2 kHz | 84.0, 44.2 kHz | 84.5, 44.6 kHz |
-| cascode_pm_deg, unity gain, loop gain (stability) | at least 45 deg | 82.6, 457 kHz, 45.9 dB | 82.7, 332 kHz, 39.3 dB | 82.0, 332 kHz, 40.0 dB | 83.1, 361 kHz, 42.2 dB | 81.7, 401 kHz, 50.4 dB | 82.9, 382 kHz, 43.4 dB |
-| vref_v, r1_ratio (slowramp) | 1.164 to 1.236 V | 1.1974 V, 1.012 | 1.1971 V, 1.015 | 1.1975 V, 1.015 | 1.1990 V, 1.016 | 1.1968 V, 1.012 | 1.1950 V, 1.012 |
-| margin_ratio (startup_margin) | at least 3 | 4.79 | 7.60 | 6.28 | 7.60 | 4.00 | 4.80 |
+| Vref, static phase 1 (psrr) | 1.164 to 1.236 V | 1.1975 V | 1.1972 V | 1.1976 V | 1.1990 V | 1.1968 V | 1.1950 V |
+| dc_db at codes 0, 16, 31 (psrr) | at least 45 dB | 73.7, 73.1, 72.6 | 82.6, 74.9, 64.5 | 95.8, 95.1, 94.5 | 80.7, 80.1, 79.2 | 83.2, 82.6, 82.1 | 72.2, 71.6, 71.1 |
+| pm_deg, unity gain (stability) | at least 45 deg | 83.6, 61.5 kHz | 83.3, 64.6 kHz | 83.0, 57.6 kHz | 83.1, 81.2 kHz | 84.0, 44.2 kHz | 84.5, 44.6 kHz |
+| cascode_pm_deg, unity gain, loop gain (stability) | at least 45 deg | 78.1, 543 kHz, 47.5 dB | 78.5, 399 kHz, 41.0 dB | 77.7, 397 kHz, 41.6 dB | 78.9, 439 kHz, 44.0 dB | 77.3, 469 kHz, 51.7 dB | 78.2, 441 kHz, 44.7 dB |
+| vref_v, r1_ratio (slowramp) | 1.164 to 1.236 V | 1.1975 V, 1.012 | 1.1972 V, 1.015 | 1.1976 V, 1.015 | 1.1990 V, 1.016 | 1.1968 V, 1.012 | 1.1950 V, 1.012 |
+| margin_ratio (startup_margin) | at least 3 | 4.79 | 7.59 | 6.28 | 7.60 | 4.00 | 4.80 |
 | box_ppm (trim) | at most 50 ppm/C | 32.0 | 30.6 | 30.4 | 32.0 | 30.4 | 35.7 |
 | err_pct, code (trim) | at most 1.0% | 0.31%, 16 | 0.31%, 16 | 0.27%, 16 | 0.31%, 16 | 0.27%, 16 | 0.33%, 17 |
 | production_err_pct, code (trim) | at most 1.0% | 0.31%, 16 | 0.31%, 16 | 0.27%, 16 | 0.31%, 16 | 0.27%, 16 | 0.33%, 17 |
-| curve_box_ppm (trim) | at most 10 ppm/C, at tt | **10.7** | **10.8** | **11.3** | **10.7** | **11.3** | 5.6 |
-| curve_err_pct, code (trim) | at most 0.5% | 0.35%, 16 | 0.20%, 16 | 0.28%, 16 | 0.35%, 16 | 0.28%, 16 | 0.22%, 17 |
-| curve_production_err_pct, code (trim) | at most 0.5% | 0.35%, 16 | 0.20%, 16 | 0.16%, 15 | 0.35%, 16 | 0.16%, 15 | 0.23%, 16 |
-| ripple_mvpp (chop) | at most 1 mV | 3.7 uV | 6.7 uV | 4.9 uV | 8.7 uV | 15.2 uV | 32.1 uV |
-| vref_v (chop) | 1.164 to 1.236 V | 1.1978 V | 1.1972 V | 1.1976 V | 1.1991 V | 1.1971 V | 1.1955 V |
+| curve_box_ppm (trim) | at most 10 ppm/C, at tt | **10.8** | **10.9** | **11.3** | **10.8** | **11.3** | 5.6 |
+| curve_err_pct, code (trim) | at most 0.5% | 0.36%, 16 | 0.20%, 16 | 0.28%, 16 | 0.36%, 16 | 0.28%, 16 | 0.22%, 17 |
+| curve_production_err_pct, code (trim) | at most 0.5% | 0.36%, 16 | 0.20%, 16 | 0.15%, 15 | 0.36%, 16 | 0.15%, 15 | 0.23%, 16 |
+| ripple_mvpp (chop) | at most 1 mV | 3.7 uV | 6.7 uV | 4.9 uV | 8.7 uV | 15.1 uV | 32.0 uV |
+| vref_v (chop) | 1.164 to 1.236 V | 1.1978 V | 1.1973 V | 1.1976 V | 1.1991 V | 1.1971 V | 1.1955 V |
 | dc_gap_mv (chop) | at most 1.2 mV | 0.38 | 0.11 | 0.056 | 0.052 | 0.36 | 0.55 |
-| offset_uv (chop) | at most 200 uV | 62.7 | 32.9 | 26.1 | 15.0 | 71.8 | 93.8 |
-| idd_ua (chop) | at most 60 uA (at most 30 uA at tt, the project's own) | 26.2 | **34.7** | **31.0** | **40.9** | 19.8 | 19.6 |
+| offset_uv (chop) | at most 200 uV | 62.7 | 32.9 | 26.1 | 15.1 | 71.8 | 93.8 |
+| idd_ua (chop) | at most 60 uA (at most 30 uA at tt, the project's own) | 26.8 | **35.3** | **31.6** | **41.6** | 20.3 | 20.1 |
 | dead time, output lag (chop) | | 2.26 ns, 0.28 ns | 1.50 ns, 0.17 ns | 1.09 ns, 0.13 ns | 2.07 ns, 0.24 ns | 0.95 ns, 0.12 ns | 2.09 ns, 0.22 ns |
 
 The specification binds DC PSRR at the slow corner, 1.62 V and -40 C only. The other rows bind at every
@@ -68,16 +69,14 @@ corner or at typical alone (supply current, the chopped-to-static gap and the bo
 specification's rows to the same limits here; every one of them is met at every crossing, and every static
 point of these runs was found from scratch, none solved again from the other phase. Two of the project's
 own rows bind at tt alone and are printed in bold where a crossing exceeds them: the box with the curvature
-correction on (10.7 to 11.3 ppm/C at five crossings, as at the fast_hot sign-off corner) and the supply-current
+correction on (10.8 to 11.3 ppm/C at five crossings, as at the fast_hot sign-off corner) and the supply-current
 target of 30 uA, which the hot crossings pass as the PTAT current grows. signoff sim judges every row at
 the corner it runs, so `make crossings` names those trim and chop runs as missed and exits 1; they are
 recorded misses, not faults of the design.
 
 Before the aux pair of the cascode loop became a thick-oxide device (commit 32bef66), the run of the
 commit before it read psrr_dc 44.3, 43.8 and 43.2 dB at sf_cold_low_supply_rc_high, with the cascode loop
-at 7.0 dB of gain (doc/failures.md, Crossings). Commit 2c35641 then made each side of the pair two 4/20 in
-parallel, for its offset; with it the psrr bench at that crossing reads 71.6 dB at code 16 and the
-stability bench 44.7 dB of cascode loop gain at 78.2 deg. The rest of the table was not run again.
+at 7.0 dB of gain (doc/failures.md, Crossings).
 
 ## Supply rejection at 125 C and 1.62 V
 
@@ -99,7 +98,7 @@ copy judged by the psrr bench.
 | 4 | attempt 3 with the amplifier's tail mirrored from the amplifier's IBIAS diode, so it starts with the legs | 73.9 dB at fast_hot_low_supply, 91.3 dB at tt, 80.8 dB at slow_cold |
 
 Attempt 4 is the design. P3's lower device now sees P2's VSD at every corner, supply and code, so the
-rejection rests on the cascode loop's gain (39 to 50 dB at the crossings above, since its aux pair became
+rejection rests on the cascode loop's gain (41 to 52 dB at the crossings above, since its aux pair became
 a thick-oxide device) and not on a match of two drain voltages. P3 is
 0.3% narrower than P2 (39.88/8), because the self-cascode's lower VSD had given 0.3% less current and the
 untrimmed Vref at code 16 was centred with it. The cascode loop has its own row, cascode_phase_margin, in
@@ -130,8 +129,38 @@ Sample 4's phase 1 Vref moved by -0.475 mV once its 1.03 nA of pull-down was gon
 37 uV or less. These seeds did not reproduce the draw of 21.7 nA that first showed the fault. At the hot
 corners the pull-down's current is the off leakage of its nfet, 8 to 25 pA. The margin reads 5.43 at tt, 4.84
 at slow_cold and 6.23 at fast_hot (commit 32bef66), and the crossings' row above. With the 10 us ramp the start-up now lets
-go during the ramp at the hot corners (6 to 7% of the final current) and the amplifier brings the core the
-rest of the way. Two other forms were tried first and are recorded in doc/failures.md.
+go during the ramp at the hot corners (6 to 7% of the final current) and the amplifier, with the bias that
+the start-up lends it, brings the core the rest of the way (next section). Two other forms were tried first
+and are recorded in doc/failures.md. With that bias assist in the start-up (commit 933c47a), `make
+startup_margin` reads 3.823 (sample 8) to 4.087, DECIDE at most 18.5 mV and the pull-down at most
+0.0017 pA.
+
+## Start-up with early and late release
+
+RST_N may rise at any time from the end of the supply ramp to 50 us after it, and the bypass opens 63.5 us
+after RST_N. The startup bench of CI raises it at the latest time. `make settle_release` runs the same
+deck with RST_N at the ramp's end and 50 us after it, at the sign-off corners, the crossings, and ff,
+125 C, 1.62 V with high passives (tests/cases/settle_release.toml). The two cases at ff and 125 C with high
+passives run for 420 us, so that a settling time past the limit is read rather than cut off, and the
+others for 210 us. Every figure is settle_us, the time after which each chop-period mean of VREF stays
+within 0.1% of its final value, from the run on commit 933c47a.
+
+| Corner | RST_N at the ramp's end | RST_N 50 us after it |
+|---|---|---|
+| tt | 58.5 us | 59.1 us |
+| slow_cold | 76.3 us | 76.5 us |
+| fast_hot | 48.4 us | 47.9 us |
+| slow_cold_rc_low | 53.8 us | 55.8 us |
+| fast_hot_low_supply | 62.4 us | 61.7 us |
+| fast_hot_rc_high | 67.6 us | 66.9 us |
+| fast_hot_low_supply_rc_high (ff, 125 C, 1.62 V, res and cap high) | 73.0 us | 71.8 us |
+| slow_hot_rc_low | 55.0 us | 54.5 us |
+| fast_cold_high_supply_rc_high | 67.2 us | 69.0 us |
+| sf_cold_low_supply_rc_high | 82.6 us | 77.9 us |
+
+Every case settles within the specification's 200 us. At every corner the core reaches its working point
+before the bypass opens, so the release time moves the figure by at most 4.7 us; the largest, 82.6 us, is
+at sf, -40 C, 1.62 V with high passives.
 
 ## Routes between the core and the other blocks
 

@@ -24,7 +24,8 @@ extracted netlist is simulated in every bench with the other blocks as schematic
    |         Q2 (45)      R2 -- Q3 (2) || Rs
    |                      |
  EA, EB -- input chopper (bgr_core) -- bgr_amp (lvt pair, output and load choppers) -- GATE
- bgr_startup: pulls GATE down while the core current is small, up while it is far too large
+ bgr_startup: pulls GATE down while the core current is small, up while it is far too large, and
+   lends the amplifier bias until the core nears its working current
  CLK RST_N CHOP_EN PHASE -- chopgen (sky130_fd_sc_hd) -- input, output and load phases, BYPASS_N
  TRIM[4:0] -- bgr_trim
  CURVE_EN -- bgr_curve: R0 from EA and EB, VBE1 - VBEb through Rc into the output branch
@@ -68,8 +69,10 @@ While RST_N is low the generator's flops are cleared, the filter is bypassed and
 phase 1. After RST_N rises the bypass stays closed for 128 CLK periods (64 us) and opens in the middle of
 a phase, so that the filter's own time constant does not add to the start-up. The start-up block pulls
 GATE down while the sensed core current is below 13 to 25% of its working value and lets go once the core
-runs. With CHOP_EN low the chopper stands in the phase that PHASE names, and every phase output is a
-combinational function of PHASE, which the trim procedure uses.
+runs. Until the core current reaches about three times that threshold, the block also adds 2 to 4 uA to the
+amplifier's bias, which is otherwise a copy of the core current, so that the amplifier brings the core to
+its working point before the bypass opens. With CHOP_EN low the chopper stands in the phase that PHASE
+names, and every phase output is a combinational function of PHASE, which the trim procedure uses.
 
 The chopper needs CLK. If CLK stops after RST_N has risen, or RST_N is held low, the chopper stands in one
 static phase and Vref moves away from its chopped value by the amplifier's raw offset times the gain of

@@ -36,6 +36,17 @@ Each entry is a failure met while building the circuit and its benches, with its
   a threshold of 1/18 of its current. The decision now has four copies of the sensed current against one
   3.2 MOhm res_xhigh_po, which follows the core's R. The margin is 4.0 to 7.6 over the corners and
   crossings and at least 3.80 over 20 samples (doc/crossings.md).
+- **At ff and 125 C with high passives the core came up after the bypass had opened.** With RST_N at the
+  end of the 10 us ramp, Vref settled in 244.8 us at 1.98 V and 257.3 us at 1.62 V, against 200 us; with
+  RST_N 50 us later, the only release the startup bench tried, in 113.7 and 117.6 us (420 us runs of
+  tests/cases/settle_release.toml on the design of commit 0f97495). The pull-down let go at about 16% of the working
+  current. The amplifier's bias is a copy of the core current, so its IBIAS node, about 40 pF of gate,
+  charged from 0.6 uA, and the amplifier then pulled GATE with about 0.1 uA. GATE reached its working point
+  near 90 us, the bypass opened at 73.5 us with VTAP near 0.8 V, and VREF followed through the filter. The
+  start-up now adds 2 to 4 uA to IBIAS through a pfet, behind an inverter, until one more sensed copy
+  outweighs a 2.7 MOhm pull-up. Two nfet followers from that node into IBIAS (0.42/3 and 1/2) first
+  brought GATE to its working point at 55 and 45 us at 1.62 V in scratch runs of the startup deck, because
+  their drive fell with the node's voltage long before the threshold; with the inverter it is about 35 us.
 - **P3's self-cascode lost its output resistance at 125 C and 1.62 V.** OTOP leaves the leg 0.375 V, and
   psrr_dc read 34.0 dB at ff and 34.5 dB at ss with low passives. Larger W/L at the same gate areas gave
   40.6 dB and cost 9 dB at slow_cold; a regular-Vt cascode on its own bias gave 52.4 dB; a regulated cascode
