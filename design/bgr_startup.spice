@@ -22,14 +22,15 @@ xmpd GATE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1
 
 * Amplifier bias assist
 * The amplifier's bias is a copy of the core current, so between the pull-down's release and the
-* working point it pulls GATE with a fraction of a microamp. Until one sensed I_u / 4 outweighs a
-* 2.7 Mohm pull-up, about three times the pull-down's threshold, a pfet adds 2 to 4 uA into IBIAS.
+* working point it pulls GATE with a fraction of a microamp. A follower from ASSIST adds current into
+* IBIAS, about 1 uA at ff, 125 C, 1.62 V and 2 uA at 1.98 V, which falls as one more sensed I_u / 4
+* pulls ASSIST down against a 2.7 Mohm pull-up, and stops well below the working point.
 * Its leakage reaches only the amplifier's bias, so unlike the pull-down it needs no margin for Vref.
+* An inverter driving a pfet switch here left the trim bench's cold operating points without a Newton
+* solution in two mismatch samples, so the assist stays a follower.
 xassist_sink ASSIST SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xassist_pull_up VDD ASSIST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=365  $ 2.7 Mohm at tt
-xassist_inverter_p ASSIST_N ASSIST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long pair, little current while it switches
-xassist_inverter_n ASSIST_N ASSIST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xassist_source IBIAS ASSIST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 2.2 uA at ff, 125 C, 1.62 V and 4.3 uA at 1.98 V
+xassist_follower VDD ASSIST IBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Over-current guard
 * Below about 0.5 V on GATE at 1.62 V and cold, I_u runs to 40 to 200 uA, the amplifier's tail and
