@@ -246,8 +246,8 @@ with the core extracted from its layout.
        follows the core's R and moves only linearly with the supply. The over-current guard is unchanged.
      - ``make startup_margin`` (20 samples at that point); startup_margin in ``make crossings``;
        ``tests/test_startup_margin.py``; startup and slowramp at every corner in CI
-     - Fixed. Margin 3.82 at worst over the samples and 4.0 to 7.6 over the crossings, DECIDE 18.5 mV,
-       pull-down 1.7 fA (doc/crossings.md, commit 933c47a).
+     - Fixed. Margin 3.80 at worst over the samples and 4.0 to 7.6 over the crossings, DECIDE 18.5 mV,
+       pull-down 1.7 fA (doc/crossings.md, commit 5fd9cde).
    * - R14
      - The routes between the drawn core and the blocks not yet drawn had no load. bgr_top estimated
        GATE, IBIAS, SENSE, OTOP, VTAP, the output phases and BYPASS_N, but not INP, INN, EA, EB, OBOT or
@@ -354,6 +354,6 @@ with the core extracted from its layout.
      - At ff, 125 C, high passives and RST_N at the ramp's end, the core came up after the bypass opened
        (257.3 us).
      - Fails settle
-     - The start-up adds 2 to 4 uA to IBIAS until the core nears its working current.
+     - The start-up adds up to 2 uA to IBIAS until the core nears its working current.
      - ``make settle_release``
-     - Fixed, 73.0 us.
+     - Fixed, 109.1 us.

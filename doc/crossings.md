@@ -7,7 +7,7 @@ outside CI. This page also records the start-up's margin, the start-up with RST_
 earliest and latest times, the routes between the core and the other blocks, and the late reset over the
 mismatch samples.
 
-Unless a section names another run, every figure here comes from `make crossings` on commit 933c47a, with
+Unless a section names another run, every figure here comes from `make crossings` on commit 5fd9cde, with
 the core extracted from its layout and the other blocks as schematic, as the models configuration
 simulates them.
 
@@ -131,8 +131,8 @@ corners the pull-down's current is the off leakage of its nfet, 8 to 25 pA. The 
 at slow_cold and 6.23 at fast_hot (commit 32bef66), and the crossings' row above. With the 10 us ramp the start-up now lets
 go during the ramp at the hot corners (6 to 7% of the final current) and the amplifier, with the bias that
 the start-up lends it, brings the core the rest of the way (next section). Two other forms were tried first
-and are recorded in doc/failures.md. With that bias assist in the start-up (commit 933c47a), `make
-startup_margin` reads 3.823 (sample 8) to 4.087, DECIDE at most 18.5 mV and the pull-down at most
+and are recorded in doc/failures.md. With that bias assist in the start-up (commit 5fd9cde), `make
+startup_margin` reads 3.796 (sample 8) to 4.099, DECIDE at most 18.5 mV and the pull-down at most
 0.0017 pA.
 
 ## Start-up with early and late release
@@ -143,24 +143,25 @@ deck with RST_N at the ramp's end and 50 us after it, at the sign-off corners, t
 125 C, 1.62 V with high passives (tests/cases/settle_release.toml). The two cases at ff and 125 C with high
 passives run for 420 us, so that a settling time past the limit is read rather than cut off, and the
 others for 210 us. Every figure is settle_us, the time after which each chop-period mean of VREF stays
-within 0.1% of its final value, from the run on commit 933c47a.
+within 0.1% of its final value, from the run on commit 5fd9cde.
 
 | Corner | RST_N at the ramp's end | RST_N 50 us after it |
 |---|---|---|
-| tt | 58.5 us | 59.1 us |
-| slow_cold | 76.3 us | 76.5 us |
-| fast_hot | 48.4 us | 47.9 us |
-| slow_cold_rc_low | 53.8 us | 55.8 us |
-| fast_hot_low_supply | 62.4 us | 61.7 us |
-| fast_hot_rc_high | 67.6 us | 66.9 us |
-| fast_hot_low_supply_rc_high (ff, 125 C, 1.62 V, res and cap high) | 73.0 us | 71.8 us |
-| slow_hot_rc_low | 55.0 us | 54.5 us |
-| fast_cold_high_supply_rc_high | 67.2 us | 69.0 us |
-| sf_cold_low_supply_rc_high | 82.6 us | 77.9 us |
+| tt | 55.2 us | 55.7 us |
+| slow_cold | 72.7 us | 74.4 us |
+| fast_hot | 51.3 us | 50.6 us |
+| slow_cold_rc_low | 51.8 us | 53.9 us |
+| fast_hot_low_supply | 69.9 us | 67.9 us |
+| fast_hot_rc_high | 73.0 us | 71.8 us |
+| fast_hot_low_supply_rc_high (ff, 125 C, 1.62 V, res and cap high) | 109.1 us | 80.0 us |
+| slow_hot_rc_low | 53.6 us | 52.9 us |
+| fast_cold_high_supply_rc_high | 65.3 us | 67.2 us |
+| sf_cold_low_supply_rc_high | 74.1 us | 75.7 us |
 
-Every case settles within the specification's 200 us. At every corner the core reaches its working point
-before the bypass opens, so the release time moves the figure by at most 4.7 us; the largest, 82.6 us, is
-at sf, -40 C, 1.62 V with high passives.
+Every case settles within the specification's 200 us. Elsewhere the core reaches its working point before
+the bypass opens, and the release time moves the figure by at most 2.1 us. At ff, 125 C, 1.62 V with high
+passives and RST_N at the ramp's end, the bypass opens while VTAP is still rising, and VREF takes the rest
+through the filter: 109.1 us, the largest figure.
 
 ## Routes between the core and the other blocks
 

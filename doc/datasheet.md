@@ -69,7 +69,7 @@ While RST_N is low the generator's flops are cleared, the filter is bypassed and
 phase 1. After RST_N rises the bypass stays closed for 128 CLK periods (64 us) and opens in the middle of
 a phase, so that the filter's own time constant does not add to the start-up. The start-up block pulls
 GATE down while the sensed core current is below 13 to 25% of its working value and lets go once the core
-runs. Until the core current reaches about three times that threshold, the block also adds 2 to 4 uA to the
+runs. Until the core current nears its working value, the block also adds up to about 2 uA to the
 amplifier's bias, which is otherwise a copy of the core current, so that the amplifier brings the core to
 its working point before the bypass opens. With CHOP_EN low the chopper stands in the phase that PHASE
 names, and every phase output is a combinational function of PHASE, which the trim procedure uses.

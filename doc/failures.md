@@ -39,14 +39,19 @@ Each entry is a failure met while building the circuit and its benches, with its
 - **At ff and 125 C with high passives the core came up after the bypass had opened.** With RST_N at the
   end of the 10 us ramp, Vref settled in 244.8 us at 1.98 V and 257.3 us at 1.62 V, against 200 us; with
   RST_N 50 us later, the only release the startup bench tried, in 113.7 and 117.6 us (420 us runs of
-  tests/cases/settle_release.toml on the design of commit 0f97495). The pull-down let go at about 16% of the working
-  current. The amplifier's bias is a copy of the core current, so its IBIAS node, about 40 pF of gate,
-  charged from 0.6 uA, and the amplifier then pulled GATE with about 0.1 uA. GATE reached its working point
-  near 90 us, the bypass opened at 73.5 us with VTAP near 0.8 V, and VREF followed through the filter. The
-  start-up now adds 2 to 4 uA to IBIAS through a pfet, behind an inverter, until one more sensed copy
-  outweighs a 2.7 MOhm pull-up. Two nfet followers from that node into IBIAS (0.42/3 and 1/2) first
-  brought GATE to its working point at 55 and 45 us at 1.62 V in scratch runs of the startup deck, because
-  their drive fell with the node's voltage long before the threshold; with the inverter it is about 35 us.
+  tests/cases/settle_release.toml on the design of commit 0f97495). The pull-down let go at about 16% of
+  the working current. The amplifier's bias is a copy of the core current, so its IBIAS node, about 40 pF
+  of gate, charged from 0.6 uA, and the amplifier then pulled GATE with about 0.1 uA. GATE reached its
+  working point near 90 us, the bypass opened at 73.5 us with VTAP near 0.8 V, and VREF followed through
+  the filter. The start-up now drives IBIAS through an nfet follower whose gate, ASSIST, one more sensed
+  copy pulls down against a 2.7 MOhm pull-up, so the amplifier has its bias from the ramp on.
+- **The first bias assist had no operating point in two mismatch samples.** An inverter on ASSIST drove a
+  pfet of 0.42/4 that added 2 to 4 uA to IBIAS, which brought GATE to its working point by about 35 us at
+  ff, 125 C, 1.62 V with high passives, against about 45 us with the follower. In CI on commit 933c47a the
+  trim bench's point at 1.62 V and -40 C found no Newton solution in samples 5 and 11 (dynamic gmin, true
+  gmin and source stepping failed, and the transient op ended at 1.054 V), so six rows of the mismatch samples had no value. The
+  same decks converged at once without the pfet, and with the follower in its place. A pfet of 0.42/8
+  needed gmin stepping. The assist is the follower, whose current falls gradually with ASSIST.
 - **P3's self-cascode lost its output resistance at 125 C and 1.62 V.** OTOP leaves the leg 0.375 V, and
   psrr_dc read 34.0 dB at ff and 34.5 dB at ss with low passives. Larger W/L at the same gate areas gave
   40.6 dB and cost 9 dB at slow_cold; a regular-Vt cascode on its own bias gave 52.4 dB; a regulated cascode
